@@ -1,0 +1,48 @@
+* rx_frontend: the receiver's analog front end of one lane.
+* Termination, CTLE, the two crosstalk shapers (left and right neighbour), the even and
+* odd summers, each with two crosstalk transconductors (one per neighbour) and a DFE tap,
+* and the six current DACs that set the weight and tap tails. Wiring only: every block
+* is a cell under cells/. Each block has its own zero-volt supply ammeter (vi_*), so a
+* bench reads its current as i(v.<instance>.vi_<block>).
+*
+* Ports
+*   pad         victim's receiver pad          padl, padr  neighbours' receiver pads
+*   dfe_e/eb    even data slicer q/qb: the tap of the ODD summer (previous bit is even)
+*   dfe_o/ob    odd data slicer q/qb: the tap of the EVEN summer
+*   sume_p/n    even summer output             sumo_p/n   odd summer output
+*   vmid        the termination's mid-rail (out, for probing)
+*   b2..b0      boost code (ctle and both shapers)   cal  ctle input to vmid
+*   w5..w0      crosstalk weight code (all four xt_gm tails)
+*   h5..h0      DFE tap code (both taps)
+*   ibn         bias from bias_gen
+.subckt rx_frontend pad padl padr dfe_e dfe_eb dfe_o dfe_ob sume_p sume_n sumo_p sumo_n vmid
++ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 ibn vdd vss
+vi_term vdd vdd_term 0
+vi_ctle vdd vdd_ctle 0
+vi_xts  vdd vdd_xts 0
+vi_sume vdd vdd_sume 0
+vi_sumo vdd vdd_sumo 0
+vi_dac  vdd vdd_dac 0
+xterm pad vmid vdd_term vss rx_term
+xctle pad vmid ctp ctn b2 b1 b0 cal ibn vdd_ctle vss ctle
+xxsl padl vmid xlp xln b2 b1 b0 ibn vdd_xts vss xt_shape
+xxsr padr vmid xrp xrn b2 b1 b0 ibn vdd_xts vss xt_shape
+* even half: main pair, both neighbours' branches (crossed: they subtract the far-end
+* crosstalk), the tap driven by the odd decision
+xsume ctp ctn sume_p sume_n ibn vdd_sume vss summer
+xgel xlp xln sume_n sume_p tel vdd_sume vss xt_gm
+xger xrp xrn sume_n sume_p ter vdd_sume vss xt_gm
+xtpe dfe_o dfe_ob sume_p sume_n tte vdd_sume vss dfe_tap
+* odd half
+xsumo ctp ctn sumo_p sumo_n ibn vdd_sumo vss summer
+xgol xlp xln sumo_n sumo_p tol vdd_sumo vss xt_gm
+xgor xrp xrn sumo_n sumo_p tor vdd_sumo vss xt_gm
+xtpo dfe_e dfe_eb sumo_p sumo_n tto vdd_sumo vss dfe_tap
+* tails: four weight DACs, two tap DACs
+xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac
+xder w5 w4 w3 w2 w1 w0 ibn ter vdd_dac vss idac
+xdol w5 w4 w3 w2 w1 w0 ibn tol vdd_dac vss idac
+xdor w5 w4 w3 w2 w1 w0 ibn tor vdd_dac vss idac
+xdte h5 h4 h3 h2 h1 h0 ibn tte vdd_dac vss idac
+xdto h5 h4 h3 h2 h1 h0 ibn tto vdd_dac vss idac
+.ends rx_frontend
