@@ -287,3 +287,78 @@ def note(text):
 def fail(text):
     print("lane bench error: " + text.replace("=", ":"), file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="chan_long",
+                  title="dubxcan front-end search"):
+    """TX, channel and the victim's front end (rx_frontend with bias_gen), no slicers or
+    clock path. victim, neighbours[name]: bit lists at 1.6 Gb/s; dfe: {'o': PWL, 'e': PWL}
+    for the odd and even decisions that drive the even and odd taps (their complements
+    are made here)."""
+    vdd = e["vdd"]
+    d_e, d_o = victim[0::2], victim[1::2]
+    conductor = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
+    fe = dict(codes)
+    lines = [f"* {title}, corner {e['corner']}",
+             f".include {e['header']}",
+             f".include {e['netlist']}",
+             f".include {ROOT}/lane/rx_frontend.sp",
+             f".include {ROOT}/lane/lane.sp",
+             f".include {ROOT}/channel/{channel}.sp",
+             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}",
+             f"vtck tck 0 {clock_pwl(t0, TCK, n_ck, vdd)}",
+             f"vtckb tckb 0 {clock_pwl(t0, TCK, n_ck, vdd, invert=True)}",
+             f"vde d_e 0 {pwl(d_e, t0, TCK, vdd)}",
+             f"vdo d_o 0 {pwl(d_o, t0, TCK, vdd)}",
+             "xtx d_e d_o tck tckb tp3 vtx 0 lane_tx"]
+    for name, index in conductor.items():
+        lines.append(f"va{index} a{index} 0 {pwl(neighbours[name], t0, UI, vdd, delay=60e-12)}")
+        lines.append(f"xdrv{index} a{index} tp{index} vbench 0 tx_drv")
+    for index in range(1, 6):
+        lines += [f"ctp{index} tp{index} 0 {PAD_C}", f"crp{index} rp{index} 0 {PAD_C}"]
+    lines.append(f"xch tp1 tp2 tp3 tp4 tp5 rp1 rp2 rp3 rp4 rp5 0 {channel}")
+    for index in (1, 2, 4, 5):
+        lines.append(f"xterm{index} rp{index} vmid{index} vbench 0 rx_term")
+    lines += [f"vdfo dfo 0 {dfe['o']}", f"bdfob dfob 0 v={{vdd}}-v(dfo)",
+              f"vdfe dfe 0 {dfe['e']}", f"bdfeb dfeb 0 v={{vdd}}-v(dfe)",
+              # the slicers' input load on each summer output (two slicers)
+              "csep sume_p 0 20f", "csen sume_n 0 20f", "csop sumo_p 0 20f", "cson sumo_n 0 20f"]
+    nets = []
+    for name, width in [("b", 3), ("cal", 1), ("w", 6), ("h", 6)]:
+        for k, bit in zip(reversed(range(width)), bits_of(fe[name], width)):
+            net = f"k_{name}{k}" if width > 1 else f"k_{name}"
+            nets.append(net)
+            lines.append(f"v{net} {net} 0 {'{vdd}' if bit else '0'}")
+    lines.append("xbias ibn vrx 0 bias_gen")
+    lines.append("xfe rp3 rp2 rp4 dfe dfeb dfo dfob sume_p sume_n sumo_p sumo_n vmid "
+                 + " ".join(nets) + " ibn vrx 0 rx_frontend")
+    return "\n".join(lines) + "\n"
+
+
+def clock_deck(e, codes, n_ck, t0=1e-9, channel="chan_long", title="dubxcan clock-path search"):
+    """The forwarded clock from the TX clock to the lane's ck and ckb, with the whole
+    lane_rx as its load (pads held at mid-rail). codes: lane_rx codes; the delay code
+    is stepped by the caller with alter."""
+    vdd = e["vdd"]
+    nets, code_lines = code_nets(codes)
+    lines = [f"* {title}, corner {e['corner']}",
+             f".include {e['header']}",
+             f".include {e['netlist']}",
+             f".include {ROOT}/lane/rx_frontend.sp",
+             f".include {ROOT}/lane/rx_half.sp",
+             f".include {ROOT}/lane/lane.sp",
+             f".include {ROOT}/lane/clock_lane.sp",
+             f".include {ROOT}/channel/{channel}.sp",
+             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}",
+             f"vtck tck 0 {clock_pwl(t0, TCK, n_ck, vdd)}",
+             f"vtckb tckb 0 {clock_pwl(t0, TCK, n_ck, vdd, invert=True)}",
+             "xctx tck tckb cpt vtx 0 clock_tx",
+             f"ccpt cpt 0 {PAD_C}", f"ccpr cpr 0 {PAD_C}",
+             f"xchc cpt cpr 0 {channel}_clk",
+             "xcrx cpr clk vrx 0 clock_rx",
+             f"cclk clk 0 {CLK_FANOUT_C}",
+             "vpads rp 0 {vdd/2}",
+             f"vrst rst 0 pwl(0 {vdd} 6e-9 {vdd} 6.05e-9 0)"] + code_lines
+    outs = "qe3 qe2 qe1 qe0 qee qo3 qo2 qo1 qo0 qoe ck200"
+    lines.append("xrx rp rp rp clk rst " + " ".join(nets) + f" {outs} vrx 0 lane_rx")
+    return "\n".join(lines) + "\n"

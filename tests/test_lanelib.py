@@ -1,0 +1,94 @@
+"""Unit tests of the lane benches' own code (PRBS, alignment, codes, raw reader). The
+sign-off tool's checks are not tested here."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lanelib  # noqa: E402
+
+
+def test_prbs7_has_period_127_and_64_ones():
+    bits = lanelib.prbs7(1, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    one = bits[:127]
+    assert all(one[k:] + one[:k] != one for k in range(1, 127))  # no shorter period
+
+
+def test_seeds_are_distinct_shifts_of_one_sequence():
+    seeds = lanelib.read_seeds()
+    ref = lanelib.prbs7(seeds["victim"], 127)
+    shifts = set()
+    for name, seed in seeds.items():
+        seq = lanelib.prbs7(seed, 127)
+        shift = [k for k in range(127) if ref[k:] + ref[:k] == seq]
+        assert len(shift) == 1, name
+        shifts.add(shift[0])
+    assert len(shifts) == 5
+
+
+def test_bad_seed_file_is_refused(tmp_path):
+    bad = tmp_path / "seeds.txt"
+    bad.write_text("victim = 0\n")
+    with pytest.raises(lanelib.BenchError):
+        lanelib.read_seeds(bad)
+    bad.write_text("victim = 5\nnear_left = 7\n")
+    with pytest.raises(lanelib.BenchError, match="no seed"):
+        lanelib.read_seeds(bad)
+
+
+def test_align_finds_offset_and_counts_errors():
+    ref = lanelib.prbs7(127, 127)
+    received = [ref[(n + 40) % 127] for n in range(300)]
+    assert lanelib.align(received, ref) == (0, 40)
+    received[10] ^= 1
+    received[200] ^= 1
+    assert lanelib.align(received, ref) == (2, 40)
+
+
+def test_codes_become_msb_first_sources():
+    codes = dict(b=5, cal=0, w=63, h=1, c=64, de=lanelib.signed6(-1), ee=0, do=0, eo=0, l=255,
+                 lse=1, lso=0)
+    nets, lines = lanelib.code_nets(codes)
+    assert nets[:3] == ["k_b2", "k_b1", "k_b0"]
+    assert lines[0].endswith("{vdd}") and lines[1].endswith(" 0") and lines[2].endswith("{vdd}")
+    assert len(nets) == 3 + 1 + 6 + 6 + 7 + 24 + 8 + 2
+    with pytest.raises(lanelib.BenchError):
+        lanelib.code_nets(dict(codes, w=64))
+    with pytest.raises(lanelib.BenchError):
+        lanelib.code_nets({k: v for k, v in codes.items() if k != "h"})
+
+
+def test_signed_trim_range():
+    assert lanelib.signed6(-32) == 32 and lanelib.signed6(31) == 31 and lanelib.signed6(-1) == 63
+    with pytest.raises(lanelib.BenchError):
+        lanelib.signed6(32)
+
+
+def test_crossings_interpolate():
+    t = np.linspace(0, 1, 11)
+    v = np.array([0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0], dtype=float)
+    assert np.allclose(lanelib.crossings(t, v, 0.5), [0.15, 0.55])
+    assert np.allclose(lanelib.crossings(t, v, 0.5, rising=False), [0.35, 0.85])
+
+
+def test_env_without_the_tool_is_an_error(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(lanelib.BenchError, match="unset"):
+        lanelib.env()
+
+
+def test_raw_reader_refuses_a_cut_file(tmp_path):
+    head = ("Title: t\nPlotname: Transient\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n").encode()
+    good = np.arange(6, dtype="<f8").tobytes()
+    (tmp_path / "ok.raw").write_bytes(head + good)
+    raw = lanelib.read_raw(tmp_path / "ok.raw")
+    assert list(raw["v(a)"]) == [1.0, 3.0, 5.0]
+    (tmp_path / "cut.raw").write_bytes(head + good[:-8])
+    with pytest.raises(lanelib.BenchError, match="cut short"):
+        lanelib.read_raw(tmp_path / "cut.raw")
