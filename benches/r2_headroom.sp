@@ -1,0 +1,156 @@
+r2_headroom: saturation margin of every pad-facing pair (design review R2)
+* Operating points with the pad at vmid - 0.2 V and vmid + 0.2 V (vmid = vdd/2,
+* pad low 0.37 V at 1.14 V), boost code 4, cal = 0. For each input and tail
+* device: Vds - Vdsat, with Vdsat the PSP operating-point value vdss read as
+* @n.<instance path>.nsg13_lv_nmos[vdss] (schematic netlists; an extracted
+* netlist renames devices, and this bench then needs the extractor's names).
+* Devices: ctle xm1 xm2 (inputs) xmt1 xmt2 (tails); xt_shape stage 1 (the
+* pad-facing pair) xm1 xm2 xmt1 xmt2. xt_shape's second pair (fed by stage 1,
+* not by the pad) is reported apart as xt_stage2_min_mv. clk_rx: not in this
+* bench yet (cells/clk_rx.sp did not exist when it was written).
+* Prints:
+*   worst_vds_minus_vdsat_mv  the least margin over those devices and levels
+*   ctle_min_mv, xt_min_mv    the same per cell
+*   xt_stage2_min_mv          xt_shape's second pair and tails
+* and names the worst device in an echo line without '='.
+.include cells/ctle.sp
+.include cells/xt_shape.sp
+
+vdd  vdd  0 {vdd}
+iref vdd  ibn 20u
+xmref ibn ibn 0 0 sg13_lv_nmos w=2u l=0.5u
+vmid vm   0 {vdd/2}
+vpad pad  0 dc {vdd/2}
+vb2  b2   0 {vdd}
+vb1  b1   0 dc 0
+vb0  b0   0 dc 0
+vcal cal  0 dc 0
+xc  pad vm cop con b2 b1 b0 cal ibn vdd 0 ctle
+clcp cop 0 40f
+clcn con 0 40f
+xx  pad vm xop xon b2 b1 b0 ibn vdd 0 xt_shape
+clxp xop 0 40f
+clxn xon 0 40f
+
+.control
+set num_threads=1
+op
+let vmv = v(vm)
+let lo = vmv - 0.2
+let hi = vmv + 0.2
+set lot = "$&lo"
+set hit = "$&hi"
+set worst = 1000
+set wc = 1000
+set wx = 1000
+set w2 = 1000
+set wname = none
+foreach lev 1 2
+  if $lev = 1
+    alter vpad dc = $lot
+    set lname = low
+  else
+    alter vpad dc = $hit
+    set lname = high
+  end
+  op
+  let mg = (@n.xc.xm1.nsg13_lv_nmos[vds] - @n.xc.xm1.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xc.xm1: margin_mv $&mg"
+  if mg < $wc
+    set wc = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xc.xm1 pad $lname"
+  end
+  let mg = (@n.xc.xm2.nsg13_lv_nmos[vds] - @n.xc.xm2.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xc.xm2: margin_mv $&mg"
+  if mg < $wc
+    set wc = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xc.xm2 pad $lname"
+  end
+  let mg = (@n.xc.xmt1.nsg13_lv_nmos[vds] - @n.xc.xmt1.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xc.xmt1: margin_mv $&mg"
+  if mg < $wc
+    set wc = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xc.xmt1 pad $lname"
+  end
+  let mg = (@n.xc.xmt2.nsg13_lv_nmos[vds] - @n.xc.xmt2.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xc.xmt2: margin_mv $&mg"
+  if mg < $wc
+    set wc = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xc.xmt2 pad $lname"
+  end
+  let mg = (@n.xx.xm1.nsg13_lv_nmos[vds] - @n.xx.xm1.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xm1: margin_mv $&mg"
+  if mg < $wx
+    set wx = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xx.xm1 pad $lname"
+  end
+  let mg = (@n.xx.xm2.nsg13_lv_nmos[vds] - @n.xx.xm2.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xm2: margin_mv $&mg"
+  if mg < $wx
+    set wx = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xx.xm2 pad $lname"
+  end
+  let mg = (@n.xx.xmt1.nsg13_lv_nmos[vds] - @n.xx.xmt1.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmt1: margin_mv $&mg"
+  if mg < $wx
+    set wx = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xx.xmt1 pad $lname"
+  end
+  let mg = (@n.xx.xmt2.nsg13_lv_nmos[vds] - @n.xx.xmt2.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmt2: margin_mv $&mg"
+  if mg < $wx
+    set wx = "$&mg"
+  end
+  if mg < $worst
+    set worst = "$&mg"
+    set wname = "xx.xmt2 pad $lname"
+  end
+  let mg = (@n.xx.xm3.nsg13_lv_nmos[vds] - @n.xx.xm3.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xm3: margin_mv $&mg"
+  if mg < $w2
+    set w2 = "$&mg"
+  end
+  let mg = (@n.xx.xm4.nsg13_lv_nmos[vds] - @n.xx.xm4.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xm4: margin_mv $&mg"
+  if mg < $w2
+    set w2 = "$&mg"
+  end
+  let mg = (@n.xx.xmt3.nsg13_lv_nmos[vds] - @n.xx.xmt3.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmt3: margin_mv $&mg"
+  if mg < $w2
+    set w2 = "$&mg"
+  end
+  let mg = (@n.xx.xmt4.nsg13_lv_nmos[vds] - @n.xx.xmt4.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmt4: margin_mv $&mg"
+  if mg < $w2
+    set w2 = "$&mg"
+  end
+end
+echo "worst device: $wname"
+echo "worst_vds_minus_vdsat_mv = $worst"
+echo "ctle_min_mv = $wc"
+echo "xt_min_mv = $wx"
+echo "xt_stage2_min_mv = $w2"
+.endc
+.end
