@@ -31,9 +31,10 @@ BASE = {"b": 4, "cal": 0, "w": 0, "h": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo
 T_CQ = 200e-12         # slicer clock-to-q assumed when the tap search toggles the decision
 LEVEL_LSB = 1.25e-3    # nominal error-level LSB of thr_dac (cells/thr_dac.sp)
 DELAY_PROBES = [0, 32, 64, 96, 127]
+TAP_REACH = 0.06       # what the first-cut tap can take out, at the summer output (V)
 
 
-def _tran(tstop, step="5p", saves=("v(sume_p)", "v(sume_n)")):
+def _tran(tstop, step="10p", saves=("v(sume_p)", "v(sume_n)")):
     return "\n".join([".save " + " ".join(saves), ".control", "set num_threads=1",
                       f"tran {step} {tstop:.4e}", "set filetype=binary", "write out.raw", "quit",
                       ".endc", ".end"]) + "\n"
@@ -66,7 +67,11 @@ def pulse_search(e, folder):
         peak = grid[int(np.argmax(h(grid)))]
         cand = np.arange(peak - UI / 2, peak + UI / 2, 2e-12)
         others = [k for k in range(-2, 15) if k not in (0, 1)]
-        margin = h(cand) - sum(np.abs(h(cand + k * UI)) for k in others)
+        # the tap subtracts h1 only (unsigned tail current, one sign): a negative h1
+        # (over-equalised) or one beyond the tap's reach stays in the eye
+        h1c = h(cand + UI)
+        margin = (h(cand) - sum(np.abs(h(cand + k * UI)) for k in others)
+                  - np.maximum(0, -h1c) - np.maximum(0, h1c - TAP_REACH))
         i = int(np.argmax(margin))
         ts = float(cand[i])
         result = (float(margin[i]), boost, ts, float(h(ts)), float(h(ts + UI)))
@@ -156,7 +161,7 @@ def clock_search(e, folder, boost, ts):
     for code in DELAY_PROBES:
         codes = dict(BASE, b=boost, c=code)
         deck = clock_deck(e, codes, n_ck)
-        run_ngspice(deck + _tran(T0 + n_ck * TCK, "5p", ("v(xrx.ck)",)), folder, f"clock_c{code}")
+        run_ngspice(deck + _tran(T0 + n_ck * TCK, "10p", ("v(xrx.ck)",)), folder, f"clock_c{code}")
         raw = read_raw(folder / "out.raw")
         t, ck = vec(raw, "time"), vec(raw, "v(xrx.ck)")
         edges = crossings(t, ck, e["vdd"] / 2)

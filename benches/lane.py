@@ -71,7 +71,7 @@ def main():
     n_bits = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     t0 = 1e-9
     tstop = t0 + n_bits * UI
-    deck = lane_deck(e, codes, n_bits, t0=t0) + control(tstop, "5p", LANE_NODES,
+    deck = lane_deck(e, codes, n_bits, t0=t0) + control(tstop, "10p", LANE_NODES,
                                                         LANE_AMMETERS + CLOCK_AMMETERS, "lane.raw")
     log, cpu = run_ngspice(deck, e["dir"], "lane")
     raw = read_raw(e["dir"] / "lane.raw")
