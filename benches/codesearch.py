@@ -17,6 +17,8 @@ corner, as the lane bench that uses its codes:
 Data slicer trims are at mid-code (no mismatch in this bench); the error slicers' level is
 the main cursor.
 """
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from lanelib import (UI, TCK, BenchError, frontend_deck, clock_deck, run_ngspice, read_raw,
@@ -31,19 +33,27 @@ BASE = {"b": 4, "cal": 0, "w": 0, "h": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo
 T_CQ = 200e-12         # slicer clock-to-q assumed when the tap search toggles the decision
 LEVEL_LSB = 1.25e-3    # nominal error-level LSB of thr_dac (cells/thr_dac.sp)
 DELAY_PROBES = [0, 32, 64, 96, 127]
+WORKERS = 2
 TAP_REACH = 0.06       # what the first-cut tap can take out, at the summer output (V)
 
 
-def _tran(tstop, step="10p", saves=("v(sume_p)", "v(sume_n)")):
+def _tran(tstop, raw, step="10p", saves=("v(sume_p)", "v(sume_n)")):
     return "\n".join([".save " + " ".join(saves), ".control", "set num_threads=1",
-                      f"tran {step} {tstop:.4e}", "set filetype=binary", "write out.raw", "quit",
+                      f"tran {step} {tstop:.4e}", "set filetype=binary", f"write {raw}", "quit",
                       ".endc", ".end"]) + "\n"
 
 
 def _summer_e(folder, name, deck, tstop):
-    run_ngspice(deck + _tran(tstop), folder, name)
-    raw = read_raw(folder / "out.raw")
+    run_ngspice(deck + _tran(tstop, f"{name}.raw"), folder, name)
+    raw = read_raw(folder / f"{name}.raw")
     return vec(raw, "time"), vec(raw, "v(sume_p)") - vec(raw, "v(sume_n)")
+
+
+def _parallel(jobs):
+    """Run independent simulations two at a time (each ngspice on one thread); the
+    sign-off tool runs the corners side by side on the machine's other cores."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: job(), jobs))
 
 
 def pulse_search(e, folder):
@@ -51,12 +61,14 @@ def pulse_search(e, folder):
     victim = [0] * PULSE_BITS
     victim[PULSE_AT] = 1
     held = pwl([0], T0, TCK, e["vdd"])
-    best = None
-    for boost in range(8):
+    def one(boost):
         codes = dict(BASE, b=boost)
         deck = frontend_deck(e, codes, victim, HOLD, {"o": held, "e": held}, PULSE_BITS // 2 + 2)
-        tstop = T0 + PULSE_BITS * UI
-        t, v = _summer_e(folder, f"pulse_b{boost}", deck, tstop)
+        return _summer_e(folder, f"pulse_b{boost}", deck, T0 + PULSE_BITS * UI)
+
+    waves = _parallel([lambda b=b: one(b) for b in range(8)])
+    best = None
+    for boost, (t, v) in enumerate(waves):
         base_sel = (t > T0 + 4 * UI) & (t < T0 + (PULSE_AT - 2) * UI)
         if not base_sel.any():
             raise BenchError("pulse search: no baseline samples")
@@ -141,8 +153,8 @@ def p2p(v):
 def weight_search(e, folder, boost):
     """The weight code minimising the peak-to-peak of the linear mix of codes 0 and 32.
     Returns (code, p2p at zero weight)."""
-    t0_, v0 = xtalk_wave(e, folder, boost, 0)
-    t1_, v1 = xtalk_wave(e, folder, boost, 32)
+    (t0_, v0), (t1_, v1) = _parallel([lambda: xtalk_wave(e, folder, boost, 0),
+                                      lambda: xtalk_wave(e, folder, boost, 32)])
     v1 = np.interp(t0_, t1_, v1)
     g = (v1 - v0) / 32
     spread = [p2p(v0 + w * g) for w in range(64)]
@@ -156,13 +168,13 @@ def weight_search(e, folder, boost):
 
 def clock_search(e, folder, boost, ts):
     """The delay code whose even-slicer clock edge lies nearest t_s modulo one UI."""
-    phases = []
     n_ck = 16
-    for code in DELAY_PROBES:
-        codes = dict(BASE, b=boost, c=code)
-        deck = clock_deck(e, codes, n_ck)
-        run_ngspice(deck + _tran(T0 + n_ck * TCK, "10p", ("v(xrx.ck)",)), folder, f"clock_c{code}")
-        raw = read_raw(folder / "out.raw")
+
+    def one(code):
+        deck = clock_deck(e, dict(BASE, b=boost, c=code), n_ck)
+        name = f"clock_c{code}"
+        run_ngspice(deck + _tran(T0 + n_ck * TCK, f"{name}.raw", "10p", ("v(xrx.ck)",)), folder, name)
+        raw = read_raw(folder / f"{name}.raw")
         t, ck = vec(raw, "time"), vec(raw, "v(xrx.ck)")
         edges = crossings(t, ck, e["vdd"] / 2)
         edges = edges[edges > T0 + 8 * TCK]
@@ -172,7 +184,9 @@ def clock_search(e, folder, boost, ts):
         if abs(np.mean(periods) - TCK) > 5e-12:
             raise BenchError(f"clock search: clock period {np.mean(periods) * 1e12:.1f} ps at code {code}")
         angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - T0) / TCK)))
-        phases.append(float(angle % (2 * np.pi) / (2 * np.pi) * TCK))
+        return float(angle % (2 * np.pi) / (2 * np.pi) * TCK)
+
+    phases = _parallel([lambda c=c: one(c) for c in DELAY_PROBES])
     # unwrap the delay against the code, then find the code nearest t_s mod UI
     delay = np.unwrap(np.array(phases) / TCK * 2 * np.pi) / (2 * np.pi) * TCK
     note("search clock: slicer edge phase " + ", ".join(

@@ -2,7 +2,10 @@ idac transfer: 64 codes at two output voltages, DNL, monotonicity, LSB
 * ibn made as docs/interfaces.md says until bias_gen exists: ideal 20 uA into a
 * 2/0.5 um diode. Two DACs share it: xa's iout held at 0.65 V (dfe_tap common
 * source), xb's at 0.30 V (xt_gm common source at the slow corners); each DAC's
-* current is read from its holding source while vcode sweeps the 64 codes.
+* current is read from its holding source while vcode sweeps the 64 codes. k = 1.
+* Prints: dnl_lsb (worst step of both transfers against its own end-point LSB),
+* monotonic (1 if every step of both is > 0), lsb_ua and fullscale_ua (iout at 0.65 V),
+* lsb_xt_ua and fullscale_xt_ua (iout at 0.30 V), zero_code_ua, inl_lsb (0.65 V).
 .include cells/idac.sp
 vdd vdd 0 {vdd}
 iref vdd ibn 20u

@@ -34,8 +34,8 @@ SETTLE_BITS = 40          # 25 ns: bias, common-mode loops, divider reset and cl
 COMPARE_BITS = 264        # >= 254: two PRBS7 periods, plus one word of slack
 TAIL_BITS = 40            # deserialiser latency and the last word
 
-# deser4 (cells/deser4.sp header): q0 is the oldest of the four bits in a word.
-DESER_ORDER = ["q0", "q1", "q2", "q3"]
+# deser4 (cells/deser4.sp header): q3 is the oldest of the four bits in a word, q0 the newest.
+DESER_ORDER = ["q3", "q2", "q1", "q0"]
 
 
 def eye_at(t, v, edges, truth, step=2e-12):

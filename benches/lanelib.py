@@ -83,6 +83,12 @@ def clock_pwl(t0, period, n, high, edge=20e-12, invert=False):
     return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
 
 
+def split_pairs(stream):
+    """The even and odd streams that put `stream` on the line in order. tx_mux2 sends the
+    odd bit of each launched pair first (cells/tx_mux2.sp): line order o(k), e(k)."""
+    return stream[1::2], stream[0::2]
+
+
 def bits_of(code, width):
     if not 0 <= code < (1 << width):
         raise BenchError(f"code {code} out of range for {width} bits")
@@ -125,7 +131,7 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
     if neighbours is None:
         neighbours = {name: prbs7(seeds[name], n_bits)
                       for name in ("far_left", "near_left", "near_right", "far_right")}
-    d_e, d_o = victim[0::2], victim[1::2]
+    d_e, d_o = split_pairs(victim)
     n_ck = len(d_e) + 2
     nets, code_lines = code_nets(codes)
     conductor = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
@@ -296,7 +302,7 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
     for the odd and even decisions that drive the even and odd taps (their complements
     are made here)."""
     vdd = e["vdd"]
-    d_e, d_o = victim[0::2], victim[1::2]
+    d_e, d_o = split_pairs(victim)
     conductor = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
     fe = dict(codes)
     lines = [f"* {title}, corner {e['corner']}",

@@ -3,11 +3,29 @@ summer with its branches: output CM over codes, tau_out, gain, main cursor, tap 
 * idac. ibn as docs/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
 * diode. The ctle and xt_shape outputs are ideal sources at CM 0.85 V. Each summer output
 * carries two slicer inputs (10 fF each, estimate) besides the cell's own wire load.
+* Tap idac k = 1, weight idacs k = 4 (cells/idac.sp). Prints:
+*   out_cm_v_min/max   output CM over (tap, weight) codes (0,0) (63,0) (0,63) (63,63),
+*                      both decisions (DC operating points)
+*   tap_mv             h1: half the differential change between the two decisions, tap 63
+*   supply_ma_code0/63 the summer's own supply current (its loads carry the branches')
+*   gain, gain_bw_ghz  differential small-signal gain at 1 MHz and its -3 dB frequency
+*   tau_out_ps         1/(2 pi f-3dB) of the differential output impedance, rout_ohm its
+*                      low-frequency value (per side)
+*   xt_gain_N          gain from one xt_gm input to the summer output at weight code N;
+*   gm_lsb_us          xt_gain_63 / rout / 63; xt_lin_pct the largest departure of the
+*                      gain per code from xt_gain_63/63
+*   main_mv            half the differential output step for a -0.1 -> +0.1 V input step
+*   lin_compression_pct, lin_edge_slope_drop_pct  large-signal gain over +-0.25 V in and
+*                      slope between 0.2 and 0.25 V, against the small-signal gain
+*   cm_step_dev_mv, cm_overshoot_mv, cm_settle_ns  output CM after a 31 -> 32 weight step
+*   xt_compression_100mv_pct  mean xt gain over +-0.1 V in at code 63 against small signal
 .include cells/summer.sp
 .include cells/xt_gm.sp
 .include cells/dfe_tap.sp
 .include cells/idac.sp
 vdd vdd 0 {vdd}
+* the summer's own supply: its loads carry the branches' currents too
+vdds vdds 0 {vdd}
 iref vdd ibn 20u
 xd ibn ibn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 * main input: differential vdin (dc and ac) plus a step source for the main cursor
@@ -27,8 +45,8 @@ bdn dn 0 v = {vdd}*(1 - v(dsel))
 * codes: tap and weight, bits made from one swept voltage each
 vtc tc 0 0
 vwc wc wc0 0
-* weight-code step (0 -> 63 at 4 ns) for the CM loop's settling; idle before 4 ns
-vwst wc0 0 pwl(0 0 4n 0 4.05n 63)
+* weight-code step (+1 at 4 ns, set from 31 to 32 below: every bit switches) for the CM loop's settling; idle before 4 ns
+vwst wc0 0 pwl(0 0 4n 0 4.05n 1)
 bt5 t5 0 v = {vdd}*(floor((v(tc)+0.5)/32) - 2*floor((v(tc)+0.5)/64))
 bt4 t4 0 v = {vdd}*(floor((v(tc)+0.5)/16) - 2*floor((v(tc)+0.5)/32))
 bt3 t3 0 v = {vdd}*(floor((v(tc)+0.5)/8) - 2*floor((v(tc)+0.5)/16))
@@ -42,18 +60,17 @@ bw2 w2 0 v = {vdd}*(floor((v(wc)+0.5)/4) - 2*floor((v(wc)+0.5)/8))
 bw1 w1 0 v = {vdd}*(floor((v(wc)+0.5)/2) - 2*floor((v(wc)+0.5)/4))
 bw0 w0 0 v = {vdd}*(floor((v(wc)+0.5)/1) - 2*floor((v(wc)+0.5)/2))
 * the cells
-xs inp inn outp outn ibn vdd 0 summer
+xs inp inn outp outn ibn vdds 0 summer
 xtap dp dn outp outn ttail vdd 0 dfe_tap
 xgl xp xn outp outn tl vdd 0 xt_gm
 xgr xc xc outp outn tr vdd 0 xt_gm
 xit t5 t4 t3 t2 t1 t0 ibn ttail vdd 0 idac
-xil w5 w4 w3 w2 w1 w0 ibn tl vdd 0 idac k=2
-xir w5 w4 w3 w2 w1 w0 ibn tr vdd 0 idac k=2
+xil w5 w4 w3 w2 w1 w0 ibn tl vdd 0 idac k=4
+xir w5 w4 w3 w2 w1 w0 ibn tr vdd 0 idac k=4
 * slicer inputs: two slicers on each output, 10 fF each (estimate)
 csp outp 0 20f
 csn outn 0 20f
 * differential test current into the outputs for the output impedance (ac only)
-.nodeset v(outp)=0.75 v(outn)=0.75 v(xs.x)=0.5 v(xs.vcmfb)=0.5
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0
 .control
@@ -73,14 +90,8 @@ foreach tcode 0 63
       set cms = ( $cms "$&cm" )
       set vd_{$tcode}_{$wcode}_{$dval} = "$&vd"
       set cm_{$tcode}_{$wcode}_{$dval} = "$&cm"
-      let vr = v(xs.vrg)
-      let vrs = v(xs.vrs)
-      let vc = v(xs.x)
-      let vs = v(xs.vcm)
-      let vot = v(xs.ot)
-      let voa = v(xs.oa)
-      let vcf = v(xs.vcmfb)
-      echo "dbg $tcode $wcode $dval cm $&cm vref $&vr vrs $&vrs x $&vc ot $&vot oa $&voa vcmfb $&vcf"
+      let isup = -1000*vdds#branch
+      set is_{$tcode}_{$wcode} = "$&isup"
     end
   end
 end
@@ -96,6 +107,10 @@ echo "out_cm_v_max = $&out_cm_v_max"
 echo "tap_mv = $&tap_mv"
 echo "tap0_mv = $&tap0_mv"
 echo "offset_mv = $&off_mv"
+let supply_ma_code0 = $is_0_0
+let supply_ma_code63 = $is_63_63
+echo "supply_ma_code0 = $&supply_ma_code0"
+echo "supply_ma_code63 = $&supply_ma_code63"
 * ---- 2. small-signal gain and its bandwidth, codes 0, decision 0 ----
 alter vtc dc = 0
 alter vwc dc = 0
@@ -176,8 +191,9 @@ let gpk = (vdo[50] - vdo[45])/0.05
 let lin_edge_pct = 100*(1 - gpk/$gainv)
 echo "lin_compression_pct = $&lin_pct"
 echo "lin_edge_slope_drop_pct = $&lin_edge_pct"
-* ---- 7. CM loop: weight code steps 0 -> 63 at 4 ns (both xt_gm tails, +227 uA) ----
+* ---- 7. CM loop: weight code steps 31 -> 32 at 4 ns (every bit of both weight idacs switches) ----
 alter vdin dc = 0
+alter vwc dc = 31
 tran 10p 60n
 let cmt = (v(outp) + v(outn))/2
 meas tran cm_before find cmt at = 3.9n
@@ -193,5 +209,13 @@ let cm_settle_ns = (t_settle - 4n)*1e9
 echo "cm_step_dev_mv = $&cm_step_dev_mv"
 echo "cm_overshoot_mv = $&cm_overshoot_mv"
 echo "cm_settle_ns = $&cm_settle_ns"
+* ---- 8. weight input range: xt_gm at code 63, +-0.1 V differential at its input ----
+alter vwc dc = 63
+dc vxd -0.1 0.1 0.005
+let vdo = v(outp) - v(outn)
+let gxl = (vdo[40] - vdo[0])/0.2
+let gx0 = (vdo[21] - vdo[19])/0.01
+let xt_compression_pct = 100*(1 - gxl/gx0)
+echo "xt_compression_100mv_pct = $&xt_compression_pct"
 .endc
 .end

@@ -38,11 +38,12 @@ xsumo ctp ctn sumo_p sumo_n ibn vdd_sumo vss summer
 xgol xlp xln sumo_n sumo_p tol vdd_sumo vss xt_gm
 xgor xrp xrn sumo_n sumo_p tor vdd_sumo vss xt_gm
 xtpo dfe_e dfe_eb sumo_p sumo_n tto vdd_sumo vss dfe_tap
-* tails: four weight DACs, two tap DACs
-xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac
-xder w5 w4 w3 w2 w1 w0 ibn ter vdd_dac vss idac
-xdol w5 w4 w3 w2 w1 w0 ibn tol vdd_dac vss idac
-xdor w5 w4 w3 w2 w1 w0 ibn tor vdd_dac vss idac
+* tails: four weight DACs (k=4 units a code: xt_shape gives about 0.28 of the ctle, so
+* the weight needs four times the tap's current, cells/idac.sp), two tap DACs (k=1)
+xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac k=4
+xder w5 w4 w3 w2 w1 w0 ibn ter vdd_dac vss idac k=4
+xdol w5 w4 w3 w2 w1 w0 ibn tol vdd_dac vss idac k=4
+xdor w5 w4 w3 w2 w1 w0 ibn tor vdd_dac vss idac k=4
 xdte h5 h4 h3 h2 h1 h0 ibn tte vdd_dac vss idac
 xdto h5 h4 h3 h2 h1 h0 ibn tto vdd_dac vss idac
 .ends rx_frontend

@@ -92,3 +92,12 @@ def test_raw_reader_refuses_a_cut_file(tmp_path):
     (tmp_path / "cut.raw").write_bytes(head + good[:-8])
     with pytest.raises(lanelib.BenchError, match="cut short"):
         lanelib.read_raw(tmp_path / "cut.raw")
+
+
+def test_split_pairs_puts_the_stream_on_the_line_in_order():
+    stream = lanelib.prbs7(127, 20)
+    d_e, d_o = lanelib.split_pairs(stream)
+    line = []
+    for k in range(10):          # tx_mux2: the odd bit of a launched pair leaves first
+        line += [d_o[k], d_e[k]]
+    assert line == stream
