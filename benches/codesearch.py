@@ -151,19 +151,31 @@ def p2p(v):
 
 
 def weight_search(e, folder, boost):
-    """The weight code minimising the peak-to-peak of the linear mix of codes 0 and 32.
-    Returns (code, p2p at zero weight)."""
+    """The weight code with the least peak-to-peak at the even summer output. Codes 0 and
+    32 give the branch's shape; their linear mix predicts the best amplitude. The weight
+    grows about as the square root of the code (cells/xt_gm.sp, cells/idac.sp), so three
+    codes around that prediction are simulated and the best measured one is taken.
+    Returns (code, p2p at zero weight, p2p at that code, its waveform)."""
     (t0_, v0), (t1_, v1) = _parallel([lambda: xtalk_wave(e, folder, boost, 0),
                                       lambda: xtalk_wave(e, folder, boost, 32)])
-    v1 = np.interp(t0_, t1_, v1)
-    g = (v1 - v0) / 32
-    spread = [p2p(v0 + w * g) for w in range(64)]
-    code = int(np.argmin(spread))
-    note(f"search weight: p2p at code 0 {p2p(v0) * 1e3:.1f} mV, predicted at code {code} "
-         f"{spread[code] * 1e3:.1f} mV")
-    if code == 0 and spread[1] > spread[0]:
-        note("search weight: the branch does not reduce the crosstalk at any code")
-    return code, p2p(v0)
+    g = np.interp(t0_, t1_, v1) - v0
+    alphas = np.linspace(0, 2, 201)
+    alpha = float(alphas[int(np.argmin([p2p(v0 + a * g) for a in alphas]))])
+    guess = 32 * alpha ** 2
+    cands = sorted({int(np.clip(round(guess * f), 1, 63)) for f in (0.75, 1.0, 1.35)} - {32})
+    note(f"search weight: p2p at code 0 {p2p(v0) * 1e3:.1f} mV, at code 32 {p2p(v1) * 1e3:.1f} mV; "
+         f"best mix {alpha:.2f} of code 32 -> codes {cands}")
+    waves = _parallel([lambda c=c: xtalk_wave(e, folder, boost, c) for c in cands])
+    measured = {32: (p2p(v1), (t1_, v1))}
+    for c, (t, v) in zip(cands, waves):
+        measured[c] = (p2p(v), (t, v))
+    note("search weight: measured p2p " + ", ".join(
+        f"code {c}: {m[0] * 1e3:.1f} mV" for c, m in sorted(measured.items())))
+    code = min(measured, key=lambda c: measured[c][0])
+    if p2p(v0) <= measured[code][0]:
+        note("search weight: the branch does not reduce the crosstalk at any code tried")
+        return 0, p2p(v0), p2p(v0), (t0_, v0)
+    return code, p2p(v0), measured[code][0], measured[code][1]
 
 
 def clock_search(e, folder, boost, ts):
@@ -208,7 +220,7 @@ def choose(e):
     folder.mkdir(parents=True, exist_ok=True)
     boost, ts, h0, h1, margin = pulse_search(e, folder)
     tap = tap_search(e, folder, boost, ts, h1)
-    weight, _ = weight_search(e, folder, boost)
+    weight = weight_search(e, folder, boost)[0]
     delay = clock_search(e, folder, boost, ts)
     level = int(np.clip(round(h0 / LEVEL_LSB), 0, 255))
     codes = dict(BASE, b=boost, w=weight, h=tap, c=delay, l=level)

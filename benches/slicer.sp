@@ -7,7 +7,10 @@ slicer bench: t_cq, hold, threshold DAC LSBs and monotonicity
 *                    sampling edge to 100 ps after the next one, over 7 periods that
 *                    include repeated bits (q held through the precharge half)
 *   trim_lsb_mv      input-referred, (th(+31) - th(-32)) / 63, thresholds found at the
-*                    slicer by a 16-step bisection of the differential input
+*                    slicer by a 14-step bisection of the differential input (the
+*                    second decision of each step, edges at 1.0 and 2.25 ns, q read
+*                    at 2.75 ns; the first decision after an operating point reads
+*                    about 4 mV lower at code 0, tt: the slicer's kickback on thp/thn)
 *   level_lsb_mv     input-referred, (th(level 255) - th(level 0)) / 255, ls = 0
 *   level_fs_mv      th(level 255, ls = 0) - th(level 0)
 *   level_fs_neg_mv  th(level 255, ls = 1) - th(level 0)
@@ -99,32 +102,33 @@ end
 if tq7 > tcq
   let tcq = tq7
 end
+let dq = v(q) - v(qb)
 let hold = 1
-meas tran hw0 min par('v(q)-v(qb)') from=1.350n to=2.350n
+meas tran hw0 min dq from=1.350n to=2.350n
 if hw0 < 0.6*vs
   let hold = 0
 end
-meas tran hw1 min par('v(q)-v(qb)') from=2.600n to=3.600n
+meas tran hw1 min dq from=2.600n to=3.600n
 if hw1 < 0.6*vs
   let hold = 0
 end
-meas tran hw2 max par('v(q)-v(qb)') from=3.850n to=4.850n
+meas tran hw2 max dq from=3.850n to=4.850n
 if hw2 > -0.6*vs
   let hold = 0
 end
-meas tran hw3 max par('v(q)-v(qb)') from=5.100n to=6.100n
+meas tran hw3 max dq from=5.100n to=6.100n
 if hw3 > -0.6*vs
   let hold = 0
 end
-meas tran hw4 min par('v(q)-v(qb)') from=6.350n to=7.350n
+meas tran hw4 min dq from=6.350n to=7.350n
 if hw4 < 0.6*vs
   let hold = 0
 end
-meas tran hw5 max par('v(q)-v(qb)') from=7.600n to=8.600n
+meas tran hw5 max dq from=7.600n to=8.600n
 if hw5 > -0.6*vs
   let hold = 0
 end
-meas tran hw6 min par('v(q)-v(qb)') from=8.850n to=9.850n
+meas tran hw6 min dq from=8.850n to=9.850n
 if hw6 < 0.6*vs
   let hold = 0
 end
@@ -134,7 +138,7 @@ setplot const
 destroy all
 let tcq_ps = $tcqs
 let hold_ok = $holds
-* ---- input-referred thresholds: 16-step bisection per case, pattern off ----
+* ---- input-referred thresholds: 14-step bisection per case, pattern off ----
 alter ven = 0
 * cases: offset-binary trim o (32 = code 0), level l, sign s
 compose cso values 0 63 32 32 32 31 32 32
@@ -184,10 +188,10 @@ while ic < 8
   let lo0 = lo
   let hi0 = hi
   let k = 0
-  while k < 16
+  while k < 14
     let mid = (lo + hi)/2
     alter vdn = $&mid
-    tran 2p 2.9n
+    tran 5p 2.75n
     let qlast = v(q)[length(v(q)) - 1]
     set qs = "$&qlast"
     setplot const

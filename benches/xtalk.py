@@ -4,8 +4,8 @@
 Front end only (victim TX, long channel with 150 fF pads, bench drivers on the four
 neighbours, rx_frontend with bias_gen), at this corner. The victim is held low and the four
 neighbours send their seeded PRBS7. The boost code is the one the lane uses (the pulse
-search of benches/codesearch.py); the weight is the code that the search's linear mix of
-weight 0 and 32 predicts best, then simulated on its own. Until the training logic exists
+search of benches/codesearch.py); the weight is the best simulated code of the search (codes 0
+and 32, then three codes around their best linear mix), each simulated on its own. Until the training logic exists
 this search stands for the trained weight, and the output says so.
 Prints: residual_pct = peak-to-peak of the even summer output at that weight, as a share
 of the peak-to-peak at zero weight; p2p_zero_mv, p2p_mv, weight_code, boost_code.
@@ -19,8 +19,7 @@ def main():
     folder = e["dir"] / "search"
     folder.mkdir(parents=True, exist_ok=True)
     boost = codesearch.pulse_search(e, folder)[0]
-    weight, zero = codesearch.weight_search(e, folder, boost)
-    t, v = codesearch.xtalk_wave(e, folder, boost, weight, tag="_chosen")
+    weight, zero, chosen, (t, v) = codesearch.weight_search(e, folder, boost)
     if zero <= 0:
         raise BenchError("no crosstalk at zero weight: the neighbours did not reach the summer")
     note("weight chosen by the search in benches/codesearch.py, not by training")
