@@ -1,8 +1,9 @@
 clkdiv: clk_div divides 800 MHz by 2, 4, 8 after a synchronous reset, from two start states
 * Two dividers on one ck: xa starts in state 000, xb in 111 (forced by .ic).
-* Both run free for two cycles, rst is high for the ck rising edges at 4.05, 5.3
-* and 6.55 ns, and released before the edge at 7.8 ns (t_k), where all three
-* outputs of both must rise together. Then 16 cycles are checked mid-cycle
+* Both run free for two cycles; rst is high for the ck rising edges at 4.05 and
+* 5.3 ns and low from 5.925 ns. The retimed reset inside (rr) is high after 4.05
+* and low after 6.55 ns, so the state is 000 from 5.3 ns and all three outputs of
+* both dividers must rise together on the edge at 7.8 ns (t_k). Then 16 cycles are checked mid-cycle
 * against the down count 111, 110, ... 000, 111 (ck400 = b0, ck200 = b1,
 * ck100 = b2), and every output is checked low during reset.
 * Prints: ok, i_avg_ua (xa alone, over two ck100 periods after reset, its own
@@ -17,8 +18,8 @@ vsa vdda 0 {vdd}
 
 * ck as clk_buf delivers it: 800 MHz, 40 ps edges
 vck ck 0 pulse(0 {vdd} 0.3n 40p 40p 585p 1.25n)
-* rst changes on ck falling edges: high from 3.425 ns to 7.175 ns
-vrst rst 0 pwl(0 0 3.405n 0 3.445n {vdd} 7.155n {vdd} 7.195n 0)
+* rst changes on ck falling edges: high from 3.425 ns to 5.925 ns
+vrst rst 0 pwl(0 0 3.405n 0 3.445n {vdd} 5.905n {vdd} 5.945n 0)
 
 xa ck rst a400 a200 a100 vdda 0 clk_div
 xb ck rst b400 b200 b100 vdd 0 clk_div

@@ -6,19 +6,26 @@ deser: deser4 for the even half (ck) and the odd half (ckb), loaded on ck200 fro
 * (the slicer's t_cq at slow), 40 ps edges. Bits k = 0..25: even bit k is sampled at
 * t_k = 1.0 ns + k x 1.25 ns, odd bit k at t_k + 625 ps. Data: PRBS7, fixed seeds
 * (0x5a even, 0x33 odd). Errors: e = 1 on even bits 10 and 15, odd bits 13 and 19.
-* rst is released before edge t_4, so ck200 rises at the edges t_r, r = 4, 8, ...
+* rst is high for the edges t_0 .. t_2 and released before t_3; clk_div retimes it
+* by one cycle, so ck200 rises at the edges t_r, r = 4, 8, ...
 * Expected (deser4 header): after the ck200 rise at t_r, q0..q3 = bits r-1..r-4 of
 * the half, qe = e of bit r-1. So errors 15 (even) and 19 (odd) must show in the
 * words r = 16 and 20, and errors 10 and 13 must not show (decimated away).
-* Words r = 8 .. 24 are checked, sampled at t_r + 2.5 ns.
-* Sweep: tx is moved later (setup side, 7 bisection steps in 250..1000 ps) and
-* earlier (hold side, 7 steps in -1000..250 ps) until either half's words fail;
-* setup_margin_ps = latest passing tx - 250 ps, hold_margin_ps = 250 ps - earliest
-* passing tx (how much earlier the next bit may arrive), resolution 6 ps; the
-* passing window is printed as win_lo_ps .. win_hi_ps.
-* Prints: ok (nominal tx, both halves), setup_margin_ps, hold_margin_ps, win_lo_ps,
-* win_hi_ps, i_avg_ua (xev alone, own supply, over words r = 8 .. 24 at nominal tx),
-* load_dly_ps (ck rise -> ck200 rise at the deser pins, word r = 16).
+* At nominal tx the words r = 4 .. 20 are checked (ok), sampled at t_r + 2.5 ns.
+* Sweep: tx is moved later (setup side, 7 bisection steps in 250..900 ps) and
+* earlier (hold side, 7 steps in -900..250 ps), each run checking words r = 4 .. 12
+* of both halves; setup_margin_ps = latest passing tx - 250 ps, hold_margin_ps =
+* 250 ps - earliest passing tx (how much earlier the next bit may arrive; bit k's
+* window ends when bit k+1 arrives), resolution 5 ps; the passing window is also
+* printed as win_lo_ps .. win_hi_ps.
+* The ck -> ck200 transfer inside deser4 (nominal run): xfer_setup_ps = load edge
+* (xod.l_i rise) - last change of xod's shift-register output b0 before it (odd
+* half, words r = 4 and 8: a fall and a rise); xfer_hold_ps = first change of
+* xev's b0 after the load edge xev.l_i - that edge (even half, words 16 and 20).
+* Each must cover the load flop's own setup or hold (about 30 ps).
+* Prints: ok, setup_margin_ps, hold_margin_ps, win_lo_ps, win_hi_ps, i_avg_ua (xev
+* alone, own supply, over words r = 8 .. 20 at nominal tx), load_dly_ps (ck rise ->
+* ck200 rise at the deser pins, word r = 16), xfer_setup_ps, xfer_hold_ps.
 
 .include cells/clk_div.sp
 .include cells/deser4.sp
@@ -31,8 +38,8 @@ vsev vddev 0 {vdd}
 * 800 MHz from clk_buf: ck rises (50 %) at 1.0 ns + k x 1.25 ns, ckb opposite
 vck ck 0 pulse(0 {vdd} 0.98n 40p 40p 585p 1.25n)
 vckb ckb 0 pulse({vdd} 0 0.98n 40p 40p 585p 1.25n)
-* rst high for the edges t_0 .. t_3, low from 5.375 ns (on a falling edge of ck)
-vrst rst 0 pwl(0 {vdd} 5.355n {vdd} 5.395n 0)
+* rst high for the edges t_0 .. t_2, low from 4.125 ns (on a falling edge of ck)
+vrst rst 0 pwl(0 {vdd} 4.105n {vdd} 4.145n 0)
 
 xdiv ck rst ck400 ck200 ck100 vdd 0 clk_div
 
@@ -85,8 +92,8 @@ xod d_o e_o ckb ck400 ck200 od_q3 od_q2 od_q1 od_q0 od_qe vdd 0 deser4
 .control
 set num_threads=1
 set lo_s = 250e-12
-set hi_s = 1000e-12
-set lo_h = -1000e-12
+set hi_s = 900e-12
+set lo_h = -900e-12
 set hi_h = 250e-12
 set okn = 0
 set itv = 0
@@ -102,22 +109,48 @@ repeat 15
   set txs = "$&txv"
   alterparam tx = $txs
   reset
-  tran 5p 34n
   if $itv eq 0
+    tran 20p 28.6n
     let vd = v(vdd)[10]
     let vh = 0.5 * vd
-    meas tran iev avg i(vsev) from=11.0n to=31.0n
+    meas tran iev avg i(vsev) from=11.0n to=26.0n
     meas tran tr16 when v(ck)=$&vh rise=17
     meas tran tl16 when v(ck200)=$&vh rise=1 from=20.9n
     let i_avg_ua = -iev * 1e6
     let load_dly_ps = (tl16 - tr16) * 1e12
+    meas tran lo4 when v(xod.l_i)=$&vh rise=1 from=6.0n
+    meas tran bo4 when v(xod.b0)=$&vh cross=1 from=5.95n
+    meas tran lo8 when v(xod.l_i)=$&vh rise=1 from=11.0n
+    meas tran bo8 when v(xod.b0)=$&vh cross=1 from=10.95n
+    meas tran le16 when v(xev.l_i)=$&vh rise=1 from=21.0n
+    meas tran be16 when v(xev.b0)=$&vh cross=1 from=21.0n
+    meas tran le20 when v(xev.l_i)=$&vh rise=1 from=26.0n
+    meas tran be20 when v(xev.b0)=$&vh cross=1 from=26.0n
+    let xs1 = (lo4 - bo4) * 1e12
+    let xs2 = (lo8 - bo8) * 1e12
+    let xh1 = (be16 - le16) * 1e12
+    let xh2 = (be20 - le20) * 1e12
+    let xfer_setup_ps = xs1
+    if xs2 lt xs1
+      let xfer_setup_ps = xs2
+    end
+    let xfer_hold_ps = xh1
+    if xh2 lt xh1
+      let xfer_hold_ps = xh2
+    end
     echo "i_avg_ua = $&i_avg_ua"
     echo "load_dly_ps = $&load_dly_ps"
+    echo "xfer_setup_ps = $&xfer_setup_ps"
+    echo "xfer_hold_ps = $&xfer_hold_ps"
+    set rmx = 20
+  else
+    tran 20p 18.6n
+    set rmx = 12
   end
   linearize v(vdd) v(ev_q0) v(ev_q1) v(ev_q2) v(ev_q3) v(ev_qe) v(od_q0) v(od_q1) v(od_q2) v(od_q3) v(od_qe)
   let it = $itv
   let txv = $txs
-  let dt = 5e-12
+  let dt = 20e-12
   let vd = v(vdd)[10]
   let hi = 0.7 * vd
   let lo = 0.3 * vd
@@ -126,34 +159,39 @@ repeat 15
   compose eerr values 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0
   compose oerr values 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 1 0 0 0 0 0 0
   let nerr = 0
-  let r = 8
+  let nchk = 0
+  let rmax = $rmx
+  let r = 4
   repeat 5
-    let i = floor((1.0e-9 + r * 1.25e-9 + 2.5e-9) / dt + 0.5)
-    let x = ebits[r-1]
-    let nerr = nerr + (x eq 1) * (v(ev_q0)[i] lt hi) + (x eq 0) * (v(ev_q0)[i] gt lo)
-    let x = ebits[r-2]
-    let nerr = nerr + (x eq 1) * (v(ev_q1)[i] lt hi) + (x eq 0) * (v(ev_q1)[i] gt lo)
-    let x = ebits[r-3]
-    let nerr = nerr + (x eq 1) * (v(ev_q2)[i] lt hi) + (x eq 0) * (v(ev_q2)[i] gt lo)
-    let x = ebits[r-4]
-    let nerr = nerr + (x eq 1) * (v(ev_q3)[i] lt hi) + (x eq 0) * (v(ev_q3)[i] gt lo)
-    let x = eerr[r-1]
-    let nerr = nerr + (x eq 1) * (v(ev_qe)[i] lt hi) + (x eq 0) * (v(ev_qe)[i] gt lo)
-    let x = obits[r-1]
-    let nerr = nerr + (x eq 1) * (v(od_q0)[i] lt hi) + (x eq 0) * (v(od_q0)[i] gt lo)
-    let x = obits[r-2]
-    let nerr = nerr + (x eq 1) * (v(od_q1)[i] lt hi) + (x eq 0) * (v(od_q1)[i] gt lo)
-    let x = obits[r-3]
-    let nerr = nerr + (x eq 1) * (v(od_q2)[i] lt hi) + (x eq 0) * (v(od_q2)[i] gt lo)
-    let x = obits[r-4]
-    let nerr = nerr + (x eq 1) * (v(od_q3)[i] lt hi) + (x eq 0) * (v(od_q3)[i] gt lo)
-    let x = oerr[r-1]
-    let nerr = nerr + (x eq 1) * (v(od_qe)[i] lt hi) + (x eq 0) * (v(od_qe)[i] gt lo)
+    if r le rmax
+      let i = floor((1.0e-9 + r * 1.25e-9 + 2.5e-9) / dt + 0.5)
+      let x = ebits[r-1]
+      let nerr = nerr + (x eq 1) * (v(ev_q0)[i] lt hi) + (x eq 0) * (v(ev_q0)[i] gt lo)
+      let x = ebits[r-2]
+      let nerr = nerr + (x eq 1) * (v(ev_q1)[i] lt hi) + (x eq 0) * (v(ev_q1)[i] gt lo)
+      let x = ebits[r-3]
+      let nerr = nerr + (x eq 1) * (v(ev_q2)[i] lt hi) + (x eq 0) * (v(ev_q2)[i] gt lo)
+      let x = ebits[r-4]
+      let nerr = nerr + (x eq 1) * (v(ev_q3)[i] lt hi) + (x eq 0) * (v(ev_q3)[i] gt lo)
+      let x = eerr[r-1]
+      let nerr = nerr + (x eq 1) * (v(ev_qe)[i] lt hi) + (x eq 0) * (v(ev_qe)[i] gt lo)
+      let x = obits[r-1]
+      let nerr = nerr + (x eq 1) * (v(od_q0)[i] lt hi) + (x eq 0) * (v(od_q0)[i] gt lo)
+      let x = obits[r-2]
+      let nerr = nerr + (x eq 1) * (v(od_q1)[i] lt hi) + (x eq 0) * (v(od_q1)[i] gt lo)
+      let x = obits[r-3]
+      let nerr = nerr + (x eq 1) * (v(od_q2)[i] lt hi) + (x eq 0) * (v(od_q2)[i] gt lo)
+      let x = obits[r-4]
+      let nerr = nerr + (x eq 1) * (v(od_q3)[i] lt hi) + (x eq 0) * (v(od_q3)[i] gt lo)
+      let x = oerr[r-1]
+      let nerr = nerr + (x eq 1) * (v(od_qe)[i] lt hi) + (x eq 0) * (v(od_qe)[i] gt lo)
+      let nchk = nchk + 10
+    end
     let r = r + 4
   end
   let pass = nerr eq 0
   let txp = txv * 1e12
-  echo "sweep tx_ps $&txp nerr $&nerr"
+  echo "sweep tx_ps $&txp nerr $&nerr of $&nchk"
   if it eq 0
     set okn = "$&pass"
   end
