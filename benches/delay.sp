@@ -2,7 +2,9 @@ delay: dly_line + clk_buf delay at all 128 codes, 800 MHz CMOS clock in
 * Measures the delay from the line's input (rising, vdd/2) to the lane's ck (rising,
 * vdd/2) as the lane uses it (dly_line -> clk_buf -> ck), code by code in one run.
 * Prints range_ps (code 127 minus code 0), max_step_ps (largest |adjacent step|),
-* monotonic (1 when every step is positive), and the delays at codes 0, 64 and 127.
+* monotonic (1 when every step is positive), and the delays at codes 0, 64 and 127;
+* edge_check_ps (the loop's second-edge delay against the third edge's, codes 0 and 127)
+* and ck's high time at codes 0 and 127 (a line too slow for 800 MHz shrinks it).
 .include cells/dly_line.sp
 .include cells/clk_buf.sp
 vdd vdd 0 {vdd}
@@ -21,6 +23,9 @@ xbuf ckd ck ckb vdd 0 clk_buf
 cl_ck ck 0 45f
 cl_ckb ckb 0 40f
 .options method=trap
+* the switched-off delay units float at DC; 1 Tohm shunts let the operating point
+* converge at -40 C
+.options rshunt=1e12
 .control
 set num_threads=1
 * every vector the loop keeps lives in the const plot; each analysis plot is destroyed
@@ -42,9 +47,10 @@ op
 let const.vsup = v(vdd)
 destroy all
 let half = vsup/2
-* code 0 and code 127 once more on the third rising edge (periodic steady state at
-* 800 MHz) to check the loop's first-edge delay against it
+* code 0 and code 127 on the third rising edge (periodic steady state at 800 MHz), to
+* check the loop's second-edge delay against it, and ck's high time there
 let chk = vector(2)
+let hi = vector(2)
 let ci = 0
 while ci < 2
   let vv = ci*vsup
@@ -56,16 +62,18 @@ while ci < 2
   alter vc1 dc = $&vv
   alter vc0 dc = $&vv
   save v(clk) v(ck)
-  tran 5p 6.5n
+  tran 5p 9n
   meas tran tin3 when v(clk)=$&half rise=3
   meas tran tck3 when v(ck)=$&half rise=3
+  meas tran tckf when v(ck)=$&half fall=3
   let chk[ci] = (tck3 - tin3)*1e12
+  let hi[ci] = (tckf - tck3)*1e12
   destroy all
   let ci = ci + 1
 end
-* the loop: first rising edge of the 800 MHz clock, 5 ps steps (trap), the run stopped
-* 400 ps after the previous code's delay
-let tstop = 0.6e-9 + chk[0]*1e-12
+* the loop: second rising edge of the 800 MHz clock (every node has already carried one
+* whole pulse), 5 ps steps (trap), the run stopped 400 ps after the previous code's delay
+let tstop = 1.85e-9 + chk[0]*1e-12
 while code < 128
   let r = code
   let b6 = floor(r/64)
@@ -96,11 +104,11 @@ while code < 128
   alter vc0 dc = $&vv
   save v(clk) v(ck)
   tran 5p $&tstop
-  meas tran tin when v(clk)=$&half rise=1
-  meas tran tck when v(ck)=$&half rise=1
+  meas tran tin when v(clk)=$&half rise=2
+  meas tran tck when v(ck)=$&half rise=2
   let dl[code] = (tck - tin)*1e12
   destroy all
-  let tstop = 0.6e-9 + dl[code]*1e-12
+  let tstop = 1.85e-9 + dl[code]*1e-12
   let code = code + 1
 end
 let d0 = dl[0]
@@ -141,6 +149,10 @@ echo "max_step_code = $&kmx"
 echo "min_step_ps = $&mn"
 echo "monotonic = $&mono"
 echo "edge_check_ps = $&edge_check_ps"
+let h0 = hi[0]
+let h1 = hi[1]
+echo "ck_high_code0_ps = $&h0"
+echo "ck_high_code127_ps = $&h1"
 * the whole table, for the model's delay-line table (not judged: no '=')
 let k = 0
 while k < 128

@@ -33,6 +33,12 @@ xbuf ckd ck ckb vdd_bf 0 clk_buf
 cl_ck ck 0 45f
 cl_ckb ckb 0 40f
 .options method=trap
+* clk_rx's pad sits at its own mean at DC, so the operating point would have to find the
+* receiver chain's metastable balance (it fails at slow_cold): the transient's operating
+* point starts from one latched state instead (.ic, released at t = 0). The switched-off
+* delay units float at DC; 1 Tohm shunts let the operating point converge at -40 C.
+.ic v(xrx.a)=0
+.options rshunt=1e12
 .control
 set num_threads=1
 let vsup = 0
@@ -46,18 +52,24 @@ let code = 0
 let r = 0
 let bit = 0
 let wt = 0
-let derr = 0
-let drx = 0
-let ddl = 0
-let skw = 0
-let iavg = 0
-let irx = 0
-let idl = 0
-let ibf = 0
+let derr = vector(2)
+let derr[0] = 0
+let drx = vector(2)
+let drx[0] = 0
+let ddl = vector(2)
+let ddl[0] = 0
+let skw = vector(2)
+let skw[0] = 0
+let iavg = vector(2)
+let iavg[0] = 0
+let irx = vector(2)
+let irx[0] = 0
+let idl = vector(2)
+let idl[0] = 0
+let ibf = vector(2)
+let ibf[0] = 0
 let vn = 0
-op
-let const.vsup = v(vdd)
-destroy all
+let vsup = @vdd[dc]
 let half = vsup/2
 while ci < 3
   let code = codes[ci]
@@ -90,7 +102,7 @@ while ci < 3
   let vv = r*vsup
   alter vc0 dc = $&vv
   save v(clk) v(ckd) v(ck) v(ckb) i(vsrx) i(vsdl) i(vsbf)
-  tran 4p 10n
+  tran 4p 11n
   * clk (clk_rx output): two high times after 7 ns
   meas tran ra1 when v(clk)=$&half rise=1 td=7n
   meas tran fa1 when v(clk)=$&half fall=1 td=7n
@@ -162,50 +174,60 @@ while ci < 3
   let ed = abs(hd*1e12 - 625)
   let e1 = abs(sk1)*1e12
   let e2 = abs(sk2)*1e12
-  let ia = -(ira + idla + ibfa)*1e6
-  let i1 = -ira*1e6
-  let i2 = -idla*1e6
-  let i3 = -ibfa*1e6
+  let ia = (ira + idla + ibfa)*1e6
+  let i1 = ira*1e6
+  let i2 = idla*1e6
+  let i3 = ibfa*1e6
   let hcp = hc*1e12
   let hdp = hd*1e12
   let hap = ha*1e12
+  let hbp = hb*1e12
   let s1p = sk1*1e12
   let s2p = sk2*1e12
-  echo "code $&code: high clk $&hap ck $&hcp ckb $&hdp ps, line change $&eb ps, skew $&s1p $&s2p ps, i rx $&i1 dly $&i2 buf $&i3 uA"
+  echo "code $&code: high clk $&hap ckd $&hbp ck $&hcp ckb $&hdp ps, line change $&eb ps, skew $&s1p $&s2p ps, i rx $&i1 dly $&i2 buf $&i3 uA"
+  * keep the worst case in the const plot (indexed writes) before the tran plot goes
+  let irx[0] = i1
+  let idl[0] = i2
+  let ibf[0] = i3
+  if ec > derr[0]
+    let derr[0] = ec
+  end
+  if ed > derr[0]
+    let derr[0] = ed
+  end
+  if ea > drx[0]
+    let drx[0] = ea
+  end
+  if eb > ddl[0]
+    let ddl[0] = eb
+  end
+  if e1 > skw[0]
+    let skw[0] = e1
+  end
+  if e2 > skw[0]
+    let skw[0] = e2
+  end
+  if ia > iavg[0]
+    let iavg[0] = ia
+  end
   destroy all
-  if ec > derr
-    let derr = ec
-  end
-  if ed > derr
-    let derr = ed
-  end
-  if ea > drx
-    let drx = ea
-  end
-  if eb > ddl
-    let ddl = eb
-  end
-  if e1 > skw
-    let skw = e1
-  end
-  if e2 > skw
-    let skw = e2
-  end
-  if ia > iavg
-    let iavg = ia
-  end
-  let irx = i1
-  let idl = i2
-  let ibf = i3
   let ci = ci + 1
 end
-echo "duty_err_ps = $&derr"
-echo "skew_ps = $&skw"
-echo "i_avg_ua = $&iavg"
-echo "duty_rx_ps = $&drx"
-echo "dly_dist_ps = $&ddl"
-echo "i_rx_ua = $&irx"
-echo "i_dly_ua = $&idl"
-echo "i_buf_ua = $&ibf"
+let duty_err_ps = derr[0]
+echo "duty_err_ps = $&duty_err_ps"
+let skew_ps = skw[0]
+echo "skew_ps = $&skew_ps"
+let i_avg_ua = iavg[0]
+echo "i_avg_ua = $&i_avg_ua"
+let duty_rx_ps = drx[0]
+echo "duty_rx_ps = $&duty_rx_ps"
+let dly_dist_ps = ddl[0]
+echo "dly_dist_ps = $&dly_dist_ps"
+let i_rx_ua = irx[0]
+echo "i_rx_ua = $&i_rx_ua"
+let i_dly_ua = idl[0]
+echo "i_dly_ua = $&i_dly_ua"
+let i_buf_ua = ibf[0]
+echo "i_buf_ua = $&i_buf_ua"
 .endc
 .end
