@@ -32,7 +32,7 @@ BASE = {"b": 4, "cal": 0, "w": 0, "h": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo
         "l": 0, "lse": 0, "lso": 0}
 T_CQ = 200e-12         # slicer clock-to-q assumed when the tap search toggles the decision
 LEVEL_LSB = 1.25e-3    # nominal error-level LSB of thr_dac (cells/thr_dac.sp)
-DELAY_PROBES = [0, 32, 64, 96, 127]
+DELAY_PROBES = [0, 25, 51, 76, 102, 127]   # < 625 ps apart at slow (about 17-19 ps a code)
 WORKERS = 2
 TAP_REACH = 0.06       # what the first-cut tap can take out, at the summer output (V)
 
@@ -185,9 +185,9 @@ def clock_search(e, folder, boost, ts):
     def one(code):
         deck = clock_deck(e, dict(BASE, b=boost, c=code), n_ck)
         name = f"clock_c{code}"
-        run_ngspice(deck + _tran(T0 + n_ck * TCK, f"{name}.raw", "10p", ("v(xrx.ck)",)), folder, name)
+        run_ngspice(deck + _tran(T0 + n_ck * TCK, f"{name}.raw", "10p", ("v(ck)",)), folder, name)
         raw = read_raw(folder / f"{name}.raw")
-        t, ck = vec(raw, "time"), vec(raw, "v(xrx.ck)")
+        t, ck = vec(raw, "time"), vec(raw, "v(ck)")
         edges = crossings(t, ck, e["vdd"] / 2)
         edges = edges[edges > T0 + 8 * TCK]
         if edges.size < 3:

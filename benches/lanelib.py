@@ -20,6 +20,11 @@ UI = 625e-12            # one bit at 1.6 Gb/s
 TCK = 2 * UI            # the half-rate clock's period
 PAD_C = "150f"          # pad and ESD capacitance at each end of each conductor
 CLK_FANOUT_C = "100f"   # the seven other lanes' delay-line inputs and the clock spine
+# With the clock pad at DC, clk_rx's operating point sits on its balance point (no
+# solution at slow_cold): its cross-coupled output pair starts latched, released at t = 0
+# (cells/clk_rx.sp, node a). Switched-off delay-line units float at DC: rshunt gives them a
+# path (cells/dly_line.sp).
+CLOCK_START = [".ic v(xcrx.xcrx.a)=0", ".options rshunt=1e12"]
 
 
 class BenchError(Exception):
@@ -166,7 +171,7 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
               f"ccpt cpt 0 {PAD_C}", f"ccpr cpr 0 {PAD_C}",
               f"xchc cpt cpr 0 {channel}_clk",
               "xcrx cpr clk vrx 0 clock_rx",
-              f"cclk clk 0 {CLK_FANOUT_C}",
+              f"cclk clk 0 {CLK_FANOUT_C}"] + CLOCK_START + [
               f"vrst rst 0 pwl(0 {vdd} {rst_until:.4e} {vdd} {rst_until + 50e-12:.4e} 0)",
               "* register codes"] + code_lines
     outs = "qe3 qe2 qe1 qe0 qee qo3 qo2 qo1 qo0 qoe ck200"
@@ -179,7 +184,8 @@ LANE_NODES = ["xrx.sume_p", "xrx.sume_n", "xrx.sumo_p", "xrx.sumo_n", "xrx.ck", 
               "xrx.d_e", "xrx.d_o", "qe3", "qe2", "qe1", "qe0", "qee", "qo3", "qo2", "qo1", "qo0",
               "qoe", "ck200", "rp3", "clk"]
 # victim lane blocks (mux to deserialiser, delay line and buffers)
-LANE_AMMETERS = ["xtx.vi_mux", "xtx.vi_drv", "xrx.vi_bias", "xrx.vi_dly", "xrx.vi_buf", "xrx.vi_div",
+LANE_AMMETERS = ["xtx.vi_mux", "xtx.vi_drv", "xrx.vi_bias", "xrx.xck.vi_dly", "xrx.xck.vi_buf",
+                 "xrx.xck.vi_div",
                  "xrx.xfe.vi_term", "xrx.xfe.vi_ctle", "xrx.xfe.vi_xts", "xrx.xfe.vi_sume",
                  "xrx.xfe.vi_sumo", "xrx.xfe.vi_dac", "xrx.xhe.vi_slc", "xrx.xhe.vi_des",
                  "xrx.xho.vi_slc", "xrx.xho.vi_des"]
@@ -342,15 +348,18 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
 
 
 def clock_deck(e, codes, n_ck, t0=1e-9, channel="chan_long", title="dubxcan clock-path search"):
-    """The forwarded clock from the TX clock to the lane's ck and ckb, with the whole
-    lane_rx as its load (pads held at mid-rail). codes: lane_rx codes; the delay code
-    is stepped by the caller with alter."""
+    """The forwarded clock from the TX clock to the lane's ck and ckb: clock lane, the
+    lane's rx_clock, and as its load the two rx_half (four slicers with their DACs, two
+    deserialisers) with their summer inputs held at the summers' common mode. The front end
+    is left out: it does not load the clock. codes: lane_rx codes."""
     vdd = e["vdd"]
     nets, code_lines = code_nets(codes)
+    c = [f"k_c{k}" for k in range(6, -1, -1)]
+    half = lambda tag: ([f"k_d{tag}{k}" for k in range(5, -1, -1)] + [f"k_e{tag}{k}" for k in range(5, -1, -1)]
+                        + [f"k_l{k}" for k in range(7, -1, -1)] + [f"k_ls{tag}"])
     lines = [f"* {title}, corner {e['corner']}",
              f".include {e['header']}",
              f".include {e['netlist']}",
-             f".include {ROOT}/lane/rx_frontend.sp",
              f".include {ROOT}/lane/rx_half.sp",
              f".include {ROOT}/lane/lane.sp",
              f".include {ROOT}/lane/clock_lane.sp",
@@ -362,9 +371,10 @@ def clock_deck(e, codes, n_ck, t0=1e-9, channel="chan_long", title="dubxcan cloc
              f"ccpt cpt 0 {PAD_C}", f"ccpr cpr 0 {PAD_C}",
              f"xchc cpt cpr 0 {channel}_clk",
              "xcrx cpr clk vrx 0 clock_rx",
-             f"cclk clk 0 {CLK_FANOUT_C}",
-             "vpads rp 0 {vdd/2}",
+             f"cclk clk 0 {CLK_FANOUT_C}"] + CLOCK_START + [
+             "vsum sum 0 0.75",
              f"vrst rst 0 pwl(0 {vdd} 6e-9 {vdd} 6.05e-9 0)"] + code_lines
-    outs = "qe3 qe2 qe1 qe0 qee qo3 qo2 qo1 qo0 qoe ck200"
-    lines.append("xrx rp rp rp clk rst " + " ".join(nets) + f" {outs} vrx 0 lane_rx")
+    lines.append("xrx clk rst " + " ".join(c) + " ck ckb ck400 ck200 ck100 vrx 0 rx_clock")
+    lines.append("xhe sum sum ck ck400 ck200 " + " ".join(half("e")) + " de deb ee qe3 qe2 qe1 qe0 qee vrx 0 rx_half")
+    lines.append("xho sum sum ckb ck400 ck200 " + " ".join(half("o")) + " do dob eo qo3 qo2 qo1 qo0 qoe vrx 0 rx_half")
     return "\n".join(lines) + "\n"

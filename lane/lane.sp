@@ -21,17 +21,23 @@ xdrv y pad vdd_drv vss tx_drv
 + l7 l6 l5 l4 l3 l2 l1 l0 lse lso
 + qe3 qe2 qe1 qe0 qee qo3 qo2 qo1 qo0 qoe ck200 vdd vss
 vi_bias vdd vdd_bias 0
-vi_dly  vdd vdd_dly 0
-vi_buf  vdd vdd_buf 0
-vi_div  vdd vdd_div 0
 xbias ibn vdd_bias vss bias_gen
 xfe pad padl padr d_e d_eb d_o d_ob sume_p sume_n sumo_p sumo_n vmid
 + b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 ibn vdd vss rx_frontend
-xdly clk ckd c6 c5 c4 c3 c2 c1 c0 vdd_dly vss dly_line
-xbuf ckd ck ckb vdd_buf vss clk_buf
-xdiv ck rst ck400 ck200 ck100 vdd_div vss clk_div
+xck clk rst c6 c5 c4 c3 c2 c1 c0 ck ckb ck400 ck200 ck100 vdd vss rx_clock
 xhe sume_p sume_n ck ck400 ck200 de5 de4 de3 de2 de1 de0 ee5 ee4 ee3 ee2 ee1 ee0
 + l7 l6 l5 l4 l3 l2 l1 l0 lse d_e d_eb e_e qe3 qe2 qe1 qe0 qee vdd vss rx_half
 xho sumo_p sumo_n ckb ck400 ck200 do5 do4 do3 do2 do1 do0 eo5 eo4 eo3 eo2 eo1 eo0
 + l7 l6 l5 l4 l3 l2 l1 l0 lso d_o d_ob e_o qo3 qo2 qo1 qo0 qoe vdd vss rx_half
 .ends lane_rx
+
+* rx_clock: the lane's own clock path from the forwarded clock: delay line, buffers
+* (ck, ckb) and the divider on ck.
+.subckt rx_clock clk rst c6 c5 c4 c3 c2 c1 c0 ck ckb ck400 ck200 ck100 vdd vss
+vi_dly  vdd vdd_dly 0
+vi_buf  vdd vdd_buf 0
+vi_div  vdd vdd_div 0
+xdly clk ckd c6 c5 c4 c3 c2 c1 c0 vdd_dly vss dly_line
+xbuf ckd ck ckb vdd_buf vss clk_buf
+xdiv ck rst ck400 ck200 ck100 vdd_div vss clk_div
+.ends rx_clock

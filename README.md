@@ -43,7 +43,7 @@ output) and `energy_pj`. LANE_COST
 | path | what |
 |---|---|
 | `cells/` | one transistor block a file, named as its subcircuit (the architecture's table) |
-| `lane/` | the levels above the cells (`rx_frontend`, `rx_half`, `lane_tx`/`lane_rx`, `clock_tx`/`clock_rx`): wiring only; `lane/behavioural/` holds the stand-ins the first lane closed on |
+| `lane/` | the levels above the cells (`rx_frontend`, `rx_half`, `lane_tx`/`lane_rx`, `clock_tx`/`clock_rx`): wiring only |
 | `channel/` | `fit.py` and the two channels it generates (five coupled RLGC conductors and a clock conductor) |
 | `benches/` | plain ngspice decks for the blocks; `lane.py`, `xtalk.py`, `codesearch.py`, `channel.py` |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and `pending`, the open list |
