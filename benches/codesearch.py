@@ -25,8 +25,8 @@ from lanelib import (UI, TCK, BenchError, frontend_deck, clock_deck, run_ngspice
                      vec, crossings, prbs7, read_seeds, pwl, note)
 
 T0 = 1e-9
-PULSE_AT = 16          # index of the isolated bit
-PULSE_BITS = 40
+PULSE_AT = 12          # index of the isolated bit (baseline before it, 19 bits of tail after it)
+PULSE_BITS = 32
 HOLD = {name: [0] * 400 for name in ("far_left", "near_left", "near_right", "far_right")}
 BASE = {"b": 4, "cal": 0, "w": 0, "h": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo": 0,
         "l": 0, "lse": 0, "lso": 0}
@@ -37,7 +37,7 @@ WORKERS = 2
 TAP_REACH = 0.06       # what the first-cut tap can take out, at the summer output (V)
 
 
-def _tran(tstop, raw, step="10p", saves=("v(sume_p)", "v(sume_n)")):
+def _tran(tstop, raw, step="20p", saves=("v(sume_p)", "v(sume_n)")):
     return "\n".join([".save " + " ".join(saves), ".control", "set num_threads=1",
                       f"tran {step} {tstop:.4e}", "set filetype=binary", f"write {raw}", "quit",
                       ".endc", ".end"]) + "\n"
@@ -133,7 +133,7 @@ def tap_search(e, folder, boost, ts, h1):
     return code
 
 
-def xtalk_wave(e, folder, boost, weight, n=96, tag=""):
+def xtalk_wave(e, folder, boost, weight, n=72, tag=""):
     """Even summer output, victim held low, the four neighbours on their seeded PRBS7."""
     seeds = read_seeds()
     neighbours = {name: prbs7(seeds[name], n)
@@ -185,7 +185,7 @@ def clock_search(e, folder, boost, ts):
     def one(code):
         deck = clock_deck(e, dict(BASE, b=boost, c=code), n_ck)
         name = f"clock_c{code}"
-        run_ngspice(deck + _tran(T0 + n_ck * TCK, f"{name}.raw", "10p", ("v(ck)",)), folder, name)
+        run_ngspice(deck + _tran(T0 + n_ck * TCK, f"{name}.raw", "20p", ("v(ck)",)), folder, name)
         raw = read_raw(folder / f"{name}.raw")
         t, ck = vec(raw, "time"), vec(raw, "v(ck)")
         edges = crossings(t, ck, e["vdd"] / 2)

@@ -30,9 +30,9 @@ from lanelib import (UI, TCK, LANE_NODES, LANE_AMMETERS, CLOCK_AMMETERS, BenchEr
                      lane_deck, control, run_ngspice, read_raw, vec, crossings, sample, align,
                      prbs7, read_seeds, say, note, fail)
 
-SETTLE_BITS = 40          # 25 ns: bias, common-mode loops, divider reset and clock path
+SETTLE_BITS = 28          # 17.5 ns: bias and common-mode loops start at their operating point; clock lane and divider reset (6 ns) settle
 COMPARE_BITS = 264        # >= 254: two PRBS7 periods, plus one word of slack
-TAIL_BITS = 40            # deserialiser latency and the last word
+TAIL_BITS = 16            # the last word: every read word holds transmitted bits
 
 # deser4 (cells/deser4.sp header): q3 is the oldest of the four bits in a word, q0 the newest.
 DESER_ORDER = ["q3", "q2", "q1", "q0"]
@@ -71,7 +71,7 @@ def main():
     n_bits = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     t0 = 1e-9
     tstop = t0 + n_bits * UI
-    deck = lane_deck(e, codes, n_bits, t0=t0) + control(tstop, "10p", LANE_NODES,
+    deck = lane_deck(e, codes, n_bits, t0=t0) + control(tstop, "20p", LANE_NODES,
                                                         LANE_AMMETERS + CLOCK_AMMETERS, "lane.raw")
     log, cpu = run_ngspice(deck, e["dir"], "lane")
     raw = read_raw(e["dir"] / "lane.raw")
@@ -117,6 +117,10 @@ def main():
     # --- eye at the even summer output
     vsum = vec(raw, "v(xrx.sume_p)") - vec(raw, "v(xrx.sume_n)")
     height, width, tau = eye_at(t, vsum, edges, truth)
+    # the folded eye's data, for benches/plot_eye.py (docs/eye_tt.png)
+    sel = (t > edges[0] - UI) & (t < edges[-1] + UI)
+    np.savez_compressed(e["dir"] / "eye.npz", t=t[sel], v=vsum[sel], edges=edges, truth=np.array(truth),
+                        corner=e["corner"], height=height, width=width, tau=tau)
     note(f"eye centre {tau * 1e12:.0f} ps from the even clock's edge at the slicer")
 
     # --- energy per bit over the compared window
