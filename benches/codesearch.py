@@ -9,8 +9,8 @@ corner, as the lane bench that uses its codes:
 2. tap: the even summer's step when the odd decision toggles, at tap code 32, read at
    the sampling instants; the tap code is h1 over the step per code.
 3. weight: victim held low, neighbours toggling; the even summer output at weight codes
-   0 and 32; the code that minimises the peak-to-peak of their linear mix (xtalk.py then
-   simulates that code).
+   0 and 32, then at codes around the best linear mix of the two, refined by simulation;
+   the code with the least peak-to-peak.
 4. clock: the clock path from the TX clock to the even slicers' ck pin at five delay
    codes; the code whose rising edge lies nearest t_s, modulo one UI (either half may
    take the even bits: the checker aligns).
@@ -154,7 +154,8 @@ def weight_search(e, folder, boost):
     """The weight code with the least peak-to-peak at the even summer output. Codes 0 and
     32 give the branch's shape; their linear mix predicts the best amplitude. The weight
     grows about as the square root of the code (cells/xt_gm.sp, cells/idac.sp), so three
-    codes around that prediction are simulated and the best measured one is taken.
+    codes around that prediction are simulated, then codes 4, 2 and 1 away from the best
+    so far; the best measured one is taken.
     Returns (code, p2p at zero weight, p2p at that code, its waveform)."""
     (t0_, v0), (t1_, v1) = _parallel([lambda: xtalk_wave(e, folder, boost, 0),
                                       lambda: xtalk_wave(e, folder, boost, 32)])
@@ -171,6 +172,14 @@ def weight_search(e, folder, boost):
         measured[c] = (p2p(v), (t, v))
     note("search weight: measured p2p " + ", ".join(
         f"code {c}: {m[0] * 1e3:.1f} mV" for c, m in sorted(measured.items())))
+    # refine around the best measured code: steps of 4, 2, 1 (two codes a round)
+    for step in (4, 2, 1):
+        best = min(measured, key=lambda c: measured[c][0])
+        more = [c for c in (best - step, best + step) if 1 <= c <= 63 and c not in measured]
+        for c, (t, v) in zip(more, _parallel([lambda c=c: xtalk_wave(e, folder, boost, c) for c in more])):
+            measured[c] = (p2p(v), (t, v))
+    note("search weight: refined p2p " + ", ".join(
+        f"code {c}: {m[0] * 1e3:.1f} mV" for c, m in sorted(measured.items())))
     code = min(measured, key=lambda c: measured[c][0])
     if p2p(v0) <= measured[code][0]:
         note("search weight: the branch does not reduce the crosstalk at any code tried")
@@ -180,7 +189,7 @@ def weight_search(e, folder, boost):
 
 def clock_search(e, folder, boost, ts):
     """The delay code whose even-slicer clock edge lies nearest t_s modulo one UI."""
-    n_ck = 16
+    n_ck = 22
 
     def one(code):
         deck = clock_deck(e, dict(BASE, b=boost, c=code), n_ck)
@@ -189,12 +198,15 @@ def clock_search(e, folder, boost, ts):
         raw = read_raw(folder / f"{name}.raw")
         t, ck = vec(raw, "time"), vec(raw, "v(ck)")
         edges = crossings(t, ck, e["vdd"] / 2)
-        edges = edges[edges > T0 + 8 * TCK]
-        if edges.size < 3:
+        # the clock lane settles within about 12 cycles of starting (clk_rx's 2 ns input
+        # coupling): the phase is read on the last four edges
+        edges = edges[edges > T0 + 8 * TCK][-4:]
+        if edges.size < 4:
             raise BenchError(f"clock search: no clock at the slicers at delay code {code}")
         periods = np.diff(edges)
-        if abs(np.mean(periods) - TCK) > 5e-12:
-            raise BenchError(f"clock search: clock period {np.mean(periods) * 1e12:.1f} ps at code {code}")
+        if np.max(np.abs(periods - TCK)) > 5e-12:
+            raise BenchError(f"clock search: clock period {np.mean(periods) * 1e12:.1f} ps at code {code}"
+                             " (not settled, or a missing or extra edge)")
         angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - T0) / TCK)))
         return float(angle % (2 * np.pi) / (2 * np.pi) * TCK)
 
