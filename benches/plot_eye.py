@@ -17,7 +17,7 @@ def main(src, dst):
     d = np.load(src)
     t, v, edges, truth = d["t"], d["v"], d["edges"], d["truth"]
     taus = np.arange(-UI, UI, 2e-12)
-    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     for k, edge in enumerate(edges):
         y = np.interp(edge + taus, t, v)
         ax.plot(taus * 1e12, y * 1e3, color="tab:blue" if truth[k] else "tab:red", lw=0.5, alpha=0.5)
