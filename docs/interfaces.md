@@ -33,7 +33,7 @@ Where a first cut changes a level below, the cell's file says so and this page i
 | xt_gm / dfe_tap `itail` | idac `iout` sinks the tail current | |
 | dfe_tap `dp`/`dn` | opposite half's data slicer `q`/`qb` | CMOS; `dp` = 1 pulls summer `outp` down (subtracts h1 x d[k-1]) |
 | slicer `inp`/`inn` | summer `outp`/`outn` | `q` = 1 when (inp - inn) > threshold set by thr_dac |
-| slicer `thp`/`thn` | thr_dac | see cells/thr_dac.sp |
+| slicer `thp`/`thn` | thr_dac | see cells/thr_dac.sp; thr_dac has one port more than the architecture's row, the level's sign `ls` after `l0` (second review of the plan, case 1): `t5..t0 l7..l0 ls thp thn vdd vss` |
 
 The crosstalk branch's sign (which xt_gm output goes to which summer output) is set in
 the lane wiring so that it subtracts the far-end crosstalk.
