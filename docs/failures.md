@@ -104,7 +104,22 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
 - **The deserialiser bench checked one word only:** a loop count read before it was set.
   Fix: a fixed loop count with a test inside; all corners rerun, 50 bits a run.
 
-## Clock receiver
+## Clock path
+- **The delay line's edges were too slow:** the first cut put 8 switched units on each of 16
+  inverters; at slow, code 112, a 625 ps high pulse shrank to 190 ps through the line (the
+  first-edge bench did not show it). Fix: 32 inverters with at most 4 units each; the delay
+  bench measures the second edge and checks ck's high time at codes 0 and 127.
+- **The delay line was not monotonic:** 15-unit segments stepped +6 / -2 ps alternately at
+  segment boundaries at slow, and the first segment was cheaper than the others. Fix:
+  16-unit segments and 4 always-on units at the line's input node.
+- **clk_rx's duty error was 30 ps at tt** with one mirror converter; complementary
+  converters with cross-coupled inverters gave 14 ps at tt and 19 ps at slow. Fix: a second
+  resistor-loaded pair and 5 kohm loads: at most 3.6 ps at every corner.
+- **clk_buf: ck's high time shrank 6-10 ps and ckb lagged 5-7 ps.** Fix: first inverter
+  0.9/1.35 um and the transmission gate's PMOS 1.5 um; skew at most 2 ps.
+- **No operating point at slow_cold** with the clock path in a bench: the switched-off
+  delay-line units float at DC and clk_rx's DC balance point is a saddle. Fix in the
+  benches: `rshunt=1e12` and an initial state for clk_rx's output latch.
 - **The forwarded clock at the slicers drifted by tens of ps over the first 20 ns** of a
   lane simulation: clk_rx's self-referenced input was AC-coupled with a 20 ns time constant
   (40 kohm, 0.49 pF), and its operating point starts with the pad at one level. Fix: 4 kohm,
