@@ -31,10 +31,10 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-# docs/channel.png from the channel fit; docs/eye_tt.png from the last `make lane` run
+# doc/channel.png from the channel fit; doc/eye_tt.png from the last `make lane` run
 plots:
 	$(PYTHON) channel/fit.py --plot
-	$(PYTHON) benches/plot_eye.py build/signoff/dubxcan.sim.lane/spec/lane/tt/eye.npz docs/eye_tt.png
+	$(PYTHON) benches/plot_eye.py build/signoff/dubxcan.sim.lane/spec/lane/tt/eye.npz doc/eye_tt.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 ctle_ac: ctle and xt_shape small-signal response over the boost code
 * Pad and vmid are ideal sources (pad AC 1 V, vmid = vdd/2); ibn from an ideal
-* 20 uA into the 2u/0.5u diode (docs/interfaces.md). Loads are estimates until
+* 20 uA into the 2u/0.5u diode (doc/interfaces.md). Loads are estimates until
 * the summer and xt_gm exist: each ctle output drives the main pair of both
 * summers (2 x 20 fF), each xt_shape output the input pair of the xt_gm in
 * each summer (2 x 20 fF). The cells carry their own wire loads.

@@ -9,7 +9,7 @@ dfe_loop: odd clock edge -> odd data slicer -> dfe_tap -> 90 % of the tap step a
 * largest step), two xt_gm (weight idacs k = 4 at code 32) and the even data and error
 * slicers (real cells, clocked by ck) on its outputs. Its main input is held at CM 0.85 V,
 * zero differential, so the tap step is all that moves the even summer's outputs.
-* ibn as docs/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um diode.
+* ibn as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um diode.
 * Clocks: ck and ckb, 800 MHz CMOS, 30 ps edges; ckb rises at 1.0, 2.25, 3.5, 4.75 ns.
 * Prints: dfe_loop_ps (worse of the two edges: ckb at 50 % to 90 % of the differential
 * tap step at the even summer output), dfe_margin_ps = 625 - dfe_loop_ps, the rise and fall

@@ -1,5 +1,5 @@
 idac transfer: 64 codes at two output voltages, DNL, monotonicity, LSB
-* ibn made as docs/interfaces.md says until bias_gen exists: ideal 20 uA into a
+* ibn made as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a
 * 2/0.5 um diode. Two DACs share it: xa's iout held at 0.65 V (dfe_tap common
 * source), xb's at 0.30 V (xt_gm common source at the slow corners); each DAC's
 * current is read from its holding source while vcode sweeps the 64 codes. k = 1.

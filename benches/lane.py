@@ -117,7 +117,7 @@ def main():
     # --- eye at the even summer output
     vsum = vec(raw, "v(xrx.sume_p)") - vec(raw, "v(xrx.sume_n)")
     height, width, tau = eye_at(t, vsum, edges, truth)
-    # the folded eye's data, for benches/plot_eye.py (docs/eye_tt.png)
+    # the folded eye's data, for benches/plot_eye.py (doc/eye_tt.png)
     sel = (t > edges[0] - UI) & (t < edges[-1] + UI)
     np.savez_compressed(e["dir"] / "eye.npz", t=t[sel], v=vsum[sel], edges=edges, truth=np.array(truth),
                         corner=e["corner"], height=height, width=width, tau=tau)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plots the eye at the even summer output from a lane bench run (its eye.npz).
-Usage: python3 benches/plot_eye.py RUN_FOLDER/eye.npz docs/eye_tt.png
+Usage: python3 benches/plot_eye.py RUN_FOLDER/eye.npz doc/eye_tt.png
 The lane bench (benches/lane.py) writes eye.npz in its run folder, e.g.
 build/signoff/dubxcan.sim.lane/spec/lane/tt/ after `make lane`."""
 import sys

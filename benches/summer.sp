@@ -1,6 +1,6 @@
 summer with its branches: output CM over codes, tau_out, gain, main cursor, tap range, weight
 * One summer with what the lane hangs on it: one dfe_tap and two xt_gm, each tail from an
-* idac. ibn as docs/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
+* idac. ibn as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
 * diode. The ctle and xt_shape outputs are ideal sources at CM 0.85 V. Each summer output
 * carries two slicer inputs (10 fF each, estimate) besides the cell's own wire load.
 * Tap idac k = 1, weight idacs k = 4 (cells/idac.sp). Prints:

@@ -1,7 +1,7 @@
 * bias_gen: R-referenced bias current for the lane's NMOS tails.
 * Ports: ibn vdd vss (architecture order).
 * ibn is the gate (and drain) of the reference diode, sg13_lv_nmos W=2u L=0.5u,
-* carrying IREF = 20 uA at tt (docs/interfaces.md); tails mirror it at L=0.5u.
+* carrying IREF = 20 uA at tt (doc/interfaces.md); tails mirror it at L=0.5u.
 * Core: M1's Vgs is held across R (I = Vgs1/R, 10 uA).  M1 (1/1 um) runs at
 * 10 uA/um, near its zero-temperature-coefficient point, where Vgs moves only
 * with process; rppd moves the same way over the locked corners (ss with wcs,

@@ -5,7 +5,7 @@
 * b2 b1 b0   boost code, binary, MSB first (CMOS, 1 = vdd)
 * cal        1 = both level-shifter inputs on vmid (offset calibration, R5);
 *            the pad keeps its termination, only the ctle input is moved
-* ibn        gate of the lane's NMOS mirror (20 uA in 2u/0.5u, docs/interfaces.md)
+* ibn        gate of the lane's NMOS mirror (20 uA in 2u/0.5u, doc/interfaces.md)
 *
 * Path: input switches -> level shift (+0.3 V at vmid, R2) -> NMOS pair with
 * one tail per side, rppd || switched cap_cmim between the sources -> rppd

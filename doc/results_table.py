@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a sign-off run.
 
-    python3 docs/results_table.py [RUN_FOLDER]      prints the table
-    python3 docs/results_table.py --readme [RUN]    replaces it in README.md
+    python3 doc/results_table.py [RUN_FOLDER]      prints the table
+    python3 doc/results_table.py --readme [RUN]    replaces it in README.md
 
 RUN_FOLDER is the sign-off tool's output of `signoff run signoff/dubxcan.toml`
 (default build/signoff/dubxcan); its spec/values.csv holds each row's figure at each
@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
-START, END = "<!-- results: made by docs/results_table.py -->", "<!-- end of results -->"
+START, END = "<!-- results: made by doc/results_table.py -->", "<!-- end of results -->"
 
 
 def rows():

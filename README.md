@@ -26,7 +26,7 @@ the sign-off run `signoff run signoff/dubxcan.toml` named below the table. "pend
 are on the open list, `signoff/pending`, with their reason and best figure. The rows
 judge schematics: no block is drawn or extracted yet.
 
-<!-- results: made by docs/results_table.py -->
+<!-- results: made by doc/results_table.py -->
 | row | requirement | limit | tt | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|---|
 | prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | <= 0 bits | 0 | 0 | 0 | 0 | met |
@@ -95,11 +95,11 @@ leaves little inter-symbol interference (main cursor 0.93 of DC, channel bench):
 search samples where the first post-cursor is near zero and sets the DFE tap at code 0 at
 every corner; the tap's loop timing is checked on its own (row dfe_loop).
 
-![eye at tt](docs/eye_tt.png)
+![eye at tt](doc/eye_tt.png)
 
-`docs/eye_tt.png`: the even summer output at tt, folded on the even slicer's clock, from
-that run's lane bench (`python3 benches/plot_eye.py RUN/eye.npz docs/eye_tt.png`).
-`docs/channel.png`: loss and crosstalk ratios of both channels (`python3 channel/fit.py --plot`).
+`doc/eye_tt.png`: the even summer output at tt, folded on the even slicer's clock, from
+that run's lane bench (`python3 benches/plot_eye.py RUN/eye.npz doc/eye_tt.png`).
+`doc/channel.png`: loss and crosstalk ratios of both channels (`python3 channel/fit.py --plot`).
 
 ## Set-up and the two commands
 
@@ -130,4 +130,4 @@ corner), plus about as much again for the code search; a whole `signoff run` too
 | `benches/` | plain ngspice decks for the blocks; `lane.py`, `xtalk.py`, `codesearch.py`, `channel.py` |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and `pending`, the open list |
 | `tests/` | unit tests of the benches' code; `tests/cases/` the project's own inputs (PRBS seeds) |
-| `docs/` | interfaces, review table, design failures, plots |
+| `doc/` | interfaces, review table, design failures, plots |
