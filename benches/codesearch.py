@@ -22,7 +22,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lanelib import (UI, TCK, BenchError, frontend_deck, clock_deck, run_ngspice, read_raw,
-                     vec, crossings, prbs7, read_seeds, pwl, note)
+                     vec, crossings, prbs7, read_seeds, pwl, note, mode_boost)
 
 T0 = 1e-9
 PULSE_AT = 12          # index of the isolated bit (baseline before it, 19 bits of tail after it)
@@ -56,8 +56,11 @@ def _parallel(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
-def pulse_search(e, folder):
-    """Returns (boost, t_s absolute, h0, h1, margin) for the best boost code."""
+def pulse_search(e, folder, boosts=None):
+    """Returns (boost, t_s absolute, h0, h1, margin). boosts: the codes to try (default:
+    the long mode's one code, design review N4)."""
+    if boosts is None:
+        boosts = [mode_boost("long")]
     victim = [0] * PULSE_BITS
     victim[PULSE_AT] = 1
     held = pwl([0], T0, TCK, e["vdd"])
@@ -66,9 +69,9 @@ def pulse_search(e, folder):
         deck = frontend_deck(e, codes, victim, HOLD, {"o": held, "e": held}, PULSE_BITS // 2 + 2)
         return _summer_e(folder, f"pulse_b{boost}", deck, T0 + PULSE_BITS * UI)
 
-    waves = _parallel([lambda b=b: one(b) for b in range(8)])
+    waves = _parallel([lambda b=b: one(b) for b in boosts])
     best = None
-    for boost, (t, v) in enumerate(waves):
+    for boost, (t, v) in zip(boosts, waves):
         base_sel = (t > T0 + 4 * UI) & (t < T0 + (PULSE_AT - 2) * UI)
         if not base_sel.any():
             raise BenchError("pulse search: no baseline samples")

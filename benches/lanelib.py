@@ -43,6 +43,16 @@ def env():
             "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
+def mode_boost(mode):
+    """The boost code of a mode ('long' or 'short'), from the logic's package
+    (rtl/dubxcan_pkg.sv): one code per mode at every corner (design review N4)."""
+    text = (ROOT / "rtl/dubxcan_pkg.sv").read_text()
+    match = re.search(r"BOOST_%s\s*=\s*3'd(\d)\s*;" % mode.upper(), text)
+    if not match:
+        raise BenchError(f"rtl/dubxcan_pkg.sv: no BOOST_{mode.upper()} line")
+    return int(match[1])
+
+
 def read_seeds(path=ROOT / "tests/cases/prbs_seeds.txt"):
     seeds = {}
     for line in Path(path).read_text().splitlines():

@@ -52,3 +52,87 @@ the lane wiring so that it subtracts the far-end crosstalk.
 ## Wire loads
 Each cell carries explicit wire-load capacitors on its output ports (ideal `c` elements,
 commented as wire load), until the block is drawn and extracted.
+
+## Logic and model
+The contract between the logic (`rtl/`), the real-number model (`model/`) and the benches
+that measure the model's parameters (`benches/`). Fixed before either was written.
+
+### Modes
+`rtl/dubxcan_pkg.sv` holds the one boost code of each mode (design review N4): the mode
+register selects it, and every bench takes it from there (benches read the
+`BOOST_LONG` / `BOOST_SHORT` lines of that file; no bench chooses a boost).
+
+| mode  | channel    | boost code |
+|-------|------------|------------|
+| long  | chan_long  | 5          |
+| short | chan_short | 1          |
+
+### Clocks and reset
+| signal      | what                                                                 |
+|-------------|----------------------------------------------------------------------|
+| `clk`       | the logic's common 100 MHz: the clock lane's own ÷8, before the delay lines |
+| `rst_n`     | active low, asserted asynchronously, released synchronously to `clk` |
+| `ck200[i]`  | lane i's ck200 from its own clk_div (after its delay line): 200 MHz, phase unknown to `clk` |
+
+### Per-lane buses
+Buses of eight lanes are flat: lane i's field of width W is `bus[i*W +: W]`.
+
+From each lane (launched by rising `ck200[i]`, read by the logic on the next rising edge):
+
+| port        | width | meaning                                                            |
+|-------------|-------|--------------------------------------------------------------------|
+| `rx_qe`     | 4     | even half's word: bit 3 the oldest even bit, bit 0 the newest      |
+| `rx_qee`    | 1     | even error slicer's decision at the same sampling edge as `rx_qe[0]` |
+| `rx_qo`     | 4     | odd half's word, same order                                        |
+| `rx_qoe`    | 1     | odd error slicer's decision at `rx_qo[0]`'s edge                   |
+
+Line order within the 8 bits of one ck200 word is either e3 o3 e2 o2 e1 o1 e0 o0 or
+o3 e3 o2 e2 o1 e1 o0 e0 (oldest first); which one depends on the sampling phase and is
+found by the checker (alignment). A decision is 1 when the summer output (p - n) exceeds
+the slicer's threshold.
+
+To each lane (registered in `ck200[i]`'s domain; a lane's codes change only there):
+
+| port        | width | meaning                                                            |
+|-------------|-------|--------------------------------------------------------------------|
+| `boost`     | 3     | ctle and xt_shape boost code (the mode's)                          |
+| `cal`       | 1     | 1: ctle input on vmid (offset calibration)                         |
+| `wgt`       | 6     | crosstalk weight code, unsigned (all four xt_gm tails)             |
+| `tap`       | 6     | DFE tap magnitude code (both dfe_tap tails)                        |
+| `tap_s`     | 1     | DFE tap sign: 0 subtracts +tap x d[k-1] (cancels h1 > 0), 1 adds it (cancels h1 < 0) |
+| `dly`       | 7     | delay-line code, binary; moves one LSB per ck200 cycle             |
+| `trim_de`   | 6     | even data slicer trim, two's complement -32..31                    |
+| `trim_ee`   | 6     | even error slicer trim                                             |
+| `trim_do`   | 6     | odd data slicer trim                                               |
+| `trim_eo`   | 6     | odd error slicer trim                                              |
+| `lvl`       | 8     | error slicers' level magnitude, unsigned (shared by both halves)   |
+| `lvl_se`    | 1     | even error slicer's level sign, 1 = negative                       |
+| `lvl_so`    | 1     | odd error slicer's level sign                                      |
+
+Threshold of a slicer, input-referred: `trim x LSB_T + (ls ? -1 : +1) x lvl x LSB_L`
+(cells/thr_dac.sp); data slicers take trim only.
+
+To the model's transmitters (in `clk`'s domain): `tx_word` (16 bits a lane a `clk` cycle,
+bit 15 sent first), each lane's PRBS7 (x^7 + x^6 + 1) from its own seed.
+
+### The model's parameters
+One text file per corner and channel, written by the measuring bench and read by the
+model at time 0 (`+params=FILE`); `#` starts a comment; a line is a key and its values.
+
+| key              | values                | meaning                                          |
+|------------------|-----------------------|--------------------------------------------------|
+| `corner`         | name                  | the corner the numbers were measured at          |
+| `channel`        | long / short          |                                                  |
+| `boost`          | code                  | the boost code the pulses were measured at       |
+| `ui_ps`          | 625                   |                                                  |
+| `grid_ps`        | step                  | time step of every pulse below                   |
+| `npts`           | n                     | points in each pulse                             |
+| `pulse D`        | n values, V           | even summer output (p - n) for a one-bit 1 on conductor offset D (-2..2; 0 the victim) against all-zero, weight and tap at code 0; t = 0 at the bit's launch edge of the TX clock |
+| `branch D`       | n values, V           | the change of that pulse from weight code 0 to weight code 32 |
+| `wlaw`           | 64 values             | the branch's gain at each weight code over its gain at code 32 |
+| `tap_v`          | 64 values, V          | summer step (p - n) when the opposite decision goes 0 to 1, at each tap code, settled, tap_s = 0 |
+| `tap_settle`     | fraction              | share of the settled tap step reached at the sampling instant |
+| `lsb_trim_v`     | V                     | trim LSB, input-referred                         |
+| `lsb_level_v`    | V                     | level LSB, input-referred                        |
+| `dly_ps`         | 128 values, ps        | even slicer's sampling instant at each delay code, from the TX clock's launch edge (clock lane, clk_rx, delay line, clk_buf and the StrongARM's own sampling delay) |
+| `odd_ps`         | ps                    | odd slicer's sampling instant after the even one (about one UI) |
