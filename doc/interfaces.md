@@ -136,3 +136,33 @@ model at time 0 (`+params=FILE`); `#` starts a comment; a line is a key and its 
 | `lsb_level_v`    | V                     | level LSB, input-referred                        |
 | `dly_ps`         | 128 values, ps        | even slicer's sampling instant at each delay code, from the TX clock's launch edge (clock lane, clk_rx, delay line, clk_buf and the StrongARM's own sampling delay) |
 | `odd_ps`         | ps                    | odd slicer's sampling instant after the even one (about one UI) |
+
+### The logic's top (`rtl/dubxcan_logic.sv`)
+```
+module dubxcan_logic #(parameter int N = 8) (
+  input  logic            clk, rst_n,
+  // APB (clk domain): 12-bit byte address, 32-bit data
+  input  logic            psel, penable, pwrite,
+  input  logic [11:0]     paddr,
+  input  logic [31:0]     pwdata,
+  output logic [31:0]     prdata,
+  output logic            pready, pslverr,
+  // lanes
+  input  logic [N-1:0]    ck200,
+  input  logic [N*4-1:0]  rx_qe, rx_qo,
+  input  logic [N-1:0]    rx_qee, rx_qoe,
+  output logic [N*3-1:0]  boost,
+  output logic [N-1:0]    cal, tap_s, lvl_se, lvl_so,
+  output logic [N*6-1:0]  wgt, tap, trim_de, trim_ee, trim_do, trim_eo,
+  output logic [N*7-1:0]  dly,
+  output logic [N*8-1:0]  lvl,
+  output logic [N*16-1:0] tx_word,
+  output logic            irq            // training done or a flag raised
+);
+```
+
+### The model's top (`model/link_model.sv`)
+The same lane buses, mirrored: it takes `clk`, `rst_n`, `tx_word` and every code bus, and
+gives `ck200`, `rx_qe`, `rx_qo`, `rx_qee`, `rx_qoe`. Plusargs: `+params=FILE` (above),
+`+cases=FILE` (per-lane test conditions: slicer and front-end offsets, a dead lane, a
+coupling scale; `tests/cases/`), `+seed=N` (noise).
