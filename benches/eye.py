@@ -1,0 +1,137 @@
+# ============================================================================
+# eye -- the lane benches' measurements of a waveform
+# ============================================================================
+import numpy as np
+
+from lanelib import UI, BenchError, sample
+
+
+# ---- checks on the inputs -----------------------------------------------------
+
+def _wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise BenchError(f"waveform: time and value differ in shape ({t.shape} against {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("waveform: not a number in the time or value vector")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("waveform: time does not rise")
+    return t, v
+
+
+def _bits(truth, n):
+    truth = np.asarray(truth)
+    if truth.shape != (n,):
+        raise BenchError(f"eye: {truth.size} bits for {n} sampling instants")
+    if not np.all((truth == 0) | (truth == 1)):
+        raise BenchError("eye: a bit that is neither 0 nor 1")
+    ones = truth == 1
+    if ones.all() or (~ones).all():
+        raise BenchError("eye: the compared bits are all one value")
+    return ones
+
+
+# ---- vertical and horizontal eye -----------------------------------------------
+
+def opening(t, v, times, truth):
+    """min(v | bit 1) - max(v | bit 0) at the given instants (V; negative when closed)."""
+    t, v = _wave(t, v)
+    times = np.asarray(times, dtype=float)
+    ones = _bits(truth, times.size)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise BenchError("eye: a sampling instant lies outside the waveform")
+    s = sample(t, v, times)
+    return float(s[ones].min() - s[~ones].max())
+
+
+def eye_at(t, v, edges, truth, threshold=0.0, step=2e-12):
+    """Eye of v folded on the sampling edges, phases tau in [-UI, +UI].
+    height  the largest opening min(v|1) - max(v|0) over tau (V)
+    width   the contiguous span of tau around the best phase over which the fixed threshold
+            separates the bits: min(v|1) > threshold > max(v|0) (s); 0 if it never does
+    tau     the phase of the largest opening (s, from the edges)"""
+    t, v = _wave(t, v)
+    edges = np.asarray(edges, dtype=float)
+    ones = _bits(truth, edges.size)
+    if edges.min() - UI < t[0] or edges.max() + UI > t[-1]:
+        raise BenchError("eye: the phase scan runs off the waveform")
+    taus = np.arange(-UI, UI + step / 2, step)
+    low1 = np.empty(taus.size)
+    high0 = np.empty(taus.size)
+    for k, tau in enumerate(taus):
+        s = sample(t, v, edges + tau)
+        low1[k] = s[ones].min()
+        high0[k] = s[~ones].max()
+    gap = low1 - high0
+    best = int(np.argmax(gap))
+    inside = (low1 > threshold) & (high0 < threshold)
+    centre = best if inside[best] else None
+    if centre is None and inside.any():
+        centre = int(np.flatnonzero(inside)[np.argmin(np.abs(np.flatnonzero(inside) - best))])
+    width = 0.0
+    if centre is not None:
+        lo = hi = centre
+        while lo > 0 and inside[lo - 1]:
+            lo -= 1
+        while hi < taus.size - 1 and inside[hi + 1]:
+            hi += 1
+        width = (hi - lo) * step
+    return float(gap[best]), float(width), float(taus[best])
+
+
+def p2p(v):
+    v = np.asarray(v, dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise BenchError("peak-to-peak: empty or not-a-number waveform")
+    return float(v.max() - v.min())
+
+
+# ---- error slicers against their level ---------------------------------------------
+
+def error_slicer_misses(y, data, err, level_v, band_v):
+    """Error decisions that contradict the summer voltage at their instant. The error
+    slicer compares y with +level on data ones and -level on zeros
+    (the level's sign follows the data: `level_v` is the magnitude). Decisions whose y
+    lies within band_v of the threshold are not judged. Returns (judged, misses)."""
+    y = np.asarray(y, dtype=float)
+    data = np.asarray(data)
+    err = np.asarray(err)
+    if not (y.shape == data.shape == err.shape) or y.size == 0:
+        raise BenchError("error slicer check: samples, data and error bits differ in length")
+    thr = np.where(data == 1, level_v, -level_v)
+    judged = np.abs(y - thr) > band_v
+    expect = y > thr
+    misses = judged & (expect != (err == 1))
+    return int(judged.sum()), int(misses.sum())
+
+
+# ---- model against transistors -----------------------------------------------------
+
+def model_error_pct(model_v, lane_v):
+    """|model - transistors| over the transistors' figure, per cent."""
+    if not (np.isfinite(model_v) and np.isfinite(lane_v)):
+        raise BenchError("model agreement: a figure is not a number")
+    if lane_v <= 0:
+        raise BenchError(f"model agreement: the transistor lane's eye is closed ({lane_v * 1e3:.1f} mV)")
+    return float(abs(model_v - lane_v) / lane_v * 100.0)
+
+
+# ---- energy ----------------------------------------------------------------------
+
+def energy_per_bit(t, currents, vdd, lo, hi, bits, shared=()):
+    """Energy per bit over [lo, hi] from supply currents {name: i(t)} at vdd; the
+    currents named in `shared` count one eighth (the clock lane serves eight lanes).
+    Returns (J per bit, {name: J per bit})."""
+    t = np.asarray(t, dtype=float)
+    if bits <= 0 or hi <= lo or lo < t[0] or hi > t[-1]:
+        raise BenchError("energy: the window lies outside the simulation or holds no bits")
+    sel = (t >= lo) & (t <= hi)
+    parts = {}
+    for name, i in currents.items():
+        _, i = _wave(t, i)
+        joules = vdd * np.trapezoid(i[sel], t[sel])
+        if name in shared:
+            joules /= 8
+        parts[name] = joules / bits
+    return float(sum(parts.values())), parts

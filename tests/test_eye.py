@@ -1,0 +1,128 @@
+# ============================================================================
+# test_eye -- the lane benches' measurements on signals with known answers
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import eye  # noqa: E402
+import lanelib  # noqa: E402
+
+UI = lanelib.UI
+
+
+# ---- a synthetic NRZ with straight edges: known height and widths -----------------
+
+def nrz(bits, offset=0.0, amp=1.0, dt=1e-12):
+    """+-amp at each bit's centre (k + 1/2) UI, straight lines between centres."""
+    centres = (np.arange(len(bits)) + 0.5) * UI
+    t = np.arange(0.0, len(bits) * UI, dt)
+    v = np.interp(t, centres, amp * (2 * np.array(bits) - 1)) + offset
+    return t, v, centres
+
+
+BITS = lanelib.prbs7(127, 160)
+SEL = slice(4, 150)
+
+
+def test_height_width_and_phase_of_a_known_eye():
+    t, v, centres = nrz(BITS)
+    h, w, tau = eye.eye_at(t, v, centres[SEL], BITS[SEL])
+    assert h == pytest.approx(2.0, abs=0.01)           # +-1 V: a factor of 2 fails here
+    assert w == pytest.approx(UI, abs=5e-12)            # straight edges cross 0 half a UI out
+    assert abs(tau) <= 2e-12
+
+
+def test_width_is_taken_at_a_fixed_threshold():
+    t, v, centres = nrz(BITS, offset=0.5)              # zeros at -0.5 V, ones at +1.5 V
+    h, w, _ = eye.eye_at(t, v, centres[SEL], BITS[SEL], threshold=0.0)
+    assert h == pytest.approx(2.0, abs=0.01)           # the height does not move
+    assert w == pytest.approx(UI / 2, abs=5e-12)       # a floating midpoint would give 1 UI
+    _, w_mid, _ = eye.eye_at(t, v, centres[SEL], BITS[SEL], threshold=0.5)
+    assert w_mid == pytest.approx(UI, abs=5e-12)
+
+
+def test_a_shifted_truth_moves_the_phase_or_closes_the_eye():
+    t, v, centres = nrz(BITS)
+    late = BITS[SEL.start + 1:SEL.stop + 1]              # truth one bit late: the scan finds it one UI out
+    h, _, tau = eye.eye_at(t, v, centres[SEL], late)
+    assert tau == pytest.approx(UI, abs=2e-12) and h == pytest.approx(2.0, abs=0.01)
+    wrong = BITS[SEL.start + 2:SEL.stop + 2]             # two bits late: beyond the scan, closed
+    h, w, _ = eye.eye_at(t, v, centres[SEL], wrong)
+    assert h < 0 and w == 0.0
+
+
+def test_opening_at_instants():
+    t, v, centres = nrz(BITS, amp=0.2)
+    assert eye.opening(t, v, centres[SEL], BITS[SEL]) == pytest.approx(0.4, abs=1e-3)
+    assert eye.opening(t, -v, centres[SEL], BITS[SEL]) == pytest.approx(-0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short_truth", "one_value", "outside", "not_bits"])
+def test_garbled_inputs_fail(bad):
+    t, v, centres = nrz(BITS)
+    edges, truth = centres[SEL], list(BITS[SEL])
+    if bad == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif bad == "short_truth":
+        truth = truth[:-1]
+    elif bad == "one_value":
+        truth = [1] * len(truth)
+    elif bad == "outside":
+        edges = edges + 10 * UI
+    elif bad == "not_bits":
+        truth[3] = 2
+    with pytest.raises(lanelib.BenchError):
+        eye.eye_at(t, v, edges, truth)
+
+
+# ---- peak-to-peak ---------------------------------------------------------------------
+
+def test_p2p():
+    assert eye.p2p([0.1, -0.3, 0.2]) == pytest.approx(0.5)
+    with pytest.raises(lanelib.BenchError):
+        eye.p2p([])
+    with pytest.raises(lanelib.BenchError):
+        eye.p2p([0.0, np.nan])
+
+
+# ---- error slicers -----------------------------------------------------------------
+
+def test_error_slicer_misses_count_both_signs():
+    y = np.array([0.40, 0.20, -0.40, -0.20, 0.305])
+    data = np.array([1, 1, 0, 0, 1])
+    level = 0.30
+    right = np.array([1, 0, 0, 1, 0])                   # y > +level on ones, y > -level on zeros
+    assert eye.error_slicer_misses(y, data, right, level, 0.01) == (4, 0)   # 0.305 is in the band
+    wrong = 1 - right
+    assert eye.error_slicer_misses(y, data, wrong, level, 0.01) == (4, 4)
+    with pytest.raises(lanelib.BenchError):
+        eye.error_slicer_misses(y, data[:-1], right, level, 0.01)
+
+
+# ---- model agreement and energy --------------------------------------------------------
+
+def test_model_error_in_both_orders():
+    assert eye.model_error_pct(0.110, 0.100) == pytest.approx(10.0)
+    assert eye.model_error_pct(0.090, 0.100) == pytest.approx(10.0)
+    assert eye.model_error_pct(0.100, 0.050) == pytest.approx(100.0)   # not 50: over the transistors'
+    with pytest.raises(lanelib.BenchError):
+        eye.model_error_pct(0.1, -0.01)
+    with pytest.raises(lanelib.BenchError):
+        eye.model_error_pct(float("nan"), 0.1)
+
+
+def test_energy_per_bit_with_a_shared_clock_lane():
+    t = np.linspace(0, 20e-9, 2001)
+    one_ma = np.full(t.size, 1e-3)
+    total, parts = eye.energy_per_bit(t, {"lane": one_ma, "clock": one_ma}, 1.2, 5e-9, 15e-9, 16,
+                                      shared=("clock",))
+    assert parts["lane"] == pytest.approx(1.2 * 1e-3 * 10e-9 / 16)
+    assert parts["clock"] == pytest.approx(parts["lane"] / 8)
+    assert total == pytest.approx(parts["lane"] * 9 / 8)
+    with pytest.raises(lanelib.BenchError):
+        eye.energy_per_bit(t, {"lane": one_ma}, 1.2, 5e-9, 25e-9, 16)
