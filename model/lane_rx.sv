@@ -6,7 +6,7 @@
 //
 //   y(t_s) = sum_D sum_n (x_{I+D}[n] - 1/2) * ( c_D pulse_D(t_s - n UI)
 //                                              + wlaw[wgt] b_D branch_D(t_s - n UI) )
-//            - sgn * tap_v[tap] * tap_settle * (d[k-1] - 1/2)
+//            + sgn * tap_v[tap] * tap_settle * (d[k-1] - 1/2)
 //            + frontend + pad + noise
 //
 // The pulses are measured against all-zero and the summer is symmetric, so the
@@ -125,7 +125,7 @@ module lane_rx #(parameter int I = 0) (
     if (cal) return off_fe[I];
     y   = dead[I] ? 0.0 : signal_at(t, wlaw[wgt]);
     sgn = tap_s ? -1.0 : 1.0;
-    y  -= sgn * tap_v[tap] * tap_settle * (real'(dprev) - 0.5);
+    y  += sgn * tap_v[tap] * tap_settle * (real'(dprev) - 0.5);
     return y + off_fe[I] + off_pad[I];
   endfunction
 

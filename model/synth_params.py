@@ -110,7 +110,8 @@ def write(channel, path):
         for d in (-2, -1, 0, 1, 2):
             lines.append(f"{kind} {d} " + " ".join(f"{x:.6e}" for x in r[(kind, d)]))
     lines.append("wlaw " + " ".join(f"{wlaw(k):.5f}" for k in range(64)))
-    lines.append("tap_v " + " ".join(f"{TAP_LSB_V * k:.6e}" for k in range(64)))
+    # the summer's step (p - n) as the opposite decision goes 0 -> 1: dp = 1 pulls outp down
+    lines.append("tap_v " + " ".join(f"{-TAP_LSB_V * k + 0.0:.6e}" for k in range(64)))
     lines.append(f"tap_settle  {TAP_SETTLE}")
     lines.append(f"lsb_trim_v  {LSB_TRIM_V}")
     lines.append(f"lsb_level_v {LSB_LEVEL_V}")

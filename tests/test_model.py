@@ -313,7 +313,7 @@ def reference_rows(e, p, lane, coupling=1.0, offset=0.0):
                 tr = e["t_ps"] + taus + k * ui
                 live = (tr >= 0) & (tr < (v.size - 1) * g)
                 y += (bit(nl - k + SHIFT * (j - lane)) - 0.5) * live * np.interp(tr / g, np.arange(v.size), v)
-        out[r] = y - tap * (bit(nl - k_c - 1) - 0.5) + offset
+        out[r] = y + tap * (bit(nl - k_c - 1) - 0.5) + offset
     return out
 
 
@@ -344,7 +344,7 @@ def test_model_offsets_coupling_and_dead_lane(model):
     # the dead lane: no signal, only its tap on its own decisions
     e6 = budget.read_eye(out["eye_files"][6])
     assert np.ptp(e6["y"], axis=1).max() < 1e-9
-    assert np.abs(e6["y"]).max() <= p["tap_v"][6] * p["tap_settle"] / 2 + 1e-6
+    assert np.abs(e6["y"]).max() <= abs(p["tap_v"][6]) * p["tap_settle"] / 2 + 1e-6
 
 
 def test_model_noise_is_seeded(model):
@@ -364,7 +364,7 @@ def test_model_noise_is_seeded(model):
     lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("branch 2")),
     lambda t: t + "tap_settle 0.5\n",
     lambda t: t + "extra_key 1\n",
-    lambda t: t.replace("tap_v 0.000000e+00 1.800000e-03", "tap_v 0.000000e+00 1.8O0000e-03"),
+    lambda t: t.replace("tap_v 0.000000e+00 -1.800000e-03", "tap_v 0.000000e+00 -1.8O0000e-03"),
 ])
 def test_model_refuses_garbled_parameters(model, damage):
     bad = model["base"] / "bad_params.txt"
