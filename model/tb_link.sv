@@ -111,7 +111,8 @@ module tb_link;
     logic [N-1:0] seen;
     bit           done_seen;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0;
-    rst_n = 1'b0;
+    rst_n = 1'b1;
+    #1000 rst_n = 1'b0;                       // falls after time 0: every flop sees it
     if (!$value$plusargs("mode=%s", mode_s))   mode_s = "long";
     if (mode_s != "long" && mode_s != "short") $fatal(1, "tb: +mode=%s, needs long or short", mode_s);
     if (!$value$plusargs("lanes=%h", lanes))   lanes  = 32'hFF;
