@@ -28,7 +28,7 @@ T0 = 1e-9
 PULSE_AT = 12          # index of the isolated bit (baseline before it, 19 bits of tail after it)
 PULSE_BITS = 32
 HOLD = {name: [0] * 400 for name in ("far_left", "near_left", "near_right", "far_right")}
-BASE = {"b": 4, "cal": 0, "w": 0, "h": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo": 0,
+BASE = {"b": 4, "cal": 0, "w": 0, "h": 0, "hs": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo": 0,
         "l": 0, "lse": 0, "lso": 0}
 T_CQ = 200e-12         # slicer clock-to-q assumed when the tap search toggles the decision
 LEVEL_LSB = 1.25e-3    # nominal error-level LSB of thr_dac (cells/thr_dac.sp)

@@ -111,7 +111,7 @@ def bits_of(code, width):
 
 
 # The lane_rx code ports, in order, with their widths (lane/lane.sp).
-CODE_PORTS = [("b", 3), ("cal", 1), ("w", 6), ("h", 6), ("c", 7),
+CODE_PORTS = [("b", 3), ("cal", 1), ("w", 6), ("h", 6), ("hs", 1), ("c", 7),
               ("de", 6), ("ee", 6), ("do", 6), ("eo", 6), ("l", 8), ("lse", 1), ("lso", 1)]
 
 
@@ -346,7 +346,7 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
               # the slicers' input load on each summer output (two slicers)
               "csep sume_p 0 20f", "csen sume_n 0 20f", "csop sumo_p 0 20f", "cson sumo_n 0 20f"]
     nets = []
-    for name, width in [("b", 3), ("cal", 1), ("w", 6), ("h", 6)]:
+    for name, width in [("b", 3), ("cal", 1), ("w", 6), ("h", 6), ("hs", 1)]:
         for k, bit in zip(reversed(range(width)), bits_of(fe[name], width)):
             net = f"k_{name}{k}" if width > 1 else f"k_{name}"
             nets.append(net)

@@ -61,7 +61,7 @@ bw1 w1 0 v = {vdd}*(floor((v(wc)+0.5)/2) - 2*floor((v(wc)+0.5)/4))
 bw0 w0 0 v = {vdd}*(floor((v(wc)+0.5)/1) - 2*floor((v(wc)+0.5)/2))
 * the cells
 xs inp inn outp outn ibn vdds 0 summer
-xtap dp dn outp outn ttail vdd 0 dfe_tap
+xtap dp dn 0 outp outn ttail vdd 0 dfe_tap
 xgl xp xn outp outn tl vdd 0 xt_gm
 xgr xc xc outp outn tr vdd 0 xt_gm
 xit t5 t4 t3 t2 t1 t0 ibn ttail vdd 0 idac

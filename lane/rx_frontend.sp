@@ -13,10 +13,10 @@
 *   vmid        the termination's mid-rail (out, for probing)
 *   b2..b0      boost code (ctle and both shapers)   cal  ctle input to vmid
 *   w5..w0      crosstalk weight code (all four xt_gm tails)
-*   h5..h0      DFE tap code (both taps)
+*   h5..h0      DFE tap code (both taps)   hs  its sign: 0 cancels h1 > 0, 1 cancels h1 < 0
 *   ibn         bias from bias_gen
 .subckt rx_frontend pad padl padr dfe_e dfe_eb dfe_o dfe_ob sume_p sume_n sumo_p sumo_n vmid
-+ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 ibn vdd vss
++ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 hs ibn vdd vss
 vi_term vdd vdd_term 0
 vi_ctle vdd vdd_ctle 0
 vi_xts  vdd vdd_xts 0
@@ -32,12 +32,12 @@ xxsr padr vmid xrp xrn b2 b1 b0 ibn vdd_xts vss xt_shape
 xsume ctp ctn sume_p sume_n ibn vdd_sume vss summer
 xgel xlp xln sume_n sume_p tel vdd_sume vss xt_gm
 xger xrp xrn sume_n sume_p ter vdd_sume vss xt_gm
-xtpe dfe_o dfe_ob sume_p sume_n tte vdd_sume vss dfe_tap
+xtpe dfe_o dfe_ob hs sume_p sume_n tte vdd_sume vss dfe_tap
 * odd half
 xsumo ctp ctn sumo_p sumo_n ibn vdd_sumo vss summer
 xgol xlp xln sumo_n sumo_p tol vdd_sumo vss xt_gm
 xgor xrp xrn sumo_n sumo_p tor vdd_sumo vss xt_gm
-xtpo dfe_e dfe_eb sumo_p sumo_n tto vdd_sumo vss dfe_tap
+xtpo dfe_e dfe_eb hs sumo_p sumo_n tto vdd_sumo vss dfe_tap
 * tails: four weight DACs (k=4 units a code: xt_shape gives about 0.28 of the ctle, so
 * the weight needs four times the tap's current, cells/idac.sp), two tap DACs (k=1)
 xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac k=4

@@ -1,5 +1,6 @@
 """Unit tests of the lane benches' own code (PRBS, alignment, codes, raw reader). The
 sign-off tool's checks are not tested here."""
+import re
 import sys
 from pathlib import Path
 
@@ -50,12 +51,13 @@ def test_align_finds_offset_and_counts_errors():
 
 
 def test_codes_become_msb_first_sources():
-    codes = dict(b=5, cal=0, w=63, h=1, c=64, de=lanelib.signed6(-1), ee=0, do=0, eo=0, l=255,
+    codes = dict(b=5, cal=0, w=63, h=1, hs=1, c=64, de=lanelib.signed6(-1), ee=0, do=0, eo=0, l=255,
                  lse=1, lso=0)
     nets, lines = lanelib.code_nets(codes)
     assert nets[:3] == ["k_b2", "k_b1", "k_b0"]
     assert lines[0].endswith("{vdd}") and lines[1].endswith(" 0") and lines[2].endswith("{vdd}")
-    assert len(nets) == 3 + 1 + 6 + 6 + 7 + 24 + 8 + 2
+    assert len(nets) == 3 + 1 + 6 + 6 + 1 + 7 + 24 + 8 + 2
+    assert nets[16] == "k_hs" and lines[16].endswith("{vdd}")
     with pytest.raises(lanelib.BenchError):
         lanelib.code_nets(dict(codes, w=64))
     with pytest.raises(lanelib.BenchError):
@@ -101,3 +103,20 @@ def test_split_pairs_puts_the_stream_on_the_line_in_order():
     for k in range(10):          # tx_mux2: the odd bit of a launched pair leaves first
         line += [d_o[k], d_e[k]]
     assert line == stream
+
+
+def test_bench_seeds_are_the_logic_lanes_1_to_5():
+    pkg = (lanelib.ROOT / "rtl/dubxcan_pkg.sv").read_text()
+    seed0 = int(re.search(r"PRBS_SEED0 = 7'h([0-9A-Fa-f]+);", pkg)[1], 16)
+    step = int(re.search(r"PRBS_STEP  = (\d+);", pkg)[1])
+    ref = lanelib.prbs7(seed0, 127 * 2)
+    seeds = lanelib.read_seeds()
+    for name, lane in (("far_left", 1), ("near_left", 2), ("victim", 3), ("near_right", 4), ("far_right", 5)):
+        k = step * lane % 127
+        assert lanelib.prbs7(seeds[name], 127) == ref[k:k + 127], name
+
+
+def test_mode_boost_reads_the_package():
+    assert 0 <= lanelib.mode_boost("long") <= 7 and 0 <= lanelib.mode_boost("short") <= 7
+    with pytest.raises(lanelib.BenchError):
+        lanelib.mode_boost("nokit")

@@ -31,7 +31,7 @@ Where a first cut changes a level below, the cell's file says so and this page i
 | summer `inp`/`inn` | ctle `outp`/`outn` | |
 | summer `outp`/`outn` | summer load; xt_gm and dfe_tap add currents here | differential, CM 0.75 V; `outp` rises with the pad |
 | xt_gm / dfe_tap `itail` | idac `iout` sinks the tail current | |
-| dfe_tap `dp`/`dn` | opposite half's data slicer `q`/`qb` | CMOS; `dp` = 1 pulls summer `outp` down (subtracts h1 x d[k-1]) |
+| dfe_tap `dp`/`dn` | opposite half's data slicer `q`/`qb` | CMOS; with `s` = 0, `dp` = 1 pulls summer `outp` down (subtracts h1 x d[k-1], h1 > 0); with `s` = 1 it pulls `outn` down (h1 < 0). dfe_tap has one port more than the architecture's row, the sign `s` after `dn` (design review N3): `dp dn s outp outn itail vdd vss` |
 | slicer `inp`/`inn` | summer `outp`/`outn` | `q` = 1 when (inp - inn) > threshold set by thr_dac |
 | slicer `thp`/`thn` | thr_dac | see cells/thr_dac.sp; thr_dac has one port more than the architecture's row, the level's sign `ls` after `l0` (second review of the plan, case 1): `t5..t0 l7..l0 ls thp thn vdd vss` |
 
