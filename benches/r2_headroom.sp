@@ -1,17 +1,26 @@
 r2_headroom: saturation margin of every pad-facing pair (design review R2)
-* Operating points with the pad at vmid - 0.2 V and vmid + 0.2 V (vmid = vdd/2,
-* pad low 0.37 V at 1.14 V), boost code 4, cal = 0. For each input and tail
-* device: Vds - Vdsat, with Vdsat the PSP operating-point value vdss read as
-* @n.<instance path>.nsg13_lv_nmos[vdss] (schematic netlists; an extracted
-* netlist renames devices, and this bench then needs the extractor's names).
-* Devices: ctle xm1 xm2 (inputs) xmt1 xmt2 (tails); xt_shape stage 1 (the
-* pad-facing pair) xm1 xm2 xmt1 xmt2. xt_shape's second pair (fed by stage 1,
-* not by the pad) is reported apart as xt_stage2_min_mv. clk_rx: not in this
-* bench yet (cells/clk_rx.sp did not exist when it was written).
+* ============================================================================
+* r2_headroom -- saturation margin of every pad-facing pair (design review R2)
+* ============================================================================
+* Operating points with the pad at vmid - E and vmid + E, E = 0.27 x vdd, the
+* long mode's boost code 5, cal = 0. E bounds the receive pad's level at the
+* bit centres on either channel with all four neighbours toggling: a 140-bit
+* front-end run (chan_short and chan_long, mode codes, tt / slow_cold / fast)
+* gave at most 0.262 x vdd at fast on chan_short (0.33 V of 1.26 V), 0.254 x
+* vdd at slow_cold, 0.24 x vdd on chan_long; edge overshoot with crosstalk
+* reaches 0.31 x vdd for under 100 ps and is not an operating point.
+* For each input and tail device: Vds - Vdsat, Vdsat the PSP operating-point
+* value vdss, read as @n.<instance path>.nsg13_lv_nmos[vdss] (schematic
+* netlists; an extracted netlist renames devices).
+* Devices: ctle xm1 xm2 (inputs) xmt1 xmt2 (tails); xt_shape's first stage
+* (the pad-facing pair) xm1 xm2 xmt1 xmt2. xt_shape's second pair and
+* its tails (fed by stage 1, not by the pad) are reported apart as
+* xt_stage2_min_mv. clk_rx has its own bench (r2_clk).
 * Prints:
 *   worst_vds_minus_vdsat_mv  the least margin over those devices and levels
 *   ctle_min_mv, xt_min_mv    the same per cell
-*   xt_stage2_min_mv          xt_shape's second pair and tails
+*   xt_stage2_min_mv          xt_shape's second stage
+*   excursion_v               E at this corner
 * and names the worst device in an echo line without '='.
 .include cells/ctle.sp
 .include cells/xt_shape.sp
@@ -23,7 +32,7 @@ vmid vm   0 {vdd/2}
 vpad pad  0 dc {vdd/2}
 vb2  b2   0 {vdd}
 vb1  b1   0 dc 0
-vb0  b0   0 dc 0
+vb0  b0   0 {vdd}
 vcal cal  0 dc 0
 xc  pad vm cop con b2 b1 b0 cal ibn vdd 0 ctle
 clcp cop 0 40f
@@ -36,8 +45,10 @@ clxn xon 0 40f
 set num_threads=1
 op
 let vmv = v(vm)
-let lo = vmv - 0.2
-let hi = vmv + 0.2
+let exc = 0.27 * v(vdd)
+echo "excursion_v = $&exc"
+let lo = vmv - exc
+let hi = vmv + exc
 set lot = "$&lo"
 set hit = "$&hi"
 set worst = 1000
