@@ -1,21 +1,35 @@
-# dubxcan: the main job and the tests. Both need ngspice, the IHP SG13G2 kit under
-# $PDK_ROOT and the sign-off tool `signoff` on PATH.
-PYTHON ?= python3
-CONFIG  = signoff/dubxcan.toml
+# ============================================================================
+# dubxcan -- the main job, the tests, and the longer sweeps
+# ============================================================================
+# Needs ngspice, Verilator, Icarus, the IHP SG13G2 kit under $PDK_ROOT and the sign-off
+# tool `signoff` on PATH.
+PYTHON  ?= python3
+CONFIG   = signoff/dubxcan.toml
+CROSSED  = signoff/crossed.toml
+BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slicer duty \
+           txmux clkdiv deser dlystep
+CROSSED_CORNERS = ss_cold_high,ff_hot_low,ss_fast_rc,ff_slow_rc
 
-.PHONY: all setup lane test unit signoff pending plots clean
+.PHONY: all setup lane model logic test unit signoff pending crossed plots clean
 
 all: lane
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# The main job: the transistor lane at tt on the long channel, codes from the search.
+# ---- the main job: train on the model, then the transistor lane at tt ------------------
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
-# The tests, as CI runs them: the benches' own unit tests, then the whole sign-off. Fails on
-# SIGNOFF FAIL or SIGNOFF ERROR; SIGNOFF OPEN passes, and the open list is printed.
+model: setup
+	signoff sim $(CONFIG) model --corner tt
+
+logic: setup
+	signoff sim $(CONFIG) logic
+
+# ---- the tests, as CI runs them ---------------------------------------------------------
+# The unit tests, the open list, then the whole sign-off. Fails on SIGNOFF FAIL or
+# SIGNOFF ERROR; SIGNOFF OPEN passes, and the open list is printed.
 test: setup unit pending signoff
 
 unit:
@@ -31,7 +45,13 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-# doc/channel.png from the channel fit; doc/eye_tt.png from the last `make lane` run
+# ---- longer sweeps, outside CI: results recorded in doc/ ----------------------------------
+# Each block bench once at the crossed corners (issue: crossed corners).
+crossed: setup
+	signoff sim $(CROSSED) $(BLOCKS) --corner $(CROSSED_CORNERS) --out build/crossed \
+	  | tee build/crossed.log
+
+# ---- plots (doc/), each from a named run's files --------------------------------------------
 plots:
 	$(PYTHON) channel/fit.py --plot
 	$(PYTHON) benches/plot_eye.py build/signoff/dubxcan.sim.lane/spec/lane/tt/eye.npz doc/eye_tt.png
