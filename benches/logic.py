@@ -37,12 +37,20 @@ HOLD = 1000            # clk cycles run after done before the counters are read
 SEED = 1
 
 # ---- LSTAT fields (doc/registers.md) ------------------------------------------------------
-TO_MASK, OVR, OVR_W, RAIL3, LVL_OVR = 0x1F, 1 << 8, 1 << 9, 1 << 11, 1 << 12
+TO_MASK, TO2, OVR, OVR_W, RAIL3, LVL_OVR = 0x1F, 1 << 1, 1 << 8, 1 << 9, 1 << 11, 1 << 12
 CAL_FAIL, LOCK, SWAP, DONE, STOPPED = 1 << 16, 1 << 20, 1 << 21, 1 << 22, 1 << 23
 
 
 class BenchError(Exception):
     """A build or a run failed: the bench exits non-zero and prints no figure."""
+
+
+def pkg_code(name):
+    """A code constant of rtl/dubxcan_pkg.sv, e.g. WGT_START_LONG."""
+    m = re.search(rf"\b{name}\s*=\s*\d+'s?d(\d+)\s*;", (ROOT / "rtl/dubxcan_pkg.sv").read_text())
+    if not m:
+        raise BenchError(f"rtl/dubxcan_pkg.sv: no {name}")
+    return int(m[1])
 
 
 def note(text):
@@ -100,7 +108,7 @@ def harness(binary, name, params, cases, mode="long", plus=()):
     args = [str(binary), f"+params={params}", f"+cases={ROOT / cases}", f"+mode={mode}",
             f"+limit={LIMIT}", f"+hold={HOLD}", f"+seed={SEED}", *[f"+{p}" for p in plus]]
     text = run_cmd(args, folder / "run.log", cwd=folder)
-    out = {"lane": [None] * N, "end": None, "check": [], "jumps": [None] * N}
+    out = {"lane": [None] * N, "end": None, "check": [], "jumps": [None] * N, "first": [None] * N}
     for line in text.splitlines():
         tok = line.split()
         if not tok:
@@ -115,12 +123,14 @@ def harness(binary, name, params, cases, mode="long", plus=()):
                                         for k, v in rec.items()}
         elif tok[0] == "model" and len(tok) == 4 and tok[2] == "dly_jumps":
             out["jumps"][int(tok[1])] = int(tok[3])
+        elif tok[0] == "first" and len(tok) == 4 and tok[2] == "lock_wgt":
+            out["first"][int(tok[1])] = int(tok[3])
         elif tok[0] == "end":
             rec = dict(zip(tok[1::2], tok[2::2]))
             out["end"] = {k: (int(v, 16) if v.startswith("0x") else int(v)) for k, v in rec.items()}
     if out["end"] is None:
         raise BenchError(f"{name}: the harness printed no end line (log {folder / 'run.log'})")
-    if "regs" not in plus and any(r is None for r in out["lane"] + out["jumps"]):
+    if "regs" not in plus and any(r is None for r in out["lane"] + out["jumps"] + out["first"]):
         raise BenchError(f"{name}: a lane line is missing (log {folder / 'run.log'})")
     return out
 
@@ -266,7 +276,8 @@ def main():
         summary(run, "dead")
         finished(ck, run, "dead")
         st = int(run["lane"][5]["stat"])
-        ck("dead lane 5 time-out", bool(st & 0x2) and bool(st & STOPPED), f"stat 0x{st:08x}")
+        ck("dead lane 5 time-out", bool(st & TO2) and bool(st & STOPPED), f"stat 0x{st:08x}")
+        ck("dead lane 5 no overrange", not st & (OVR | OVR_W), f"stat 0x{st:08x}")
         for i in (0, 1, 2, 3, 4, 6, 7):
             healthy(ck, run, i, "dead")
 
@@ -283,6 +294,27 @@ def main():
             ck(f"overrange lane {i} weight at its rail", r["wgt"] == 63, f"wgt {int(r['wgt'])}")
         for i in (0, 1, 2, 4, 5, 7):
             healthy(ck, run, i, "overrange")
+
+        # ---- coupling so far beyond the range that the start weight cannot lock (R7) ----
+        run = harness(binary, "overrange_far", params["long"], "tests/cases/logic_overrange_far.txt",
+                      plus=(f"ratio={ratio}",))
+        summary(run, "overrange far")
+        w_start = pkg_code("WGT_START_LONG")
+        finished(ck, run, "overrange far")
+        for i in (2, 5, 7):
+            r = run["lane"][i]
+            st = int(r["stat"])
+            ck(f"overrange far lane {i} no lock at the start weight", run["first"][i] != w_start,
+               f"first lock at weight {run['first'][i]}")
+            ck(f"overrange far lane {i} flagged", bool(st & OVR) and bool(st & OVR_W), f"stat 0x{st:08x}")
+            ck(f"overrange far lane {i} weight at its rail", r["wgt"] == 63, f"wgt {int(r['wgt'])}")
+            ck(f"overrange far lane {i} trained or stopped in step 2",
+               bool(st & DONE) or (bool(st & TO2) and bool(st & STOPPED)), f"stat 0x{st:08x}")
+        st = int(run["lane"][5]["stat"])
+        ck("overrange far lane 5 step 2 timed out at the rail", run["first"][5] == -1 and bool(st & TO2)
+           and bool(st & STOPPED), f"stat 0x{st:08x}, first lock at weight {run['first'][5]}")
+        for i in (0, 1, 3, 4, 6):
+            healthy(ck, run, i, "overrange far")
 
         unknowns = reset_test()
     except (BenchError, OSError, subprocess.SubprocessError) as e:

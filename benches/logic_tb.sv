@@ -9,6 +9,7 @@
 //   check NAME pass|fail   one register check
 //   lane I ...             per lane, after training and hold
 //   model I ...            per lane, the model's own counts
+//   first I lock_wgt W     per lane, the weight when its checker first locked (-1 never)
 //   end ...                cycles, done, irq at done, status
 `timescale 1ps/1fs
 module logic_tb;
@@ -67,6 +68,21 @@ module logic_tb;
   longint cycles;
   initial cycles = 0;
   always @(posedge clk) cycles++;
+
+  // ---- each lane's weight at its checker's first lock --------------------------------
+  logic [N-1:0]   lk;
+  logic [N*6-1:0] lw;
+  int             first_wgt [N];
+
+  for (genvar i = 0; i < N; i++) begin : g_probe
+    assign lk[i]        = u_logic.g_lane[i].u_lane.locked;
+    assign lw[6*i +: 6] = u_logic.g_lane[i].u_lane.wgt;
+  end
+
+  always @(posedge clk)
+    for (int i = 0; i < N; i++)
+      if (!rst_n)                         first_wgt[i] = -1;
+      else if (first_wgt[i] < 0 && lk[i]) first_wgt[i] = int'(lw[6*i +: 6]);
 
   // ---- APB --------------------------------------------------------------------------
   task automatic apb_write(input logic [11:0] a, input logic [31:0] d, output logic err);
@@ -278,6 +294,8 @@ module logic_tb;
     end
     for (int i = 0; i < N; i++)
       $display("model %0d dly_jumps %0d", i, link_pkg::dly_jumps[i]);
+    for (int i = 0; i < N; i++)
+      $display("first %0d lock_wgt %0d", i, first_wgt[i]);
     apb_read(A_STATUS, st, e);
     $display("end cycles %0d done %0d irq_done %0d status 0x%08h", cycles, done_seen, irq_done, st);
     $finish;

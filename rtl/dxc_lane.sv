@@ -143,7 +143,7 @@ module dxc_lane #(
 
   dxc_lane_train u_train (
     .clk(clk), .rst_n(rst_n), .mode(mode), .dly_step(dly_step), .ratio(ratio), .ui_codes(ui_codes),
-    .to_all(to_all), .start(start), .has_nb(HAS_L || HAS_R),
+    .to_all(to_all), .start(start), .has_nb(HAS_L || HAS_R), .wgt(wgt),
     .wr_codes(wr_codes), .wr_trims(wr_trims), .wdly(wdata[22:16]),
     .wtrims({wdata[29:24], wdata[21:16], wdata[13:8], wdata[5:0]}),
     .wvalid(wvalid), .word(word), .settled(settled), .locked(locked),

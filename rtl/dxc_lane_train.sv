@@ -6,7 +6,11 @@
 // time-out. A calibration failure, a lane that never locks, or a lane that cannot
 // re-lock after centring stops; the other lanes go on. Step 3 runs at the lock phase,
 // which may be an eye edge (design review R4): a lane that loses lock there goes back
-// to step 2, and a code at its rail there is recorded, not flagged.
+// to step 2, and a code at its rail there is recorded, not flagged. A lock scan that
+// covers the whole delay range at the start weight without lock goes on at the weight's
+// rail, the error slicers at half the start level; a step-2 time-out there on a lane
+// whose decisions show a signal is overrange (R7). A dead lane's slicers see only its
+// offsets and noise, well inside half the level: it keeps the time-out alone.
 module dxc_lane_train (
   input  logic               clk,
   input  logic               rst_n,
@@ -18,6 +22,7 @@ module dxc_lane_train (
   input  logic [99:0]        to_all,     // time-out of step s at [20*(s-1) +: 20]
   input  logic               start,
   input  logic               has_nb,     // the lane has a neighbour (weight adapts)
+  input  logic [5:0]         wgt,        // the weight code as the LMS holds it
   // ---- register writes --------------------------------------------------------------
   input  logic               wr_codes,
   input  logic               wr_trims,
@@ -109,6 +114,11 @@ module dxc_lane_train (
   logic        sub;                      // step 5: 0 levels only, 1 all
   logic [2:0]  nph;                      // level phases run in step 5, levels only
   logic [1:0]  nret;                     // returns from step 3 to step 2
+  logic [7:0]  lsum, lsum_n;             // delay codes scanned since the last whole range
+  logic        wup;                      // step 2 went on at the weight's rail
+  logic        act_d0, act_d1;           // the rail scan has seen data decisions at 0, at 1
+  logic        act_e0, act_e1;           // ... error decisions at 0, at 1 (half the start level)
+  logic        active;                   // all four: a signal, not a dead lane
 
   // ---- step 1 -----------------------------------------------------------------------
   logic [5:0]  u_de, u_ee, u_do, u_eo, bitm;
@@ -163,6 +173,10 @@ module dxc_lane_train (
     return u == 6'd0 || u == 6'd63;
   endfunction
 
+  // ---- step 2: the range scanned, the lane's decisions ------------------------------
+  assign lsum_n = lsum + {4'd0, dly_step};
+  assign active = act_d0 && act_d1 && act_e0 && act_e1;
+
   // ---- time-out ---------------------------------------------------------------------
   assign to_cur = (step == 3'd1) ? to_all[19:0]  :
                   (step == 3'd2) ? to_all[39:20] :
@@ -186,7 +200,9 @@ module dxc_lane_train (
   assign step_ok5 = conv_t && (conv_w || !has_nb);
 
   // ---- outputs from state -----------------------------------------------------------
-  assign lvl       = cal ? 8'd0 : (phase ? lv_n : lv_p);
+  assign lvl       = cal                  ? 8'd0 :
+                     (step == 3'd2 && wup) ? {1'b0, lv_p[7:1]} :   // the rail scan: half
+                     phase                ? lv_n : lv_p;
   assign lvl_s     = phase;
   assign en_tw     = step == 3'd3 || (step == 3'd5 && sub);
   assign en_lvl    = step == 3'd3 || step == 3'd5;
@@ -221,6 +237,12 @@ module dxc_lane_train (
       rail3     <= 1'b0;
       nph       <= '0;
       nret      <= '0;
+      lsum      <= '0;
+      wup       <= 1'b0;
+      act_d0    <= 1'b0;
+      act_d1    <= 1'b0;
+      act_e0    <= 1'b0;
+      act_e1    <= 1'b0;
       cal_fail  <= 1'b0;
       lvl_ovr   <= 1'b0;
       ovr_src_w <= 1'b0;
@@ -286,6 +308,12 @@ module dxc_lane_train (
         u_de <= '0; u_ee <= '0; u_do <= '0; u_eo <= '0;
         cbit     <= 3'd5;
         nret     <= '0;
+        lsum     <= '0;
+        wup      <= 1'b0;
+        act_d0   <= 1'b0;
+        act_d1   <= 1'b0;
+        act_e0   <= 1'b0;
+        act_e1   <= 1'b0;
         dly      <= (mode == MODE_SHORT) ? DLY_START_SHORT : DLY_START_LONG;
       end else if (tout) begin
         to_flag[step-3'd1] <= 1'b1;
@@ -313,6 +341,12 @@ module dxc_lane_train (
             end
           end
           default: begin
+            // step 2 at the weight's rail on a live lane: crosstalk beyond the weight's
+            // range (R7); a dead lane keeps the time-out alone
+            if (step == 3'd2 && has_nb && wgt == 6'd63 && active) begin
+              ovr       <= 1'b1;
+              ovr_src_w <= 1'b1;
+            end
             cal  <= 1'b0;
             step <= 3'd7;
             st   <= S_STOP;
@@ -391,9 +425,27 @@ module dxc_lane_train (
               st        <= S_M_WAIT;
             end else if (wvalid) begin
               wcnt <= wcnt + 7'd1;
+              if (wup) begin
+                act_d0 <= act_d0 | !(&{word[19:12], word[9:2]});
+                act_d1 <= act_d1 | (|{word[19:12], word[9:2]});
+                act_e0 <= act_e0 | !(&{word[11:10], word[1:0]});
+                act_e1 <= act_e1 | (|{word[11:10], word[1:0]});
+              end
               if (wcnt == 7'(LOCK_WAIT - 1)) begin
                 dly <= dly + {3'd0, dly_step};
                 st  <= S_L_WAIT;
+                if (lsum_n >= 8'd128) begin
+                  // the whole range without lock: scan again at the weight's rail
+                  lsum <= '0;
+                  if (has_nb && !wup) begin
+                    wup     <= 1'b1;
+                    load_tw <= 1'b1;
+                    tap_ld  <= (mode == MODE_SHORT) ? TAP_START_SHORT : TAP_START_LONG;
+                    wgt_ld  <= 6'd63;
+                  end
+                end else begin
+                  lsum <= lsum_n;
+                end
               end
             end
           end
@@ -409,13 +461,14 @@ module dxc_lane_train (
             phase    <= 1'b0;
             load_tw  <= 1'b1;
             tap_ld   <= (mode == MODE_SHORT) ? TAP_START_SHORT : TAP_START_LONG;
-            wgt_ld   <= (mode == MODE_SHORT) ? WGT_START_SHORT : WGT_START_LONG;
+            wgt_ld   <= wup ? 6'd63 : (mode == MODE_SHORT) ? WGT_START_SHORT : WGT_START_LONG;
             load_lvl <= 1'b1;
             lvp_ld   <= (mode == MODE_SHORT) ? LVL_START_SHORT : LVL_START_LONG;
             lvn_ld   <= (mode == MODE_SHORT) ? LVL_START_SHORT : LVL_START_LONG;
             trim_de  <= cal_de;
             trim_do  <= cal_do;
             acq      <= 1'b1;
+            lsum     <= '0;
             dly      <= dly + {3'd0, dly_step};
             st       <= S_L_WAIT;
           end else if (st == S_M_WAIT) begin

@@ -127,7 +127,7 @@ TOs is the time-out of training step s, at 0x020 + 4 (s - 1).
 | register | bits | field | access | reset | range | meaning |
 |---|---|---|---|---|---|---|
 | TO1 | 19:0 | CYCLES | RW | 2000 | 1 - 0xFFFFF | offset calibration, clk cycles |
-| TO2 | 19:0 | CYCLES | RW | 4000 | 1 - 0xFFFFF | lock and alignment |
+| TO2 | 19:0 | CYCLES | RW | 4000 | 1 - 0xFFFFF | lock and alignment; see 4.3 |
 | TO3 | 19:0 | CYCLES | RW | 8000 | 1 - 0xFFFFF | LMS |
 | TO4 | 19:0 | CYCLES | RW | 6000 | 1 - 0xFFFFF | clock-delay centring |
 | TO5 | 19:0 | CYCLES | RW | 6000 | 1 - 0xFFFFF | final pass |
@@ -135,6 +135,11 @@ TOs is the time-out of training step s, at 0x020 + 4 (s - 1).
 
 UI_CODES is used only when step 4 sees a single eye closure in the delay range: the
 code then goes half a UI from the closure's middle.
+
+Step 2 scans the delay range at the start weight, then, if no code locked, again at the
+weight's rail (4.3). For a lane beyond the weight's range to be reported as overrange,
+TO2 must hold both scans: one scan takes about 800 clk cycles at DLY_STEP 4 (32 codes,
+each about 25 cycles), about 2700 at DLY_STEP 1.
 
 ## 4. Lane registers
 
@@ -154,7 +159,8 @@ training in progress goes on from them.
 Trims are two's complement, -32 to 31. While error levels track (steps 3 and 5), the
 data trims follow CALTRIM plus the levels' midpoint, and the lane's `lvl` output
 alternates between LVL_P with `lvl_se` = `lvl_so` = 0 and LVL_N with both at 1;
-otherwise it carries LVL_P with both at 0, and 0 during calibration.
+otherwise it carries LVL_P with both at 0, and 0 during calibration. During step 2's
+scan at the weight's rail (4.3) it carries half of LVL_P, with both signs at 0.
 
 | register | bits | field | access | reset | meaning |
 |---|---|---|---|---|---|
@@ -171,7 +177,7 @@ Flags clear when the lane starts training.
 | bits | field | meaning |
 |---|---|---|
 | 4:0 | TO | time-out of step s at bit s - 1; bit 3 also when step 4 found no open code or could not re-lock |
-| 8 | OVR | overrange in the final pass: tap or weight pushed into its rail on 192 of its last 256 updates, or sat at its rail when the step timed out (design review R7) |
+| 8 | OVR | overrange (design review R7): in the final pass, tap or weight pushed into its rail on 192 of its last 256 updates, or sat at its rail when the step timed out; or step 2 timed out with the weight at its rail on a live lane (below) |
 | 9 | OVR_W | the weight caused OVR |
 | 10 | OVR_T | the tap caused OVR (rails -63 and +63; a tap near 0 is not overrange, N3) |
 | 11 | RAIL3 | tap or weight at its rail when step 3 ended; information only, not a flag (step 3 runs at the lock phase, which may be an eye edge, R4) |
@@ -182,6 +188,21 @@ Flags clear when the lane starts training.
 | 22 | DONE | the lane trained to the end |
 | 23 | STOPPED | the lane stopped: calibration failure, no lock in step 2, or no re-lock in step 4 |
 | 26:24 | STEP | 0 idle, 1 - 5 training step, 6 done, 7 stopped; a lane that loses lock in step 3 goes back to step 2, three times at most |
+
+Lock in step 2 and overrange. Step 2 steps the delay code by DLY_STEP, 16 words
+at each code, with the mode's start codes. When the codes it has visited cover the whole
+delay range (128 codes) without lock, coupling beyond the weight's range may have closed
+the eye at the start weight: the weight goes to its rail, 63, and the scan goes on
+there, the error slicers at half the start level (4.2). A lane that locks there goes on
+to step 3 from the rail; one that returns from step 3 to step 2 later starts again at
+the rail. A lane that does not lock runs into TO2: TO bit 1 and STOPPED are set, and OVR
+with OVR_W as well when the weight is at its rail and the lane is live: over the scan at
+the rail, its data decisions took both values and its error slicers both values too,
+that is, the summer output crossed half the start level. A dead lane (no signal at its
+input) sees only its offsets and noise, a few tens of mV at most against half the start
+level (64 and 48 level codes, long and short: about 150 and 110 mV at tt): its OVR and
+OVR_W read 0, TO bit 1 and STOPPED read 1, and its WGT reads 63, the rail at which its
+last scan ran. A lane without a neighbour (a one-lane slice) keeps its start weight.
 
 ### 4.4 ERRCNT, BITCNT and CALTRIM (0x110, 0x114, 0x118 + 0x20 i)
 The counters count while the checker is locked, outside the blanking after each code
