@@ -89,21 +89,28 @@ def p2p(v):
 
 # ---- error slicers against their level ---------------------------------------------
 
-def error_slicer_misses(y, data, err, level_v, band_v):
-    """Error decisions that contradict the summer voltage at their instant. The error
-    slicer compares y with +level on data ones and -level on zeros
-    (the level's sign follows the data: `level_v` is the magnitude). Decisions whose y
-    lies within band_v of the threshold are not judged. Returns (judged, misses)."""
+def error_slicer_misses(y, err, thr, band_v):
+    """Error decisions that contradict the summer voltage y at their instant: the slicer
+    gives 1 when y > thr (thr: the threshold, scalar or one a decision: +level on ones,
+    -level on zeros while the level's sign follows the data). Decisions whose y lies within
+    band_v of thr are not judged. Returns (judged, misses)."""
     y = np.asarray(y, dtype=float)
-    data = np.asarray(data)
     err = np.asarray(err)
-    if not (y.shape == data.shape == err.shape) or y.size == 0:
-        raise BenchError("error slicer check: samples, data and error bits differ in length")
-    thr = np.where(data == 1, level_v, -level_v)
+    thr = np.broadcast_to(np.asarray(thr, dtype=float), y.shape) if np.ndim(thr) == 0 else np.asarray(thr, float)
+    if not (y.shape == err.shape == thr.shape) or y.size == 0:
+        raise BenchError("error slicer check: samples, thresholds and error bits differ in length")
+    if not np.all((err == 0) | (err == 1)) or not np.all(np.isfinite(y)):
+        raise BenchError("error slicer check: a decision that is not 0 or 1, or a sample that is not a number")
     judged = np.abs(y - thr) > band_v
-    expect = y > thr
-    misses = judged & (expect != (err == 1))
+    misses = judged & ((y > thr) != (err == 1))
     return int(judged.sum()), int(misses.sum())
+
+
+def signed_code(code):
+    """A 6-bit two's-complement trim code (0..63) as its value (-32..31)."""
+    if not 0 <= code < 64:
+        raise BenchError(f"trim code {code} is not a 6-bit code")
+    return code - 64 if code >= 32 else code
 
 
 # ---- model against transistors -----------------------------------------------------

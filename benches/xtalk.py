@@ -1,33 +1,32 @@
 #!/usr/bin/env python3
-"""benches/xtalk.py: residual crosstalk at the chosen weight (sign-off command bench `xtalk`).
-
-Front end only (victim TX, long channel with 150 fF pads, bench drivers on the four
-neighbours, rx_frontend with bias_gen), at this corner. The victim is held low and the four
-neighbours send their seeded PRBS7. The boost code is the one the lane uses (the pulse
-search of benches/codesearch.py); the weight is the best simulated code of the search (codes 0
-and 32, then three codes around their best linear mix), each simulated on its own. Until the training logic exists
-this search stands for the trained weight, and the output says so.
-Prints: residual_pct = peak-to-peak of the even summer output at that weight, as a share
-of the peak-to-peak at zero weight; p2p_zero_mv, p2p_mv, weight_code, boost_code.
-"""
+# ============================================================================
+# xtalk -- residual crosstalk at the trained weight, victim held
+# ============================================================================
 import codesearch
-from lanelib import BenchError, env, say, note, fail
+import eye
+import training
+from lanelib import BenchError, env, mode_boost, say, note, fail
 
 
 def main():
     e = env()
-    folder = e["dir"] / "search"
+    _, _, out = training.train(e, "long")
+    weight = training.lane_codes(out, "long")["w"]
+    boost = mode_boost("long")
+    folder = e["dir"] / "xtalk"
     folder.mkdir(parents=True, exist_ok=True)
-    boost = codesearch.pulse_search(e, folder)[0]
-    weight, zero, chosen, (t, v) = codesearch.weight_search(e, folder, boost)
+    (_, v0), (_, vw) = codesearch._parallel([lambda: codesearch.xtalk_wave(e, folder, boost, 0),
+                                             lambda: codesearch.xtalk_wave(e, folder, boost, weight)])
+    zero, left = eye.p2p(v0), eye.p2p(vw)
     if zero <= 0:
         raise BenchError("no crosstalk at zero weight: the neighbours did not reach the summer")
-    note("weight chosen by the search in benches/codesearch.py, not by training")
+    note(f"weight code {weight} trained by the logic on the model of this corner (model lane "
+         f"{training.VICTIM}); victim held low, four neighbours on their seeded PRBS7")
     say("boost_code", boost, "{:d}")
     say("weight_code", weight, "{:d}")
     say("p2p_zero_mv", zero * 1e3, "{:.2f}")
-    say("p2p_mv", codesearch.p2p(v) * 1e3, "{:.2f}")
-    say("residual_pct", codesearch.p2p(v) / zero * 100, "{:.2f}")
+    say("p2p_mv", left * 1e3, "{:.2f}")
+    say("residual_pct", left / zero * 100, "{:.2f}")
 
 
 if __name__ == "__main__":

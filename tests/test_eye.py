@@ -95,13 +95,23 @@ def test_p2p():
 def test_error_slicer_misses_count_both_signs():
     y = np.array([0.40, 0.20, -0.40, -0.20, 0.305])
     data = np.array([1, 1, 0, 0, 1])
-    level = 0.30
-    right = np.array([1, 0, 0, 1, 0])                   # y > +level on ones, y > -level on zeros
-    assert eye.error_slicer_misses(y, data, right, level, 0.01) == (4, 0)   # 0.305 is in the band
-    wrong = 1 - right
-    assert eye.error_slicer_misses(y, data, wrong, level, 0.01) == (4, 4)
+    thr = np.where(data == 1, 0.30, -0.30)              # +level on ones, -level on zeros
+    right = np.array([1, 0, 0, 1, 0])
+    assert eye.error_slicer_misses(y, right, thr, 0.01) == (4, 0)      # 0.305 is in the band
+    assert eye.error_slicer_misses(y, 1 - right, thr, 0.01) == (4, 4)
+    # one fixed threshold (a lane's level sign held): only y above +0.3 V gives a 1
+    assert eye.error_slicer_misses(y, np.array([1, 0, 0, 0, 1]), 0.30, 0.01) == (4, 0)
+    assert eye.error_slicer_misses(y, np.array([0, 0, 0, 0, 1]), 0.30, 0.01) == (4, 1)
     with pytest.raises(lanelib.BenchError):
-        eye.error_slicer_misses(y, data[:-1], right, level, 0.01)
+        eye.error_slicer_misses(y[:-1], right, thr, 0.01)
+    with pytest.raises(lanelib.BenchError):
+        eye.error_slicer_misses(y, right * 2, thr, 0.01)
+
+
+def test_signed_trim_codes():
+    assert [eye.signed_code(c) for c in (0, 31, 32, 63)] == [0, 31, -32, -1]
+    with pytest.raises(lanelib.BenchError):
+        eye.signed_code(64)
 
 
 # ---- model agreement and energy --------------------------------------------------------

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model -- the model bench: both channels measured, then the model with the logic
+# ============================================================================
+# Sign-off command bench `model`, one corner: the parameters of both channels from the
+# transistor blocks (benches/measure.py) into $SIGNOFF_DIR, then the eight-lane model with
+# the logic (model/run.py) on each channel and the statistical eye (model/budget.py).
+# overrange_flag is 1 when, with the coupling at 1.3x and 2x the weight's range, every lane
+# ends with a flag (LSTAT: a time-out or overrange, as STATUS.FLAG counts them; the
+# specification: "the sequencer times out and sets a flag"), and none at 0.9x (design
+# review R7). Which flag fired is noted.
+import resource
+import sys
+import time
+
+import measure
+from lanelib import ROOT, BenchError, env, note, say, fail
+
+sys.path.insert(0, str(ROOT / "model"))
+import budget          # noqa: E402
+import run as harness  # noqa: E402
+
+CASES      = ROOT / "tests/cases/model_nominal.txt"
+LIMIT      = 20000          # clk cycles (200 us) before a run gives up
+OVR_BIT    = 8              # LSTAT.OVR (doc/registers.md)
+DONE_BIT   = 22             # LSTAT.DONE
+FLAG_MASK  = 0x1111F        # LSTAT's flags: TO, OVR, LVL_OVR, CAL_FAIL (STATUS.FLAG)
+R7_SCALES  = (0.9, 1.3, 2.0)
+
+
+def model_run(folder, params, cases, mode):
+    """One model run; every run shares `folder`, so the harness is built once (each run's
+    eye files are read before the next)."""
+    try:
+        return harness.run(folder, params, cases, mode=mode, limit=LIMIT)
+    except harness.RunError as error:
+        raise BenchError(f"model {mode}: {error}") from None
+
+
+def eye_figures(out, what):
+    try:
+        return [budget.lane_figures(budget.read_eye(f)) for f in out["eye_files"]]
+    except budget.BudgetError as error:
+        raise BenchError(f"budget {what}: {error}") from None
+
+
+def train_time(out, what):
+    """The last enabled lane's training time; None when one did not train to the end."""
+    late = [i for i, l in enumerate(out["lane"]) if l["enabled"] and not (l["fin"] and l["stat"] >> DONE_BIT & 1)]
+    if late:
+        note(f"{what}: lanes {late} did not train to the end within {LIMIT} cycles; no training time")
+        return None
+    return max(l["time_us"] for l in out["lane"] if l["enabled"])
+
+
+def cases_with(coupling, path):
+    """The nominal cases with every lane's coupling scaled."""
+    lines = []
+    for line in CASES.read_text().splitlines():
+        if line.split()[:1] == ["coupling"]:
+            line = "coupling " + " ".join(f"{coupling:.4f}" for _ in line.split()[1:])
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main():
+    e = env()
+    started = time.time()
+    folder = e["dir"]
+    params = measure.measure(e, ["long", "short"])
+    files = {}
+    for ch, p in params.items():
+        files[ch] = folder / f"params_{e['corner']}_{ch}.txt"
+        measure.write_params(p, files[ch])
+        note(f"{ch}: h0 {p['h0'] * 1e3:.1f} mV, h1 {p['h1'] * 1e3:.1f} mV, tap_v[63] "
+             f"{p['tap_v'][63] * 1e3:.1f} mV, tap_settle {p['tap_settle']:.3f}, LSBs trim "
+             f"{p['lsb_trim_v'] * 1e3:.3f} / level {p['lsb_level_v'] * 1e3:.3f} mV, sampling "
+             f"{p['dly_ps'][0]:.0f} to {p['dly_ps'][-1]:.0f} ps, odd {p['odd_ps']:.1f} ps; {files[ch].name}")
+    self_cpu = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measure_cpu = kids.ru_utime + kids.ru_stime + self_cpu.ru_utime + self_cpu.ru_stime
+    note(f"measuring: {measure_cpu:.0f} CPU s, {time.time() - started:.0f} s")
+
+    # ---- the model with the logic, nominal lanes, each channel ----
+    runs, figs, times = {}, {}, {}
+    for ch in ("long", "short"):
+        runs[ch] = out = model_run(folder / "model", files[ch], CASES, ch)
+        times[ch] = train_time(out, ch)
+        figs[ch] = eye_figures(out, ch)
+        note(f"model {ch}: codes " + "; ".join(
+            f"lane {i} dly {l['dly']} wgt {l['wgt']} tap {l['tap']}{'-' if l['tap_s'] else '+'} "
+            f"lvl {l['lvl']} err {l['errors']}/{l['bits']}" for i, l in enumerate(out["lane"])))
+        note(f"model {ch}: eye height " + ", ".join(f"{f['height_v'] * 1e3:.1f}" for f in figs[ch])
+             + " mV; width at 1e-12 " + ", ".join(f"{f['width_1e12_ui']:.3f}" for f in figs[ch]) + " UI")
+
+    # ---- overrange (R7): the coupling against the weight's range on the long channel ----
+    p = params["long"]
+    inner = sorted(l["wgt"] for l in runs["long"]["lane"][1:-1])
+    w = inner[len(inner) // 2]
+    overrange = None
+    if w <= 0:
+        note("overrange: the long channel trains to weight 0, so the weight's range is not defined")
+    else:
+        reach = p["wlaw"][63] / p["wlaw"][w]
+        note(f"overrange: lanes train to weight {w} at coupling 1; wlaw[63] / wlaw[{w}] = {reach:.3f} "
+             f"is the weight's range in coupling")
+        ok = True
+        for scale in R7_SCALES:
+            c = scale * reach
+            out = model_run(folder / "model", files["long"],
+                            cases_with(c, folder / f"cases_r7_{scale:.1f}.txt"), "long")
+            flags = [bool(l["stat"] & FLAG_MASK) for l in out["lane"]]
+            ovr = [i for i, l in enumerate(out["lane"]) if l["stat"] >> OVR_BIT & 1]
+            want = scale > 1.0
+            behaves = all(f == want for f in flags)
+            ok &= behaves
+            note(f"overrange at {scale}x the range (coupling {c:.3f}): flagged lanes "
+                 f"{[i for i, f in enumerate(flags) if f]}, OVR on {ovr}, LSTAT flags "
+                 f"{sorted({hex(l['stat'] & FLAG_MASK) for l in out['lane']})}, weights "
+                 f"{[l['wgt'] for l in out['lane']]} -> {'as it should' if behaves else 'NOT as it should'}")
+        overrange = int(ok)
+
+    short_eye = min(f["height_v"] for f in figs["short"])
+    width = min(f["width_1e12_ui"] for ch in figs for f in figs[ch])
+    say("short_eye_mv", short_eye * 1e3, "{:.2f}")
+    if overrange is not None:
+        say("overrange_flag", overrange, "{:d}")
+    if times["long"] is not None:
+        say("train_long_us", times["long"], "{:.2f}")
+    if times["short"] is not None:
+        say("train_short_us", times["short"], "{:.2f}")
+    say("eye_width_1e12_ui", width, "{:.4f}")
+    self_cpu = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say("cpu_s", kids.ru_utime + kids.ru_stime + self_cpu.ru_utime + self_cpu.ru_stime, "{:.0f}")
+    note(f"bench wall time {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        fail(str(error))
