@@ -26,6 +26,8 @@ OVR_BIT    = 8              # LSTAT.OVR (doc/registers.md)
 DONE_BIT   = 22             # LSTAT.DONE
 FLAG_MASK  = 0x1111F        # LSTAT's flags: TO, OVR, LVL_OVR, CAL_FAIL (STATUS.FLAG)
 R7_SCALES  = (0.9, 1.3, 2.0)
+R4_CASES   = ROOT / "tests/cases/model_r4_skew.txt"       # start phases over two UI
+R5_CASES   = ROOT / "tests/cases/model_r5_offsets.txt"    # offsets at their budget edges
 
 
 def model_run(folder, params, cases, mode):
@@ -121,6 +123,26 @@ def main():
                  f"{[l['wgt'] for l in out['lane']]} -> {'as it should' if behaves else 'NOT as it should'}")
         overrange = int(ok)
 
+    # ---- design review R4 and R5: every lane trains from any start phase, and with its
+    # offsets at their budget edges, on both channels ----
+    trained = {}
+    for tag, cases in (("r4", R4_CASES), ("r5", R5_CASES)):
+        counts = []
+        for ch in ("long", "short"):
+            out = model_run(folder / "model", files[ch], cases, ch)
+            good = [i for i, l in enumerate(out["lane"]) if l["fin"] and l["stat"] >> DONE_BIT & 1
+                    and not l["stat"] & FLAG_MASK and l["errors"] == 0]
+            eyes = eye_figures(out, f"{tag} {ch}")
+            counts.append(len(good))
+            note(f"{tag} {ch} ({cases.name}): lanes trained without a flag or an error {good}; eye "
+                 + ", ".join(f"{f['height_v'] * 1e3:.0f}" for f in eyes) + " mV; dly "
+                 + ", ".join(str(l["dly"]) for l in out["lane"]))
+        trained[tag] = min(counts)
+
+    # ---- design review R3 and N2: the error level's reach against the trained level ----
+    top = max(l["lvl"] for ch in runs for l in runs[ch]["lane"])
+    note(f"R3: highest trained level code {top} of 255 ({top * p['lsb_level_v'] * 1e3:.0f} mV at the summer)")
+
     short_eye = min(f["height_v"] for f in figs["short"])
     width = min(f["width_1e12_ui"] for ch in figs for f in figs[ch])
     say("short_eye_mv", short_eye * 1e3, "{:.2f}")
@@ -131,6 +153,9 @@ def main():
     if times["short"] is not None:
         say("train_short_us", times["short"], "{:.2f}")
     say("eye_width_1e12_ui", width, "{:.4f}")
+    say("r4_lanes_trained", trained["r4"], "{:d}")
+    say("r5_lanes_trained", trained["r5"], "{:d}")
+    say("level_reach_ratio", 255 / max(top, 1), "{:.3f}")
     self_cpu = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("cpu_s", kids.ru_utime + kids.ru_stime + self_cpu.ru_utime + self_cpu.ru_stime, "{:.0f}")

@@ -2,27 +2,53 @@
 # ============================================================================
 # xtalk -- residual crosstalk at the trained weight, victim held
 # ============================================================================
-import codesearch
+from concurrent.futures import ThreadPoolExecutor
+
 import eye
 import training
-from lanelib import BenchError, env, mode_boost, say, note, fail
+from lanelib import (UI, TCK, BenchError, env, mode_boost, frontend_deck, run_ngspice, read_raw,
+                     vec, prbs7, read_seeds, pwl, say, note, fail)
+
+# ---- the run --------------------------------------------------------------------------
+T0      = 1e-9
+N_BITS  = 72              # 45 ns: the four neighbours' seeded PRBS7
+SKIP    = 12              # bits before the window: bias and CM loops settled
+CODES   = {"b": 0, "cal": 0, "w": 0, "h": 0, "hs": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo": 0,
+           "l": 0, "lse": 0, "lso": 0}
+
+
+def summer_wave(e, folder, weight):
+    """Even summer output (p - n), victim held low, neighbours on their seeded PRBS7."""
+    seeds = read_seeds()
+    neighbours = {name: prbs7(seeds[name], N_BITS)
+                  for name in ("far_left", "near_left", "near_right", "far_right")}
+    held = pwl([0], T0, TCK, e["vdd"])
+    codes = dict(CODES, b=mode_boost("long"), w=weight)
+    deck = frontend_deck(e, codes, [0] * N_BITS, neighbours, {"o": held, "e": held}, N_BITS // 2 + 2)
+    name = f"xtalk_w{weight}"
+    tstop = T0 + N_BITS * UI
+    run_ngspice(deck + "\n".join([".save v(sume_p) v(sume_n)", ".control", "set num_threads=1",
+                                  f"tran 20p {tstop:.4e}", "set filetype=binary", f"write {name}.raw",
+                                  "quit", ".endc", ".end"]) + "\n", folder, name)
+    raw = read_raw(folder / f"{name}.raw")
+    t, v = vec(raw, "time"), vec(raw, "v(sume_p)") - vec(raw, "v(sume_n)")
+    return v[t > T0 + SKIP * UI]
 
 
 def main():
     e = env()
     _, _, out = training.train(e, "long")
     weight = training.lane_codes(out, "long")["w"]
-    boost = mode_boost("long")
     folder = e["dir"] / "xtalk"
     folder.mkdir(parents=True, exist_ok=True)
-    (_, v0), (_, vw) = codesearch._parallel([lambda: codesearch.xtalk_wave(e, folder, boost, 0),
-                                             lambda: codesearch.xtalk_wave(e, folder, boost, weight)])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        v0, vw = pool.map(lambda w: summer_wave(e, folder, w), (0, weight))
     zero, left = eye.p2p(v0), eye.p2p(vw)
     if zero <= 0:
         raise BenchError("no crosstalk at zero weight: the neighbours did not reach the summer")
     note(f"weight code {weight} trained by the logic on the model of this corner (model lane "
          f"{training.VICTIM}); victim held low, four neighbours on their seeded PRBS7")
-    say("boost_code", boost, "{:d}")
+    say("boost_code", mode_boost("long"), "{:d}")
     say("weight_code", weight, "{:d}")
     say("p2p_zero_mv", zero * 1e3, "{:.2f}")
     say("p2p_mv", left * 1e3, "{:.2f}")
