@@ -1,15 +1,19 @@
 duty: clk_rx -> dly_line -> clk_buf duty error and ck/ckb skew (design review R6)
-* The clock pad carries a 0.17 V-amplitude 800 MHz sine whose mean sits 10 mV above vdd/2
-* (vmid's budget edge), to show that the self-referenced clk_rx ignores it. clk_rx drives
-* the clk route (its own wire load) and seven other lanes' dly_line inputs (ideal caps);
-* one lane's dly_line at codes 0, 64 and 127, then clk_buf into the slicer, deser4 and
-* divider clock pins. Measured over two periods after 7 ns (settled at every code):
-*   duty_err_ps  worst |high time - 625 ps| at ck and ckb, over the three codes
-*   skew_ps      worst |ck crossing - ckb crossing| (both edge pairs), over the codes
-*   i_avg_ua     average supply current of clk_rx + dly_line + clk_buf, worst code
-* and, not judged by a row, each block's part: duty_rx_ps (clk_rx alone, at clk),
-* dly_dist_ps (worst change of the high time from clk to the line's output), the
-* per-block currents at code 127.
+* ============================================================================
+* duty -- the lane's clock duty error and ck/ckb skew, clk_rx to clk_buf (R6)
+* ============================================================================
+* The pad carries the long channel's clock as a 0.17 V-amplitude 800 MHz sine whose mean
+* sits 10 mV above vdd/2 (vmid's budget edge), which the self-referenced clk_rx ignores.
+* clk_rx drives the clk route (its own wire load) and seven other lanes' dly_line inputs
+* (ideal caps); one lane's dly_line at codes 0, 64 and 127, then clk_buf into the slicer,
+* deser4 and divider clock pins. Read over two periods from 13 ns: at 7 ns the line's
+* switched loads still moved its high time by 5 ps (slow_cold, code 64). The short
+* channel's clock is the real lane's, in benches/r2_clk.sp.
+*   duty_err_ps   worst |high time - 625 ps| at ck and ckb, over the three codes
+*   skew_ps       worst |ck crossing - ckb crossing|, both edge pairs, over the codes
+*   i_avg_ua      average supply current of clk_rx + dly_line + clk_buf, worst code
+* and, not judged by a row: duty_rx_ps (clk_rx alone, at clk), dly_dist_ps (worst change
+* of the high time from clk to the line's output), the per-block currents at code 127.
 .include cells/clk_rx.sp
 .include cells/dly_line.sp
 .include cells/clk_buf.sp
@@ -102,35 +106,35 @@ while ci < 3
   let vv = r*vsup
   alter vc0 dc = $&vv
   save v(clk) v(ckd) v(ck) v(ckb) i(vsrx) i(vsdl) i(vsbf)
-  tran 4p 11n
-  * clk (clk_rx output): two high times after 7 ns
-  meas tran ra1 when v(clk)=$&half rise=1 td=7n
-  meas tran fa1 when v(clk)=$&half fall=1 td=7n
-  meas tran ra2 when v(clk)=$&half rise=2 td=7n
-  meas tran fa2 when v(clk)=$&half fall=2 td=7n
-  meas tran ra3 when v(clk)=$&half rise=3 td=7n
-  meas tran rb1 when v(ckd)=$&half rise=1 td=7n
-  meas tran rb2 when v(ckd)=$&half rise=2 td=7n
-  meas tran rb3 when v(ckd)=$&half rise=3 td=7n
-  meas tran fb1 when v(ckd)=$&half fall=1 td=7n
-  meas tran fb2 when v(ckd)=$&half fall=2 td=7n
-  meas tran fb3 when v(ckd)=$&half fall=3 td=7n
-  meas tran rc1 when v(ck)=$&half rise=1 td=7n
-  meas tran rc2 when v(ck)=$&half rise=2 td=7n
-  meas tran rc3 when v(ck)=$&half rise=3 td=7n
-  meas tran fc1 when v(ck)=$&half fall=1 td=7n
-  meas tran fc2 when v(ck)=$&half fall=2 td=7n
-  meas tran fc3 when v(ck)=$&half fall=3 td=7n
-  meas tran rd1 when v(ckb)=$&half rise=1 td=6.8n
-  meas tran rd2 when v(ckb)=$&half rise=2 td=6.8n
-  meas tran rd3 when v(ckb)=$&half rise=3 td=6.8n
-  meas tran fd1 when v(ckb)=$&half fall=1 td=6.8n
-  meas tran fd2 when v(ckb)=$&half fall=2 td=6.8n
-  meas tran fd3 when v(ckb)=$&half fall=3 td=6.8n
-  meas tran fa3 when v(clk)=$&half fall=3 td=7n
-  meas tran ira avg i(vsrx) from=7.5n to=10n
-  meas tran idla avg i(vsdl) from=7.5n to=10n
-  meas tran ibfa avg i(vsbf) from=7.5n to=10n
+  tran 4p 18n
+  * clk (clk_rx output): two high times after 13 ns
+  meas tran ra1 when v(clk)=$&half rise=1 td=13n
+  meas tran fa1 when v(clk)=$&half fall=1 td=13n
+  meas tran ra2 when v(clk)=$&half rise=2 td=13n
+  meas tran fa2 when v(clk)=$&half fall=2 td=13n
+  meas tran ra3 when v(clk)=$&half rise=3 td=13n
+  meas tran rb1 when v(ckd)=$&half rise=1 td=13n
+  meas tran rb2 when v(ckd)=$&half rise=2 td=13n
+  meas tran rb3 when v(ckd)=$&half rise=3 td=13n
+  meas tran fb1 when v(ckd)=$&half fall=1 td=13n
+  meas tran fb2 when v(ckd)=$&half fall=2 td=13n
+  meas tran fb3 when v(ckd)=$&half fall=3 td=13n
+  meas tran rc1 when v(ck)=$&half rise=1 td=13n
+  meas tran rc2 when v(ck)=$&half rise=2 td=13n
+  meas tran rc3 when v(ck)=$&half rise=3 td=13n
+  meas tran fc1 when v(ck)=$&half fall=1 td=13n
+  meas tran fc2 when v(ck)=$&half fall=2 td=13n
+  meas tran fc3 when v(ck)=$&half fall=3 td=13n
+  meas tran rd1 when v(ckb)=$&half rise=1 td=12.8n
+  meas tran rd2 when v(ckb)=$&half rise=2 td=12.8n
+  meas tran rd3 when v(ckb)=$&half rise=3 td=12.8n
+  meas tran fd1 when v(ckb)=$&half fall=1 td=12.8n
+  meas tran fd2 when v(ckb)=$&half fall=2 td=12.8n
+  meas tran fd3 when v(ckb)=$&half fall=3 td=12.8n
+  meas tran fa3 when v(clk)=$&half fall=3 td=13n
+  meas tran ira avg i(vsrx) from=13.75n to=16.25n
+  meas tran idla avg i(vsdl) from=13.75n to=16.25n
+  meas tran ibfa avg i(vsbf) from=13.75n to=16.25n
   * high time averaged over two periods: the mean duty over 2 periods is
   * (sum of (fall - preceding rise)) / 2; pick the fall that follows each rise
   let ha = 0
