@@ -10,7 +10,7 @@ BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slice
            txmux clkdiv deser dlystep
 CROSSED_CORNERS = ss_cold_high,ff_hot_low,ss_fast_rc,ff_slow_rc
 
-.PHONY: all setup lane model logic test unit signoff pending crossed plots clean
+.PHONY: all setup lane model logic test unit signoff pending crossed r5 plots clean
 
 all: lane
 
@@ -50,6 +50,10 @@ pending:
 crossed: setup
 	signoff sim $(CROSSED) $(BLOCKS) --corner $(CROSSED_CORNERS) --out build/crossed \
 	  | tee build/crossed.log
+
+# The lane at slow with the TX supply 60 mV below the RX's (design review R5).
+r5: setup
+	signoff sim signoff/sweeps.toml lane_r5 --corner slow --out build/r5 | tee build/r5.log
 
 # ---- plots (doc/), each from a named run's files --------------------------------------------
 plots:

@@ -71,6 +71,13 @@ def q0_edges(load_of, edges):
 def main():
     e = env()
     started = time.time()
+    # --tx-drop V: the TX die's supply V below the RX's (design review R5; a sweep, not CI)
+    tx_drop = 0.0
+    if len(sys.argv) == 3 and sys.argv[1] == "--tx-drop":
+        tx_drop = float(sys.argv[2])
+        note(f"TX supply {tx_drop * 1e3:.0f} mV below the RX's")
+    elif len(sys.argv) != 1:
+        raise BenchError("usage: lane.py [--tx-drop VOLTS]")
 
     # ---- train on the model ------------------------------------------------------------
     params, params_path, out = training.train(e, "long")
@@ -89,7 +96,7 @@ def main():
     n_bits = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     t0 = 1e-9
     tstop = t0 + n_bits * UI
-    deck = lane_deck(e, codes, n_bits, t0=t0) + control(tstop, "20p", LANE_NODES,
+    deck = lane_deck(e, codes, n_bits, t0=t0, tx_drop=tx_drop) + control(tstop, "20p", LANE_NODES,
                                                         LANE_AMMETERS + CLOCK_AMMETERS, "lane.raw")
     log, cpu = run_ngspice(deck, e["dir"], "lane")
     raw = read_raw(e["dir"] / "lane.raw")

@@ -135,7 +135,7 @@ def signed6(value):
     return value & 0x3F
 
 
-def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="chan_long",
+def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="chan_long", tx_drop=0.0,
               tstep="5p", title="dubxcan lane bench", rst_until=6e-9, raw="lane.raw"):
     """The deck of the whole lane: victim TX, four bench drivers, five-conductor channel,
     clock lane, victim RX. victim / neighbours: bit lists at 1.6 Gb/s (None: from the seeds)."""
@@ -159,7 +159,7 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
              f".include {ROOT}/lane/clock_lane.sp",
              f".include {ROOT}/channel/{channel}.sp",
              "* supplies: TX die, RX die, and the bench's other lanes (not counted in energy)",
-             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}",
+             f"vtx vtx 0 {{vdd - {tx_drop:.4f}}}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}",
              "* the TX half-rate clock and the victim's even and odd streams",
              f"vtck tck 0 {clock_pwl(t0, TCK, n_ck, vdd)}",
              f"vtckb tckb 0 {clock_pwl(t0, TCK, n_ck, vdd, invert=True)}",
