@@ -5,7 +5,7 @@ offset bench: four slicers with their thr_dacs, trim search, residual offset
 * search written here, as the logic runs it, sets its 6-bit trim: offset-binary word
 * w = {~t5,t4..t0}, MSB first, a trial bit is kept while the slicer still decides 1 with
 * the input shorted (a threshold still below the offset). Each decision is the first
-* after an operating point, clock edge at 0.1 ns, q read at 0.5 ns (a read at 0.9 ns gave the same
+* after an operating point with q = 0, clock edge at 0.1 ns, q read at 0.5 ns (a read at 0.9 ns gave the same
 * codes and residuals at fast, two samples) (noise-free, so one
 * decision is the 50 % point). Then, at the code found, the residual input-referred
 * offset of each slicer is found by an 8-step bisection of its differential input over
@@ -34,7 +34,7 @@ xdac1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 vss vss vss vss vss vss vss vss vss thp1 thn
 xs1 inp1 inn1 thp1 thn1 ck q1 qb1 vdd vss slicer
 cq1 q1 0 2f
 cqb1 qb1 0 2f
-.nodeset v(q1)=0 v(qb1)=1.2 v(xdac1.nb)=0.2
+.nodeset v(q1)=0 v(qb1)=1.2 v(xdac1.nb)=0.2 v(xdac1.nbt)=0.18 v(xdac1.vc)=0.45 v(xdac1.pg)=0.55 v(xdac1.g)=0.7
 * slicer 2: differential input source vd2, trim word source vw2 (offset binary)
 vd2 d2 0 dc 0
 bp2 inp2 0 v = 0.75 + 0.5*v(d2)
@@ -50,7 +50,7 @@ xdac2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 vss vss vss vss vss vss vss vss vss thp2 thn
 xs2 inp2 inn2 thp2 thn2 ck q2 qb2 vdd vss slicer
 cq2 q2 0 2f
 cqb2 qb2 0 2f
-.nodeset v(q2)=0 v(qb2)=1.2 v(xdac2.nb)=0.2
+.nodeset v(q2)=0 v(qb2)=1.2 v(xdac2.nb)=0.2 v(xdac2.nbt)=0.18 v(xdac2.vc)=0.45 v(xdac2.pg)=0.55 v(xdac2.g)=0.7
 * slicer 3: differential input source vd3, trim word source vw3 (offset binary)
 vd3 d3 0 dc 0
 bp3 inp3 0 v = 0.75 + 0.5*v(d3)
@@ -66,7 +66,7 @@ xdac3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 vss vss vss vss vss vss vss vss vss thp3 thn
 xs3 inp3 inn3 thp3 thn3 ck q3 qb3 vdd vss slicer
 cq3 q3 0 2f
 cqb3 qb3 0 2f
-.nodeset v(q3)=0 v(qb3)=1.2 v(xdac3.nb)=0.2
+.nodeset v(q3)=0 v(qb3)=1.2 v(xdac3.nb)=0.2 v(xdac3.nbt)=0.18 v(xdac3.vc)=0.45 v(xdac3.pg)=0.55 v(xdac3.g)=0.7
 * slicer 4: differential input source vd4, trim word source vw4 (offset binary)
 vd4 d4 0 dc 0
 bp4 inp4 0 v = 0.75 + 0.5*v(d4)
@@ -82,7 +82,13 @@ xdac4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 vss vss vss vss vss vss vss vss vss thp4 thn
 xs4 inp4 inn4 thp4 thn4 ck q4 qb4 vdd vss slicer
 cq4 q4 0 2f
 cqb4 qb4 0 2f
-.nodeset v(q4)=0 v(qb4)=1.2 v(xdac4.nb)=0.2
+.nodeset v(q4)=0 v(qb4)=1.2 v(xdac4.nb)=0.2 v(xdac4.nbt)=0.18 v(xdac4.vc)=0.45 v(xdac4.pg)=0.55 v(xdac4.g)=0.7
+* thr_dac's operating points need gmin stepping: go to it at once. The latch holds
+* q = 0 at every operating point (.ic): the slicer's memory of its last decision is about
+* +-3.5 mV, so a latch state that the solver picks at random moved trial decisions by that
+* much and left residuals up to 7.9 mV at tt (one sample of 30).
+.options noopiter
+.ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 .control
 set num_threads=1
 op

@@ -1,5 +1,7 @@
-slicer bench: t_cq, hold, threshold DAC LSBs and monotonicity
-* Bench: one slicer with its thr_dac, schematic, at the tool's corner.
+slicer bench: t_cq, hold, threshold DAC LSBs, full scale and monotonicity
+* ============================================================================
+* slicer bench -- one slicer with its thr_dac, at the tool's corner
+* ============================================================================
 * Prints:
 *   tcq_ps           worst t_cq over both q edges, 10 mV differential input (+-10 mV
 *                    pattern at trim code 0, level 0), from ck at 50 % to q at 50 %
@@ -7,25 +9,33 @@ slicer bench: t_cq, hold, threshold DAC LSBs and monotonicity
 *                    sampling edge to 100 ps after the next one, over 7 periods that
 *                    include repeated bits (q held through the precharge half)
 *   trim_lsb_mv      input-referred, (th(+31) - th(-32)) / 63, thresholds found at the
-*                    slicer by a 14-step bisection of the differential input (the
+*                    slicer by a 12-step bisection of the differential input (the
 *                    second decision of each step, edges at 1.0 and 2.25 ns, q read
 *                    at 2.75 ns; the first decision after an operating point reads
-*                    about 4 mV lower at code 0, tt: the slicer's kickback on thp/thn)
+*                    lower at code 0: the slicer's kickback on thp/thn)
 *   level_lsb_mv     input-referred, (th(level 255) - th(level 0)) / 255, ls = 0
+*   level_lsb_neg_mv the same with ls = 1 (negative)
 *   level_fs_mv      th(level 255, ls = 0) - th(level 0)
 *   level_fs_neg_mv  th(level 255, ls = 1) - th(level 0)
-*   trim_monotonic   1 if thp - thn rises at every one of the 63 trim steps (DC operating
-*                    point of every code, offset-binary order) AND the input-referred
-*                    threshold rises across the major carry (-1 -> 0)
+*   trim_monotonic   1 if thp - thn rises at every one of the 63 trim steps (DC sweep of
+*                    the offset-binary trim word) AND the input-referred threshold rises
+*                    across the major carry (-1 -> 0)
 *   level_monotonic  1 if thp - thn rises at every one of the 255 level steps with ls = 0
-*                    and falls at every step with ls = 1 (DC, every code) AND the input-
+*                    and falls at every step with ls = 1 (DC sweeps) AND the input-
 *                    referred threshold rises across the major carry (127 -> 128)
 *   trim_dnl_min_lsb, level_dnl_min_lsb  the smallest DC step of each, in nominal LSBs
+*                    (trim 1.5 mV, level 2.4 mV: cells/thr_dac.sp)
+*   th_code0_mv      input-referred threshold at trim 0, level 0 (the systematic offset)
 *   search_ok        1 if every bisection ended inside its window
 * The slicer maps thp - thn to its input-referred threshold through its threshold pair,
 * a monotonic map, so DC monotonicity of thp - thn at every code plus the input-referred
 * carries stands for input-referred monotonicity; the input-referred thresholds of all
 * 320 codes are not searched (about 5000 transients).
+* Codes come from three words (trim vo in offset binary, 32 = code 0; level vlw; sign
+* vls) through ideal bit sources, so the DC transfer is three sweeps, each point starting
+* from the last. This DAC's operating points need gmin stepping (Newton alone does not
+* converge), so noopiter and itl2=10 go to it at once: 576 separate operating points took
+* 10 minutes at slow_cold, the sweeps with these options about 3.
 
 .include cells/slicer.sp
 .include cells/thr_dac.sp
@@ -39,30 +49,32 @@ bip inp 0 v = 0.75 + 0.5*(v(dn) + v(en)*v(pn))
 bin inn 0 v = 0.75 - 0.5*(v(dn) + v(en)*v(pn))
 * clock: 800 MHz, 30 ps edges, rising 50 % crossings at t_k = 1.0 ns + k*1.25 ns
 vck ck 0 pulse(0 {vdd} 0.985n 30p 30p 595p 1.25n)
-* codes (set from the control block)
-vt5 t5 0 0
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vl7 l7 0 0
-vl6 l6 0 0
-vl5 l5 0 0
-vl4 l4 0 0
-vl3 l3 0 0
-vl2 l2 0 0
-vl1 l1 0 0
-vl0 l0 0 0
-vls ls 0 0
+* codes: trim word vo (offset binary), level word vlw, sign vls (0 or vdd)
+vo  wo 0 dc 32
+vlw wl 0 dc 0
+vls ls 0 dc 0
+bt5 t5 0 v = {vdd}*(1 - floor((v(wo) + 0.5)/32))
+bt4 t4 0 v = {vdd}*(floor((v(wo) + 0.5)/16) - 2*floor((v(wo) + 0.5)/32))
+bt3 t3 0 v = {vdd}*(floor((v(wo) + 0.5)/8) - 2*floor((v(wo) + 0.5)/16))
+bt2 t2 0 v = {vdd}*(floor((v(wo) + 0.5)/4) - 2*floor((v(wo) + 0.5)/8))
+bt1 t1 0 v = {vdd}*(floor((v(wo) + 0.5)/2) - 2*floor((v(wo) + 0.5)/4))
+bt0 t0 0 v = {vdd}*(floor((v(wo) + 0.5)/1) - 2*floor((v(wo) + 0.5)/2))
+bl7 l7 0 v = {vdd}*(floor((v(wl) + 0.5)/128) - 2*floor((v(wl) + 0.5)/256))
+bl6 l6 0 v = {vdd}*(floor((v(wl) + 0.5)/64) - 2*floor((v(wl) + 0.5)/128))
+bl5 l5 0 v = {vdd}*(floor((v(wl) + 0.5)/32) - 2*floor((v(wl) + 0.5)/64))
+bl4 l4 0 v = {vdd}*(floor((v(wl) + 0.5)/16) - 2*floor((v(wl) + 0.5)/32))
+bl3 l3 0 v = {vdd}*(floor((v(wl) + 0.5)/8) - 2*floor((v(wl) + 0.5)/16))
+bl2 l2 0 v = {vdd}*(floor((v(wl) + 0.5)/4) - 2*floor((v(wl) + 0.5)/8))
+bl1 l1 0 v = {vdd}*(floor((v(wl) + 0.5)/2) - 2*floor((v(wl) + 0.5)/4))
+bl0 l0 0 v = {vdd}*(floor((v(wl) + 0.5)/1) - 2*floor((v(wl) + 0.5)/2))
 xdac t5 t4 t3 t2 t1 t0 l7 l6 l5 l4 l3 l2 l1 l0 ls thp thn vdd vss thr_dac
 xs inp inn thp thn ck q qb vdd vss slicer
 * next stage: deser4 input and dfe_tap gate, about 2 fF each side
 cq q 0 2f
 cqb qb 0 2f
-* operating-point guesses: the latch is bistable and the DAC's OTA loop slow to find;
-* without them every op falls back to gmin stepping
-.nodeset v(q)=0 v(qb)=1.2 v(xdac.nb)=0.2
+* operating-point guesses: the latch is bistable, and the DAC's loops are slow to find
+.nodeset v(q)=0 v(qb)=1.2 v(xdac.nb)=0.2 v(xdac.nbt)=0.18 v(xdac.vc)=0.45 v(xdac.pg)=0.55 v(xdac.g)=0.7
+.options noopiter itl2=10
 .control
 set num_threads=1
 op
@@ -138,7 +150,7 @@ setplot const
 destroy all
 let tcq_ps = $tcqs
 let hold_ok = $holds
-* ---- input-referred thresholds: 14-step bisection per case, pattern off ----
+* ---- input-referred thresholds: 12-step bisection per case, pattern off ----
 alter ven = 0
 * cases: offset-binary trim o (32 = code 0), level l, sign s
 compose cso values 0 63 32 32 32 31 32 32
@@ -151,44 +163,17 @@ while ic < 8
   let o = cso[ic]
   let l = csl[ic]
   let s = css[ic]
-  let b = 1 - floor(o/32)
-  let bv = b*vs
-  alter vt5 = $&bv
-  let bv = vs*(floor(o/1) - 2*floor(o/2))
-  alter vt0 = $&bv
-  let bv = vs*(floor(o/2) - 2*floor(o/4))
-  alter vt1 = $&bv
-  let bv = vs*(floor(o/4) - 2*floor(o/8))
-  alter vt2 = $&bv
-  let bv = vs*(floor(o/8) - 2*floor(o/16))
-  alter vt3 = $&bv
-  let bv = vs*(floor(o/16) - 2*floor(o/32))
-  alter vt4 = $&bv
-  let bv = vs*(floor(l/1) - 2*floor(l/2))
-  alter vl0 = $&bv
-  let bv = vs*(floor(l/2) - 2*floor(l/4))
-  alter vl1 = $&bv
-  let bv = vs*(floor(l/4) - 2*floor(l/8))
-  alter vl2 = $&bv
-  let bv = vs*(floor(l/8) - 2*floor(l/16))
-  alter vl3 = $&bv
-  let bv = vs*(floor(l/16) - 2*floor(l/32))
-  alter vl4 = $&bv
-  let bv = vs*(floor(l/32) - 2*floor(l/64))
-  alter vl5 = $&bv
-  let bv = vs*(floor(l/64) - 2*floor(l/128))
-  alter vl6 = $&bv
-  let bv = vs*(floor(l/128) - 2*floor(l/256))
-  alter vl7 = $&bv
+  alter vo = $&o
+  alter vlw = $&l
   let bv = vs*s
   alter vls = $&bv
-  let nom = ((o - 32)*1.5e-3 + (1 - 2*s)*l*1.25e-3)
+  let nom = ((o - 32)*1.5e-3 + (1 - 2*s)*l*2.4e-3)
   let lo = nom - (0.25*abs(nom) + 8e-3)
   let hi = nom + (0.25*abs(nom) + 8e-3)
   let lo0 = lo
   let hi0 = hi
   let k = 0
-  while k < 14
+  while k < 12
     let mid = (lo + hi)/2
     alter vdn = $&mid
     tran 5p 2.75n
@@ -218,121 +203,60 @@ let trim_lsb_mv = (th[1] - th[0])/63*1e3
 let level_fs_mv = (th[3] - th[2])*1e3
 let level_fs_neg_mv = (th[4] - th[2])*1e3
 let level_lsb_mv = level_fs_mv/255
+let level_lsb_neg_mv = level_fs_neg_mv/255
 let carry_t = th[2] - th[5]
 let carry_l = th[7] - th[6]
-* ---- DC transfer of thp - thn at every code ----
+* ---- DC transfer of thp - thn at every code: three sweeps ----
 let tmono = 1
 let lmono = 1
 let tdmin = 100
 let ldmin = 100
-let l = 0
-let s = 0
-let o = 0
-let prev = -1
-while o < 64
-  let b = 1 - floor(o/32)
-  let bv = b*vs
-  alter vt5 = $&bv
-  let bv = vs*(floor(o/1) - 2*floor(o/2))
-  alter vt0 = $&bv
-  let bv = vs*(floor(o/2) - 2*floor(o/4))
-  alter vt1 = $&bv
-  let bv = vs*(floor(o/4) - 2*floor(o/8))
-  alter vt2 = $&bv
-  let bv = vs*(floor(o/8) - 2*floor(o/16))
-  alter vt3 = $&bv
-  let bv = vs*(floor(o/16) - 2*floor(o/32))
-  alter vt4 = $&bv
-  let bv = vs*(floor(l/1) - 2*floor(l/2))
-  alter vl0 = $&bv
-  let bv = vs*(floor(l/2) - 2*floor(l/4))
-  alter vl1 = $&bv
-  let bv = vs*(floor(l/4) - 2*floor(l/8))
-  alter vl2 = $&bv
-  let bv = vs*(floor(l/8) - 2*floor(l/16))
-  alter vl3 = $&bv
-  let bv = vs*(floor(l/16) - 2*floor(l/32))
-  alter vl4 = $&bv
-  let bv = vs*(floor(l/32) - 2*floor(l/64))
-  alter vl5 = $&bv
-  let bv = vs*(floor(l/64) - 2*floor(l/128))
-  alter vl6 = $&bv
-  let bv = vs*(floor(l/128) - 2*floor(l/256))
-  alter vl7 = $&bv
-  let bv = vs*s
-  alter vls = $&bv
-  op
-  let dd = v(thp) - v(thn)
-  set dds = "$&dd"
-  setplot const
-  destroy all
-  let dv = $dds
-  if o > 0
-    let stp = (dv - prev)/1.5e-3
-    if stp < tdmin
-      let tdmin = stp
-    end
-    if stp <= 0
-      let tmono = 0
-    end
+alter vo = 32
+alter vlw = 0
+alter vls = 0
+dc vo 0 63 1
+let dd = v(thp) - v(thn)
+let k = 1
+while k < 64
+  let stp = (dd[k] - dd[k - 1])/1.5e-3
+  if stp < tdmin
+    let tdmin = stp
   end
-  let prev = dv
-  let o = o + 1
+  if stp <= 0
+    let tmono = 0
+  end
+  let k = k + 1
 end
-let o = 32
+set tms = "$&tmono"
+set tds = "$&tdmin"
+setplot const
+destroy all
+let tmono = $tms
+let tdmin = $tds
+alter vo = 32
 let s = 0
 while s < 2
-  let l = 0
-  while l < 256
-    let b = 1 - floor(o/32)
-    let bv = b*vs
-    alter vt5 = $&bv
-    let bv = vs*(floor(o/1) - 2*floor(o/2))
-    alter vt0 = $&bv
-    let bv = vs*(floor(o/2) - 2*floor(o/4))
-    alter vt1 = $&bv
-    let bv = vs*(floor(o/4) - 2*floor(o/8))
-    alter vt2 = $&bv
-    let bv = vs*(floor(o/8) - 2*floor(o/16))
-    alter vt3 = $&bv
-    let bv = vs*(floor(o/16) - 2*floor(o/32))
-    alter vt4 = $&bv
-    let bv = vs*(floor(l/1) - 2*floor(l/2))
-    alter vl0 = $&bv
-    let bv = vs*(floor(l/2) - 2*floor(l/4))
-    alter vl1 = $&bv
-    let bv = vs*(floor(l/4) - 2*floor(l/8))
-    alter vl2 = $&bv
-    let bv = vs*(floor(l/8) - 2*floor(l/16))
-    alter vl3 = $&bv
-    let bv = vs*(floor(l/16) - 2*floor(l/32))
-    alter vl4 = $&bv
-    let bv = vs*(floor(l/32) - 2*floor(l/64))
-    alter vl5 = $&bv
-    let bv = vs*(floor(l/64) - 2*floor(l/128))
-    alter vl6 = $&bv
-    let bv = vs*(floor(l/128) - 2*floor(l/256))
-    alter vl7 = $&bv
-    let bv = vs*s
-    alter vls = $&bv
-    op
-    let dd = v(thp) - v(thn)
-    set dds = "$&dd"
-    setplot const
-    destroy all
-    let dv = $dds
-    if l > 0
-      let stp = (dv - prev)*(1 - 2*s)/1.25e-3
-      if stp < ldmin
-        let ldmin = stp
-      end
-      if stp <= 0
-        let lmono = 0
-      end
+  let bv = vs*s
+  alter vls = $&bv
+  dc vlw 0 255 1
+  let dd = v(thp) - v(thn)
+  let k = 1
+  while k < 256
+    let stp = (dd[k] - dd[k - 1])*(1 - 2*s)/2.4e-3
+    if stp < ldmin
+      let ldmin = stp
     end
-    let prev = dv
-    let l = l + 1
+    if stp <= 0
+      let lmono = 0
+    end
+    let k = k + 1
   end
+  set lms = "$&lmono"
+  set lds = "$&ldmin"
+  setplot const
+  destroy all
+  let lmono = $lms
+  let ldmin = $lds
   let s = s + 1
 end
 if carry_t <= 0
@@ -351,6 +275,7 @@ echo "tcq_ps = $&tcq_ps"
 echo "hold_ok = $&hold_ok"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "level_lsb_mv = $&level_lsb_mv"
+echo "level_lsb_neg_mv = $&level_lsb_neg_mv"
 echo "level_fs_mv = $&level_fs_mv"
 echo "level_fs_neg_mv = $&level_fs_neg_mv"
 echo "trim_monotonic = $&trim_monotonic"

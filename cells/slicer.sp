@@ -1,72 +1,58 @@
-* slicer: StrongARM comparator with a threshold pair, then a NAND-type SR latch.
-*
-* ports: inp inn thp thn ck q qb vdd vss
-*   inp/inn  summer outp/outn, CM 0.75 V
-*   thp/thn  thr_dac outputs, CM 0.625*vdd (0.75 V at 1.2 V); threshold = thp - thn
-*   ck       CMOS sampling clock, 800 MHz; the rising edge samples (even: ck, odd: ckb)
-*   q/qb     CMOS, complementary; q = 1 when (inp - inn) > (thp - thn). They change only
-*            after the rising edge of ck (t_cq later) and are held for the whole clock
-*            period, through the precharge half, by the latch.
-*
-* Principle: while ck is low the four internal nodes are precharged to vdd and the latch
-* holds. On the rising edge the tail turns on; the main pair (inp, inn) and the threshold
-* pair (thn, thp) discharge xp/xn in parallel. Left side current is I(inp) + I(thn), right
-* side I(inn) + I(thp): both pairs are the same device at about the same gate CM, so the
-* balance point is inp - inn = thp - thn for any device law. op falls when inp wins.
-*
-* Latch: an SR latch with active-low set (op) and reset (on), i.e. the NAND latch's
-* function, in Nikolic's symmetric form: op low pulls q up directly, on low pulls q
-* down through one inverter, and the NAND-style keepers (series pairs, so they never
-* fight a set or reset) hold the state. Both q edges then come one gate after the
-* StrongARM; the plain cross-coupled NAND pair needed two gates for one edge
-* (t_cq 420 ps at slow in the first cut). Every device that op/on drive has its source at
-* a rail, so op and on see the same load whatever the latch holds (a first cut with the
-* input at the top of a NAND stack showed a state-dependent offset above 10 mV).
-*
-* Offset: Avt of sg13_lv_nmos is 3.9 mV.um; 8u/0.13u pairs give 3.8 mV per device and
-* about 7.6 mV rms input-referred for the two pairs together, inside the +-48 mV trim.
+* ============================================================================
+* slicer -- StrongARM with a threshold pair, then a NAND-type SR latch
+* ============================================================================
+* q = 1 when (inp - inn) > (thp - thn); q/qb change t_cq after ck rises and hold through
+* the precharge half. Both pairs are the same device at the same CM (thr_dac holds
+* thp/thn at the summer's), so the balance point is inp - inn = thp - thn for any device law.
+* t_cq at 10 mV (bench slicer, schematic): 174 / 247 / 271 / 125 ps at tt / slow /
+* slow_cold / fast; the architecture's 250 ps is missed at slow_cold. There vdd 1.14 V is
+* barely Vtn + |Vtp| + 0.1 V: op and on stall near 0.6 V, where both cross pairs are near
+* threshold, and the winner slews down through an NMOS whose gate is the loser.
+* Latch: active-low set (op) and reset (on) in Nikolic's symmetric form: op low pulls q up
+* directly, on low pulls q down through one inverter; series keepers never fight a set or
+* reset. Every device that op/on drive has its source at a rail (no state-dependent load).
+* Offset: Avt 3.9 mV.um; 8u/0.13u pairs give about 7.6 mV rms for both pairs, inside the
+* trim's +-50 mV. ck input 23 fF at tt (17 fF before the sizes below; clk_buf budgets 15).
 .subckt slicer inp inn thp thn ck q qb vdd vss
-* tail: clocked switch, wide so the pair sources sit near vss during evaluation
-xm0  tl  ck  vss vss sg13_lv_nmos w=8u   l=0.13u ng=4 m=1
-* main input pair: 8u for gm at the 0.75 V CM (integration gain) and for matching
-xm1  xp  inp tl  vss sg13_lv_nmos w=8u   l=0.13u ng=4 m=1
-xm2  xn  inn tl  vss sg13_lv_nmos w=8u   l=0.13u ng=4 m=1
-* threshold pair: identical to the main pair so the threshold gain is one at equal CM;
-* thn on the inp side so a positive thp - thn raises the threshold
-xm1t xp  thn tl  vss sg13_lv_nmos w=8u   l=0.13u ng=4 m=1
-xm2t xn  thp tl  vss sg13_lv_nmos w=8u   l=0.13u ng=4 m=1
-* cross-coupled NMOS: regeneration; 2u keeps op/on light (wider was no faster at slow)
-xm3  op  on  xp  vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
-xm4  on  op  xn  vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
-* cross-coupled PMOS: restores the winner to vdd; small, so it fights the fall less
-xm5  op  on  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-xm6  on  op  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-* precharge of outputs and of the pair drains (xp/xn reset clears the last decision)
-xm7  op  ck  vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-xm8  on  ck  vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-xm9  xp  ck  vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-xm10 xn  ck  vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-* inverted set and reset: sn = not op, rn = not on (low in precharge); small, light load
-xisn sn  op  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xisp sn  op  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-xirn rn  on  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xirp rn  on  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-* q: set by op low (2u PMOS), reset by rn high (1.5u NMOS), each drives 15 fF + 2 fF
-xqu  q   op  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
-xqd  q   rn  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+* ---- StrongARM --------------------------------------------------------------------
+xm0  tl  ck  vss vss sg13_lv_nmos w=10u  l=0.13u ng=2 m=1  ; tail switch; 16u was 5 ps faster for 6 fF more ck load
+xm1  xp  inp tl  vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1  ; main pair: 8u is the summer's 10 fF slicer load
+xm2  xn  inn tl  vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1
+xm1t xp  thn tl  vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1  ; threshold pair, identical; thn on the inp side
+xm2t xn  thp tl  vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1
+xm3  op  on  xp  vss sg13_lv_nmos w=2.5u l=0.2u  ng=2 m=1  ; L=0.2u: twice the current of 0.13u at Vgs 0.6 V, ss -40 C
+xm4  on  op  xn  vss sg13_lv_nmos w=2.5u l=0.2u  ng=2 m=1  ;   (reverse short-channel effect), 20 ps at slow_cold
+xm5  op  on  vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 m=1  ; restores the loser
+xm6  on  op  vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 m=1
+* precharge: op/on must be full in 600 ps at slow_cold (0.7u left memory); xp/xn clear the
+* last decision
+xm7  op  ck  vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 m=1
+xm8  on  ck  vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 m=1
+xm9  xp  ck  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xm10 xn  ck  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* ---- SR latch -----------------------------------------------------------------------
+* sn = not op, rn = not on; weak n, strong p: they trip early on the winner, while the
+* loser's dip (0.55-0.63 V) leaves them low
+xisn sn  op  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xisp sn  op  vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1
+xirn rn  on  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xirp rn  on  vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1
+* q: set by op low, reset by rn high, into 15 fF + 2 fF
+xqu  q   op  vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 m=1
+xqd  q   rn  vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 m=1
 * q keepers: up while qb = 0 unless reset (rn), down while qb = 1 unless set (op low)
 xqk1 k1  rn  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xqk2 q   qb  k1  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xqk3 q   qb  k2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xqk4 k2  op  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * qb: the mirror image (set by on low, reset by sn high)
-xbu  qb  on  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
-xbd  qb  sn  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xbu  qb  on  vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 m=1
+xbd  qb  sn  vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 m=1
 xbk1 k3  sn  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xbk2 qb  q   k3  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xbk3 qb  q   k4  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xbk4 k4  on  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* wire load, removed when drawn: q/qb run to deser4 and, for data slicers, across the
+* ---- wire load, removed when drawn: q/qb to deser4 and, for data slicers, across the
 * lane to the opposite half's dfe_tap (about 100 um)
 cwq  q   vss 15f
 cwqb qb  vss 15f
