@@ -56,9 +56,16 @@ r5: setup
 	signoff sim signoff/sweeps.toml lane_r5 --corner slow --out build/r5 | tee build/r5.log
 
 # ---- plots (doc/), each from a named run's files --------------------------------------------
+# RUN: a sign-off run's folder (default: the last `signoff run`); its lane bench at tt holds
+# the transistor eye and the model's training of the same corner.
+RUN ?= build/signoff/dubxcan
+RUN_NAME ?= signoff run, lane bench at tt
 plots:
 	$(PYTHON) channel/fit.py --plot
-	$(PYTHON) benches/plot_eye.py build/signoff/dubxcan.sim.lane/spec/lane/tt/eye.npz doc/eye_tt.png
+	$(PYTHON) benches/plot_eye.py $(RUN)/spec/lane/tt/eye.npz doc/eye_tt.png
+	$(PYTHON) model/budget.py --run "$(RUN_NAME)" --eye $(RUN)/spec/lane/tt/model_long/eye_lane*.txt \
+	  --trace $(RUN)/spec/lane/tt/model_long/trace.txt --trace-lane 3 \
+	  --bathtub doc/bathtub.png --training doc/training.png
 
 clean:
 	rm -rf build

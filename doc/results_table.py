@@ -7,7 +7,7 @@
 RUN_FOLDER is the sign-off tool's output of `signoff run signoff/dubxcan.toml`
 (default build/signoff/dubxcan); its spec/values.csv holds each row's figure at each
 corner. Limits come from signoff/dubxcan.limits.toml (the locked rows) and
-signoff/dubxcan.toml (the project's own); open rows and their reasons from signoff/pending.
+signoff/dubxcan.toml and signoff/blocks.toml (the project's own); open rows and their reasons from signoff/pending.
 A row with no figure in the run says so. The table lists the locked rows first.
 """
 import csv
@@ -22,7 +22,9 @@ START, END = "<!-- results: made by doc/results_table.py -->", "<!-- end of resu
 
 def rows():
     locked = tomllib.loads((ROOT / "signoff/dubxcan.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff/dubxcan.toml").read_text()).get("spec", [])
+    own = []
+    for name in ("signoff/dubxcan.toml", "signoff/blocks.toml"):
+        own += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return [(row, True) for row in locked] + [(row, False) for row in own]
 
 
@@ -79,7 +81,7 @@ def table(run):
         if name in open_rows:
             status = "pending: " + open_rows[name]
         elif not per and row.get("stretch"):
-            status = "stretch, not measured: the model is not built yet"
+            status = "stretch, no figure in this run"
         elif not per:
             status = "no figure in this run"
         else:

@@ -1,0 +1,251 @@
+.. ============================================================================
+.. design_review -- the project's review table: R1-R10, S1-S3, N1-N4
+.. ============================================================================
+
+=========================
+dubxcan design review table
+=========================
+
+1. Scope
+========
+
+Every finding of the design review of the plan (dubxcan design review, R1 to R10), of
+the second review of the plan (S1 to S3) and of the review of the first transistor lane
+(N1 to N4), with its failing case, its severity, the fix or the reason for none, and the
+test or run that answers it with what that run showed. Unless a row names another run,
+its figures come from the sign-off run named in section 5.
+
+Severity: **high** breaks a binding row or training; **medium** costs margin that a row
+or a budget counts; **low** costs a check, not a figure.
+
+2. Review of the plan
+=====================
+
+The table below holds R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 22 20 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - what it showed
+   * - R1
+     - the crosstalk branch cannot match the coupling after the CTLE (29-47 % residual by
+       hand at boost near 7)
+     - high
+     - xt_shape per neighbour copies the ctle's network at the same boost code, with a
+       cap_cmim zero for the coupling's high-pass; xt_gm's idac tail sets the weight
+     - bench ``xtalk`` (row xtalk_residual) at every corner at the trained weight; bench
+       ``ctle_ac`` compares the branch with jf x ctle over 50-800 MHz (rows xt_shape_err,
+       xt_shape_delay)
+     - see N1
+   * - R2
+     - pad-facing pairs have no headroom (pad low 0.38 V at slow)
+     - high
+     - matched +0.3 V level shifts in ctle, xt_shape and clk_rx; the corner slow_cold
+     - benches ``r2_headroom`` (ctle, xt_shape; pad at vmid +-0.27 vdd, the largest
+       excursion either channel gives) and ``r2_clk`` (clk_rx on the real clock lane of
+       both channels)
+     - ctle and xt_shape at vmid +-0.27 vdd: worst margin 26.0 / 12.5 / -25.0 / 11.8 mV (tt / slow / slow_cold / fast, run B): met but at slow_cold, where xt_shape's first-stage tail is 25 mV out (open); the ctle alone 60 / 21 / 9.8 / 11.8 mV. clk_rx on the real clock lanes: 152 / 98 / 101 / 107 mV (run C): met
+   * - R3
+     - the error slicers cannot reach the data level
+     - high
+     - thr_dac: 6-bit signed trim and an 8-bit level with its own sign; full scale at
+       least 1.3x the largest main cursor (N2)
+     - bench ``slicer`` (full scale, both signs); bench ``model`` (row r3_level_reach:
+       full scale over the highest level the model's lanes train to, both channels);
+       the lane bench checks the error slicers against the level
+     - level full scale +620 / +618 / +621 / +596 mV and -611 / -609 / -617 / -604 mV (run D); the model's lanes train the level to 111 / 108 / 135 codes at tt / slow / slow_cold (about 260 / 253 / 317 mV, run A) and to at most 150 codes at fast (row r3_level_reach 1.70, run E). The lane's error slicers: 0 of 62 and 0 of 61 judged decisions wrong at tt and slow, 7 of 58 at slow_cold (run A): open, not yet explained
+   * - R4
+     - training adapts before the clock phase is known; centring range; code jumps
+     - high
+     - lock acquisition before LMS; centring modulo one UI; the delay code one LSB a
+       ck200 cycle; the checker blanked after each step; a final LMS pass
+     - bench ``model`` (row r4_start_phases: lanes starting over two UI, both channels);
+       bench ``dlystep`` (row r4_dly_step: the code stepped through the segment
+       boundaries 15-16 and 31-32 with the clock running)
+     - model: all eight lanes trained from start phases over two UI on both channels at fast (run E). dlystep: no runt and no divider slip at tt, slow_cold and fast; a boundary step moves one ck edge by up to 181 / 267 / 121 ps for one cycle (shortest high or low time 472 / 426 / 508 ps; run F). Not run at slow
+   * - R5
+     - front-end offsets lie outside every loop
+     - high
+     - calibration with the ctle input on vmid and the tap and weight tails at zero; the
+       data threshold at the midpoint of +level and -level
+     - bench ``model`` (row r5_skewed_training: slicer, ctle and pad offsets at their
+       budget edges, both channels); ``make r5``: the transistor lane at slow with the
+       TX supply 60 mV below the RX's
+     - model: all eight lanes trained with offsets at their budget edges on both channels at fast (run E). ``make r5`` was started (run G) and had not finished when this table was written: no figure
+   * - R6
+     - clock duty error and the DFE loop exceed their budget
+     - high
+     - clk_rx against its own RC-filtered mean; delay-line and clk_buf budgets; summer
+       time constant at most 90 ps
+     - benches ``duty`` (clock_duty, clock_skew), ``r2_clk`` (clk_rx's own duty error on
+       both channels' clock), ``summer`` (summer_tau), ``dfe_loop`` (dfe_loop,
+       dfe_tap_step, on clk_buf's real ck and ckb)
+     - duty error 3.1 / 9.2 / 8.7 / 5.3 ps against 13 ps, skew 1.2-1.9 ps (run C); clk_rx's own duty error 0.3 / 3.9 / 1.9 / 2.4 ps on the long channel's clock and 5.5 / 10.5 / 9.3 / 6.8 ps on the short one's against 8 ps: open at slow and slow_cold (run C); DFE loop 313 / 416 / 439 / 245 ps against 520 ps, both tap signs, tap step 120-144 ps (run H); summer time constant 75 / 80 / 82 / 71 ps (run H)
+   * - R7
+     - the overrange flag cannot fire under sign-sign LMS
+     - high
+     - flag when 75 % of the last 256 updates push into the rail, or at the rail when a
+       step times out; a lane that cannot lock at the start weight scans again at the
+       rail, and a step-2 time-out there on a live lane sets the flag
+     - bench ``model`` (row overrange_flag: coupling at 0.9x, 1.3x and 2x the weight's
+       measured range); bench ``logic`` (overrange and overrange_far scenarios)
+     - at fast: 0.9x no lane flagged; 1.3x every lane overrange at weight 63; 2x every lane flagged by time-outs (run E). At tt, 2x: every lane overrange at weight 63 after the rail scan (run I). Logic bench: 571 checks, 0 failures (run I). Open: on the short channel at coupling 4 lanes time out in steps 3 and 4 without the overrange bit (run I; no row asks for it)
+   * - R8
+     - the model has no clock path
+     - high
+     - the measuring bench takes the clock path from the TX clock to each slicer's
+       sampling instant at every delay code, and the tap's settled fraction; both eyes
+       on one phase reference
+     - bench ``lane`` (row model_agreement at the trained code, every corner; the note
+       on the model's sampling instant against the transistor lane's)
+     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). The comparison at three delay codes is not run (open list)
+   * - R9
+     - the distant-term trim needs the next-but-one coupling's phase
+     - medium
+     - capacitive adjacent coupling, direct next-but-one at most 10 % of adjacent
+     - bench ``channel`` prints ``fext2_phase_deg``
+     - next-but-one term against the square of the adjacent one: -2.5 deg (long), +1.0
+       deg (short), direct next-but-one 0.6 % and 0.27 % of adjacent (channel bench)
+   * - R10
+     - a noiseless lane bench hides an eye that silicon would close
+     - medium
+     - design for at least 70 mV noiseless at slow; noise, jitter and trim residual in
+       the statistical eye
+     - bench ``model`` (stretch row eye_width_1e12: 2 mV rms noise, 2 ps rms jitter, a
+       half trim LSB of residual, BER 1e-12); ``python3 model/budget.py`` prints the
+       margin table
+     - eye width at 1e-12 0.848 / 0.840 / 0.824 UI at tt / slow / fast (runs J and E) against 0.2 UI
+
+3. Second review of the plan
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - S1
+     - thr_dac's level is unsigned: no -level on zeros, and a wrong data-threshold midpoint
+     - high
+     - thr_dac's sign input ``ls`` after ``l0``; the logic drives ``lvl_se``/``lvl_so``
+       and moves each data threshold to the midpoint of the two levels
+     - bench ``slicer`` checks both signs at transistor level (level monotonic in both);
+       the logic bench checks trims within three codes of the offsets after the
+       midpoint is added (scenario offsets)
+   * - S2
+     - which data bit the decimated error bit belongs to
+     - medium
+     - stated in cells/deser4.sp: qe with q0's bit
+     - bench ``deser`` (deser_function) at every corner; the lane bench reads qee and qoe
+       against the summer voltage at q0's sampling instant (err_slicer_misses)
+   * - S3
+     - the final LMS pass adapts against a level trained at the eye's edge
+     - medium
+     - the final pass re-tracks the levels and thresholds at the final delay code first,
+       then adapts tap and weight with level tracking running (rtl/dxc_lane_train.sv)
+     - bench ``logic`` (every trained scenario ends through the final pass); bench
+       ``model`` at every corner
+
+4. Review of the first transistor lane
+======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 23 18 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - what it showed
+   * - N1
+     - xt_shape's second-stage zero is not at DC: residual floors at 36 % (slow_cold)
+       and 26 % (fast)
+     - high
+     - not mended: three redesigns (doc/failures.md, "CTLE and crosstalk shaper") moved
+       the zero to about 10 MHz but added 90-130 ps of delay in the second stage and
+       left 34-60 % of shape error; the first cut stays, the rows on the open list
+     - rows xt_shape_err and xt_shape_delay (bench ``ctle_ac``); xtalk_residual (bench
+       ``xtalk``) at every corner at the trained weight
+     - shape error 209 / 157 / 219 / 274 %, delay +32 / +57 / +33 / +4.7 ps (run B); residual crosstalk at the trained weight 22.4 / 27.9 / 42.6 / 27.0 % against 25 % (run A): met at tt only. Open, three attempts recorded
+   * - N2
+     - the level reaches 249-402 mV against cursors of 286-416 mV; the search clipped the
+       code silently
+     - high
+     - thr_dac's level full scale about 600 mV in both signs at every corner,
+       referenced to the summer's output CM; the lane bench fails on a clipped level
+     - bench ``slicer`` (level_fs_mv, level_fs_neg_mv); row r3_level_reach (model);
+       lane bench's error-slicer check
+     - as R3: the level is never clipped (at most 150 of 255 codes); the lane bench fails on a clipped code
+   * - N3
+     - the DFE tap is never used; at fast h1 is -15 mV and the tap only subtracts
+     - high
+     - dfe_tap with a sign input ``s``: two crossed pairs, the sign selects the tail; the
+       logic trains a signed tap (+-63); a tap near 0 because h1 is small is not
+       overrange
+     - bench ``dfe_loop`` on clk_buf's real ck and ckb, both signs; lane bench on the
+       trained tap at every corner
+     - the logic trains the tap to -9 / -7 / -13 codes (tt / slow / slow_cold, sign 1: h1 is negative at boost 5) and the transistor lane runs error-free on it (run A); dfe_loop met for both signs on clk_buf's ck and ckb (run H)
+   * - N4
+     - the lane was signed at per-corner boost codes the logic cannot set
+     - high
+     - one boost code per mode in rtl/dubxcan_pkg.sv (long 5, short 1), set by the mode
+       register; every bench reads it from there
+     - lane, xtalk and model benches at every corner at the mode's code
+     - the benches ran at boost 5 (long) and 1 (short) at every corner: lane, xtalk and model benches at every corner of run A
+
+5. The runs
+===========
+
+The figures above come from these runs, all on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - run
+     - command
+     - on what
+   * - A
+     - ``bash .ci/run`` in a fresh clone beside a copy of the shared folder, empty HOME,
+       CI=true (the whole sign-off; benches lane and xtalk read from it)
+     - commit 873889d
+   * - B
+     - ``signoff sim signoff/dubxcan.toml r2_headroom ctle_ac --corner C``, each corner
+     - the ctle and xt_shape as committed (ctle's last edit before 873889d)
+   * - C
+     - ``signoff sim signoff/dubxcan.toml r2_clk duty delay --corner C``, each corner
+     - clk_rx as committed
+   * - D
+     - ``signoff sim signoff/dubxcan.toml slicer --corner C``, each corner
+     - thr_dac and slicer before their last edit (18:10); not re-run after it
+   * - E
+     - ``signoff sim signoff/dubxcan.toml model --corner fast``
+     - the cells before the last clk_rx and slicer edits
+   * - F
+     - the ``dlystep`` bench at tt, slow_cold and fast
+     - dly_line, clk_buf, clk_div as committed
+   * - G
+     - ``make r5`` (``signoff sim signoff/sweeps.toml lane_r5 --corner slow``)
+     - commit 873889d; not finished
+   * - H
+     - ``signoff sim signoff/dubxcan.toml dfe_loop summer --corner C``, each corner
+     - dfe_tap as committed, slicer before its last edit
+   * - I
+     - ``signoff sim signoff/dubxcan.toml logic``; ``model/run.py`` on the parameters that
+       run E's bench measured at tt
+     - the logic as committed
+   * - J
+     - ``signoff sim signoff/dubxcan.toml model --corner tt`` and ``--corner slow``
+     - the cells before the clk_rx, slicer and xt_shape commits

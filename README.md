@@ -7,7 +7,12 @@ split termination, a CTLE, a crosstalk feed-forward equaliser that subtracts the
 neighbours' received signals through shaped transconductors, a one-tap DFE, four
 StrongARM slicers with offset trim, and a transistor 1:4 deserialiser per half. This
 repository holds the lane's circuits (hand-written SPICE on the kit's devices), the
-channel models, the benches, and the sign-off configuration that judges them.
+channel models, the benches, the training logic in synthesisable SystemVerilog (`rtl/`),
+the real-number model of eight lanes that closes the logic's loops (`model/`), and the
+sign-off configuration that judges them. The logic trains every lane on the model: slicer
+offset calibration, lock and alignment, sign-sign LMS of the DFE tap (signed), the
+crosstalk weight and the error levels, clock-delay centring and a final pass; the
+transistor lane then runs on the codes it found.
 
 ```
  even ─┐ tx_mux2  tx_drv (inv + rppd = 50 Ω)   5-conductor RLGC      rx_term (2 x 100 Ω) + vmid
@@ -24,7 +29,8 @@ Every row of the specification (and, marked "project", the project's own rows on
 block budgets and design-review runs), with its limit and the figure at each corner, from
 the sign-off run `signoff run signoff/dubxcan.toml` named below the table. "pending" rows
 are on the open list, `signoff/pending`, with their reason and best figure. The rows
-judge schematics: no block is drawn or extracted yet.
+judge schematics: no block is drawn or extracted yet; the model rows come from the model,
+the lane rows from the transistor lane.
 
 <!-- results: made by doc/results_table.py -->
 | row | requirement | limit | tt | slow | slow_cold | fast | status |
@@ -87,39 +93,46 @@ judge schematics: no block is drawn or extracted yet.
 | deser_hold (project) | deser4 hold margin | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
 <!-- end of results -->
 
-Run: `signoff run signoff/dubxcan.toml` on 2026-12-19, as CI runs it (a fresh clone,
-empty HOME, `bash .ci/run`); verdict **SIGNOFF OPEN**: 41 of 53 items met, every miss on
-the open list. At every corner the transistor lane carried 280 compared PRBS7 bits
-without error over the long channel with all four neighbours toggling. The long channel
-leaves little inter-symbol interference (main cursor 0.93 of DC, channel bench): the
-search samples where the first post-cursor is near zero and sets the DFE tap at code 0 at
-every corner; the tap's loop timing is checked on its own (row dfe_loop).
+Run: `bash .ci/run` (the whole `signoff run signoff/dubxcan.toml`) on commit 873889d,
+2026-12-20, in a fresh clone with an empty HOME and CI=true; the run had not finished when this page was written (its lane, xtalk and offset benches had); the table above is still the one of the sign-off run of 2026-12-19 and is to be regenerated from this run (`python3 doc/results_table.py --readme RUN`). At every
+corner the logic trained the model's eight lanes on parameters measured from the
+transistor cells at that corner, and the transistor lane then carried 280 compared PRBS7
+bits without error over the long channel with all four neighbours toggling, on model lane
+3's codes: the DFE tap trained to -9 / -7 / -13 / -13 codes (tt / slow / slow_cold / fast;
+h1 is negative at the long mode's boost 5), the model's eye height within 0.6-17.7 % of the
+transistor lane's. Residual crosstalk misses its 25 % at three corners (design review N1,
+open). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
+and `doc/design_review.rst`; the datasheet is not written yet.
 
 ![eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png`: the even summer output at tt, folded on the even slicer's clock, from
-that run's lane bench (`python3 benches/plot_eye.py RUN/eye.npz doc/eye_tt.png`).
+`doc/eye_tt.png`: the even summer output at tt, folded on the even slicer's sampling
+instants, from that run's lane bench. `doc/training.png`: lane 3's codes while the logic
+trains the model at tt, and `doc/bathtub.png`: the model's statistical eye (2 mV rms
+noise, 2 ps rms jitter), both from the same lane bench (`make plots RUN=...`).
 `doc/channel.png`: loss and crosstalk ratios of both channels (`python3 channel/fit.py --plot`).
 
 ## Set-up and the two commands
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, and the sign-off tool **`signoff`** on PATH. `signoff` is
-the project's sign-off: `signoff run signoff/dubxcan.toml` runs every check and row, and
-only a last line of **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that
-failed is on the open list, `signoff/pending`).
+The project needs ngspice (45), Verilator (5), Icarus Verilog (13), the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off tool
+**`signoff`** on PATH. `signoff` is the project's sign-off: `signoff run
+signoff/dubxcan.toml` runs every check and row, and only a last line of **SIGNOFF PASS** is
+signed off (SIGNOFF OPEN means that all that failed is on the open list, `signoff/pending`).
 
 ```
-make lane     # the main job: the transistor lane at tt on the long channel
-make test     # the tests: unit tests, then the whole sign-off run (.ci/run calls this)
+make lane     # the main job: measure the blocks, train on the model, run the transistor lane at tt
+make test     # the tests: unit tests, the open list, then the whole sign-off run (.ci/run calls this)
 ```
 
-`make lane` chooses the codes by the search in `benches/codesearch.py`, simulates the
-whole transistor lane and prints `errors`, `bits`, `eye_mv`, `eye_ui` (even summer
-output) and `energy_pj`. In the sign-off run above the lane's simulation
-cost 3.9 CPU seconds per simulated bit at tt (3.4 to 4.4 over the corners; 308 bits a
-corner), plus about as much again for the code search; a whole `signoff run` took
-58 minutes on 8 cores.
+`make lane` measures the model's parameters from the transistor blocks at tt
+(`benches/measure.py`), trains the eight lanes of the model with the logic in the loop, and
+runs the whole transistor lane on lane 3's trained codes; it prints `errors`, `bits`,
+`eye_mv`, `eye_ui` (even summer output, the width at the data slicer's fixed threshold),
+`energy_pj`, `model_error_pct` and the trained codes. Longer runs outside CI: `make crossed`
+(the block benches at the crossed corners of `signoff/crossed.toml`) and `make r5` (the lane
+at slow with the TX supply 60 mV below the RX's); their results are in
+`doc/design_review.rst`.
 
 ## Layout of the repository
 | path | what |
@@ -127,7 +140,9 @@ corner), plus about as much again for the code search; a whole `signoff run` too
 | `cells/` | one transistor block a file, named as its subcircuit (the architecture's table) |
 | `lane/` | the levels above the cells (`rx_frontend`, `rx_half`, `lane_tx`/`lane_rx`, `clock_tx`/`clock_rx`): wiring only |
 | `channel/` | `fit.py` and the two channels it generates (five coupled RLGC conductors and a clock conductor) |
-| `benches/` | plain ngspice decks for the blocks; `lane.py`, `xtalk.py`, `codesearch.py`, `channel.py` |
-| `signoff/` | the configuration, the locked limits (an unchanged copy) and `pending`, the open list |
-| `tests/` | unit tests of the benches' code; `tests/cases/` the project's own inputs (PRBS seeds) |
-| `doc/` | interfaces, review table, design failures, plots |
+| `rtl/` | the logic: one module a file, `dubxcan_logic` on top; constants and the modes' boost codes in `dubxcan_pkg.sv` |
+| `model/` | the real-number model of eight lanes, its harness and runner, the link budget (`budget.py`) |
+| `benches/` | plain ngspice decks for the blocks; `measure.py`, `model.py`, `lane.py`, `xtalk.py`, `logic.py`, `dlystep.py`, `channel.py` |
+| `signoff/` | the configuration (`dubxcan.toml`, `blocks.toml`), the locked limits (an unchanged copy), `crossed.toml` and `sweeps.toml` for runs outside CI, and `pending`, the open list |
+| `tests/` | unit tests of the benches' and the model's code; `tests/cases/` the project's own inputs; `tests/faults/` the planted faults |
+| `doc/` | interfaces, registers, the design review table, design failures, plots |

@@ -52,6 +52,31 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   separate L = 1 um reference.
 - **The CTLE's common-mode loop had a 27 mV offset at slow.** Fix: an L = 1 um mirror and a
   larger helper device.
+- **Level shift too narrow at the short channel's swing (pad 0.27 vdd from vmid), slow_cold:**
+  the ctle's tail went to -26 mV and the PMOS source to -24 mV. Fix: most of the lift from a
+  resistor to vdd (R3), 200 um tails.
+- **vmid pulled 22-28 mV high (tt, fast)** by the level shifts' DC input currents into the
+  12 kohm divider. Fix in the ctle: a copy of the PMOS current and R4 cancel it (within about
+  0.5 uA).
+- **ctle peaking capped at 5.9 dB at fast** by output capacitance and level-shift droop.
+  Fix: a 40 um pair, C1 315 fF, and a capacitor switched in for codes 6-7: 8.3-9.0 dB.
+- **Open: the ctle's PMOS level-shift source loses compliance at the pad's high level**
+  (-31 to -102 mV); no row judges it; about 0.18 V of the lift is at stake.
+- **xt_shape's second-stage zero (design review N1): three redesigns, none kept.** Moving the
+  zero from about 200 MHz to about 10 MHz exposed the second stage's own delay (its pole and
+  its load on stage 1: 90-130 ps); the first cut matched the ctle's delay only because its
+  misplaced zero gave about -76 ps.
+  1. Cascoded tails (L 0.5/0.26 um) and a DC-coupled output with its own CM loop: the
+     cascode fell into triode, zero near 70 MHz, +67 ps at tt; no operating point at slow_cold.
+  2. A 96 um second pair on 1 um tails: +146 ps, 60 % shape error.
+  3. Stage 1 as the ctle's at 0.7 scale with its level shift, a 32 um second pair on 2 um
+     tails under 0.5 um cascodes, the output AC-coupled through rhigh: shape error
+     39 / 55 / 60 / 34 %, delay +96 / +120 / +132 / +85 ps (tt / slow / slow_cold / fast),
+     residual crosstalk 24.3 % at tt and 53.2 % at slow_cold (ctle_ac and xtalk benches).
+  The first cut stays (residual 22.4 % at tt in the xtalk bench on the trained weight). The
+  likely ways out: more second-stage current than the 2.2 pJ/bit line allows, or a zero near
+  3 GHz (an active-inductor load). Rows xt_shape_err, xt_shape_delay, xtalk_residual and
+  r2_headroom at slow_cold (xt_shape's stage 1 at the short channel's swing) stay open.
 
 ## Summer, DACs
 - **idac LSB spread 1.36-2.82 uA over corners** with 0.2 um wide units mirrored straight from
@@ -77,6 +102,14 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
 - **The weight reached only 0.42 of the main gain at full code** with one tap-sized LSB,
   against about 0.71 needed (xt_shape gives about 0.28 of the ctle). Fix: the weight DACs
   take four units a code (`k=4`).
+- **dfe_loop at tt found no odd clock edge before the decision** once the slicer was clocked
+  from clk_buf: the clock started low, so the odd slicer was evaluating at t = 0. Fix: the
+  bench starts the clock high and looks for q's edges only after the pattern bit, launched
+  on ck's rising edge by a two-flop pattern (the clock's delay at code 0 is 1.0 ns at fast
+  and 2.0 ns at slow).
+- **A pass-gate swap of the decision ahead of the tap pair** (the sign of design review N3)
+  gave 542 ps of DFE loop at slow_cold against 520 ps. Fix: two crossed pairs whose tails
+  the static sign selects through a 4 um switch: 5 ps more than the one-sign tap.
 
 ## Slicer and threshold DAC
 - **The slicer lost every decision at +-10 mV on one side (hysteresis)** with the latch's
@@ -125,3 +158,64 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   (40 kohm, 0.49 pF), and its operating point starts with the pad at one level. Fix: 4 kohm,
   so the corner is 80 MHz and the receiver settles within a few ns of the clock starting; the
   constant 6-degree lead at 800 MHz costs nothing on a single tone.
+- **r2_clk's +-0.2 V steps under-tested the short channel,** whose clock pad swings
+  +-254 to +-286 mV about its mean. Fix: the bench runs the real clock lane of both channels.
+- **clk_rx's tail left saturation at the pad's low level** (design review R2): the bias point
+  less the pair's Vgs lay below the tail's Vdsat. Fix: bias point 0.8 vdd, a 12 um pair,
+  stage 1's tail at half density from its own reference, stage 1's load 2.75 kohm.
+- **Every clk_rx tail at half density** passed R2 but gave 10.5 ps of duty error on the short
+  lane at slow_cold (slow shared source nodes). Fix: only stage 1's tail.
+- **A 2:1 capacitive attenuator at clk_rx's input** cut the short-lane duty error to 3.8 ps
+  but widened its mismatch spread (sigma 68 ps against 19, 12 samples at tt). Not kept.
+- **duty read at 7 ns while dly_line's high time still drifted 5 ps** (slow_cold). Fix: the
+  read window at 13 ns; the settled line distortion is 5.9 ps against its 5 ps share.
+- **Open: clk_rx's own duty error on the short channel's clock,** three tries 10.5, 10.4 and
+  9.3 ps at slow_cold against 8 ps: on a falling pad edge stage 1's source node falls only as
+  fast as the tail discharges it. A complementary input stage or a duty-cycle corrector is
+  the likely fix. Under mismatch the duty error spreads by sigma 16.9 ps at tt (12 samples);
+  no row judges that yet.
+- **Stepping the binary delay code through a segment boundary (15-16, 31-32) with the clock
+  running moves one ck edge by up to 181 ps at tt and 267 ps at slow_cold for one cycle**
+  (bench dlystep): the thermometer decode of c6..c4 and the binary group switch together. No
+  runt pulse (shortest high or low time 426 ps at slow_cold) and no divider slip; the
+  checker is blanked after each step (design review R4). Not mended.
+
+## Logic
+- **Levels swung +-4 codes in a limit cycle:** updates outran the code transfer into the
+  lane's ck200 domain. Fix: LMS samples only while the codes are settled, and three step
+  sizes.
+- **Centring found no whole eye:** a 1.5 UI delay line can show only one closure. Fix: the
+  code goes half a UI from the one closure (register UI_CODES).
+- **A false overrange flag:** a step-3 flag leaked into step 5 for one cycle. Fix: gated.
+- **The ck200-domain flops never reset in Verilator** through a flop-made reset. Fix: the
+  asynchronous rst_n with synchronous release.
+- **Yosys rejected a combined asynchronous-reset condition.** Rewritten.
+- **Coupling at 2x the weight's range set no overrange flag** (model, measured tt): no phase
+  locked at the start weight, step 2 timed out and the flag could only come from the final
+  pass. Fix: a lane that does not lock at the start weight scans again at the weight's rail,
+  and a step-2 time-out there on a live lane sets overrange (design review R7).
+- **The first live-lane test missed an edge lane:** at the rail, subtracting the neighbours'
+  pads removes part of the lane's own signal (peak about 210 mV against a 300 mV level).
+  Fix: half the start level for the rail scan.
+- **Toggling decisions alone cannot tell a dead lane:** calibration trims each slicer to
+  50 % ones on noise. Fix: the error slicer must fire as well.
+
+## Model and its measuring bench
+- **The model's tap term had the opposite sign to the contract's tap_v** (the summer's step
+  as the opposite decision goes 0 to 1, negative at sign 0). Fix: model/lane_rx.sv and the
+  synthetic parameters follow the contract.
+- **tx_mux2's latches came up holding a 1** and the front end drifted about 20 mV over 30 ns
+  in the pulse run. Fix: initial conditions on the latches.
+- **At a 20 ps step the short channel's summer output rang** (0.7 mV; the D = +-2 pulses
+  11 % off): the line's 18.6 ps T line is shorter than the step. Fix: 10 ps on the short
+  channel.
+- **At a 20 ps step the clock path came out about 24 ps late** (the 34-stage delay line).
+  Fix: the measuring bench's clock runs at 10 ps (within about 6 ps of 5 ps). The lane bench
+  still runs at 20 ps: its clock stands about 17-20 ps from the model's (design review R8 note).
+- **Dropping the tap-code lines also dropped the tap sign's,** leaving it floating: a garbage
+  tap sweep. Fix: the lines are named exactly.
+- **The trim LSB depends on the summer's CM:** 1.53 mV at 0.750 V, 1.25-1.29 mV at the real
+  0.764 V. Fix: the LSBs are measured at the summer's measured CM.
+- **A planted slip in thr_dac's level diode broke the measuring bench's threshold search**
+  (case lo or lv at the edge of its window at tt and fast): a crash, not a catch, so the
+  fault is not kept; the circuit fault that moves a model row stays on the open list.
