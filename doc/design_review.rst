@@ -2,9 +2,9 @@
 .. design_review -- the project's review table: R1-R10, S1-S3, N1-N4
 .. ============================================================================
 
-=========================
+===========================
 dubxcan design review table
-=========================
+===========================
 
 1. Scope
 ========
