@@ -95,7 +95,7 @@ The table below holds R1 to R10.
        rail, and a step-2 time-out there on a live lane sets the flag
      - bench ``model`` (row overrange_flag: coupling at 0.9x, 1.3x and 2x the weight's
        measured range); bench ``logic`` (overrange and overrange_far scenarios)
-     - at fast: 0.9x no lane flagged; 1.3x every lane overrange at weight 63; 2x every lane flagged by time-outs (run E). At tt, 2x: every lane overrange at weight 63 after the rail scan (run I). Logic bench: 571 checks, 0 failures (run I). Open: on the short channel at coupling 4 lanes time out in steps 3 and 4 without the overrange bit (run I; no row asks for it)
+     - at fast: 0.9x no lane flagged; 1.3x every lane overrange at weight 63; 2x every lane flagged by time-outs (run E). Run A: the row met at tt, slow and fast; at slow_cold, at 0.9x the range (taken from a trained weight of only 10) one lane of eight timed out in centring: the row is open. At tt, 2x: every lane overrange at weight 63 after the rail scan (run I). Logic bench: 571 checks, 0 failures (run I). Open: on the short channel at coupling 4 lanes time out in steps 3 and 4 without the overrange bit (run I; no row asks for it)
    * - R8
      - the model has no clock path
      - high
