@@ -10,7 +10,7 @@ BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slice
            txmux clkdiv deser dlystep
 CROSSED_CORNERS = ss_cold_high,ff_hot_low,ss_fast_rc,ff_slow_rc
 
-.PHONY: all setup lane model logic test unit signoff pending crossed r5 plots clean
+.PHONY: all setup lane model logic test unit signoff pending crossed r5 r8 plots clean
 
 all: lane
 
@@ -48,12 +48,16 @@ pending:
 # ---- longer sweeps, outside CI: results recorded in doc/ ----------------------------------
 # Each block bench once at the crossed corners (issue: crossed corners).
 crossed: setup
-	signoff sim $(CROSSED) $(BLOCKS) --corner $(CROSSED_CORNERS) --out build/crossed \
+	signoff sim $(CROSSED) $(BLOCKS) --corner $(CROSSED_CORNERS) -j 2 --out build/crossed \
 	  | tee build/crossed.log
 
 # The lane at slow with the TX supply 60 mV below the RX's (design review R5).
 r5: setup
 	signoff sim signoff/sweeps.toml lane_r5 --corner slow --out build/r5 | tee build/r5.log
+
+# The lane 16 delay codes each side of the trained one, model against transistors (R8).
+r8: setup
+	signoff sim signoff/sweeps.toml lane_r8m lane_r8p --corner tt -j 2 --out build/r8 | tee build/r8.log
 
 # ---- plots (doc/), each from a named run's files --------------------------------------------
 # RUN: a sign-off run's folder (default: the last `signoff run`); its lane bench at tt holds

@@ -9,14 +9,20 @@
 # (design review R8).
 #
 #   python3 benches/measure.py long|short     (through signoff sim; files in $SIGNOFF_DIR)
+import fcntl
+import hashlib
+import os
+import pickle
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from lanelib import (UI, TCK, BenchError, env, mode_boost, frontend_deck, clock_deck, control,
-                     run_ngspice, read_raw, vec, crossings, pwl, clock_pwl, note, fail)
+import lanelib
+from lanelib import (ROOT, UI, TCK, BenchError, env, mode_boost, frontend_deck, clock_deck, control,
+                     run_ngspice, read_raw, vec, crossings, pwl, clock_pwl, fail)
 
 T0       = 1e-9            # first TX clock edge of every deck
 GRID     = 5e-12           # pulse grid
@@ -43,12 +49,29 @@ CLOCK_NCK = 13             # periods of the clock lane run (clk_rx settles in ab
 BISECT   = 10              # steps of each threshold search (0.1 mV on the trim window)
 LEVEL_FULL = 255
 WORKERS  = 2               # ngspice runs side by side (the corners take the other cores)
+ALL_CHANNELS = ("long", "short")
+# The lane, xtalk and model benches of one corner measure the same blocks: the first to
+# start measures both channels, the others wait on its lock and read its result. The key
+# is the content of everything that the measurement reads; a patched copy of the project
+# (a planted fault) has its own build/ and its own key.
+CACHE = ROOT / "build" / "cache" / "measure"
+KEY_FILES = ("benches/measure.py", "benches/lanelib.py", "lane/*.sp", "channel/*.sp",
+             "rtl/dubxcan_pkg.sv", "tests/cases/prbs_seeds.txt")
 
 BASE = {"b": 0, "cal": 0, "w": 0, "h": 0, "hs": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo": 0,
         "l": 0, "lse": 0, "lso": 0}
 
 
 # ---- helpers -----------------------------------------------------------------------------
+_notes = []
+
+
+def note(text):
+    """lanelib.note, kept for the cache (a bench that reads a cached measure prints them)."""
+    _notes.append(text)
+    lanelib.note(text)
+
+
 def gray_index(code):
     """The sweep index whose Gray code is `code` (the DC sweeps step codes in Gray order,
     one bit a step, so each point starts from its neighbour's solution)."""
@@ -623,14 +646,62 @@ class Pool:
 
 def measure(e, channels, folder=None):
     """Parameters of each channel in `channels` at e's corner: {channel: dict}. The slicer,
-    DAC and delay-line parts do not depend on the channel and run once."""
+    DAC and delay-line parts do not depend on the channel and run once. Both channels are
+    measured once a corner and kept in CACHE."""
+    bad = [ch for ch in channels if ch not in ALL_CHANNELS]
+    if bad:
+        raise BenchError(f"measure: unknown channel {bad}")
     folder = folder or e["dir"] / "measure"
-    folder.mkdir(parents=True, exist_ok=True)
-    pool = Pool()
-    try:
-        return _measure(e, channels, folder, pool)
-    finally:
-        pool.ex.shutdown(cancel_futures=True)
+    key = cache_key(e)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    path = CACHE / f"{e['corner']}_{key}.pkl"
+    with open(CACHE / f"{e['corner']}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)          # released when the file closes
+        if path.exists():
+            try:
+                kept = pickle.loads(path.read_bytes())
+            except (pickle.UnpicklingError, EOFError, OSError) as error:
+                lanelib.note(f"measure cache {path.name} unreadable ({error}): measuring again")
+            else:
+                lanelib.note(f"measured at {e['corner']} by {kept['folder']} (cache {path.name}, "
+                             f"{kept['cpu_s']:.0f} CPU s there); its notes follow")
+                for text in kept["notes"]:
+                    lanelib.note(text)
+                return {ch: kept["out"][ch] for ch in channels}
+        folder.mkdir(parents=True, exist_ok=True)
+        _notes.clear()
+        before = os.times()
+        pool = Pool()
+        try:
+            out = _measure(e, list(ALL_CHANNELS), folder, pool)
+        finally:
+            pool.ex.shutdown(cancel_futures=True)
+        after = os.times()
+        cpu = sum(after[:4]) - sum(before[:4])
+        tmp = path.with_suffix(".tmp")
+        tmp.write_bytes(pickle.dumps({"out": out, "notes": list(_notes), "folder": str(folder),
+                                      "cpu_s": cpu}))
+        tmp.replace(path)
+        return {ch: out[ch] for ch in channels}
+
+
+def cache_key(e):
+    """Digest of what the measurement reads: the corner's header, the cells (comment lines
+    out: the tool's first line names the bench), the benches, wiring, channels and the
+    mode's boost."""
+    h = hashlib.sha256()
+    h.update(Path(e["header"]).read_bytes())
+    for line in Path(e["netlist"]).read_text().splitlines():
+        if not line.lstrip().startswith("*"):
+            h.update(line.encode() + b"\n")
+    for pattern in KEY_FILES:
+        files = sorted(ROOT.glob(pattern))
+        if not files:
+            raise BenchError(f"measure: no file matches {pattern}")
+        for f in files:
+            h.update(str(f.relative_to(ROOT)).encode() + b"\0" + f.read_bytes())
+    h.update(f"{e['corner']} {e['vdd']!r}".encode())
+    return h.hexdigest()[:16]
 
 
 def _measure(e, channels, folder, pool):

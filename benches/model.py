@@ -14,7 +14,7 @@ import sys
 import time
 
 import measure
-from lanelib import ROOT, BenchError, env, note, say, fail
+from lanelib import ROOT, MODEL_BUILD, BenchError, env, note, say, fail
 
 sys.path.insert(0, str(ROOT / "model"))
 import budget          # noqa: E402
@@ -34,7 +34,7 @@ def model_run(folder, params, cases, mode):
     """One model run; every run shares `folder`, so the harness is built once (each run's
     eye files are read before the next)."""
     try:
-        return harness.run(folder, params, cases, mode=mode, limit=LIMIT)
+        return harness.run(folder, params, cases, mode=mode, limit=LIMIT, build_dir=MODEL_BUILD)
     except harness.RunError as error:
         raise BenchError(f"model {mode}: {error}") from None
 

@@ -3,7 +3,7 @@
 # ============================================================================
 import sys
 
-from lanelib import ROOT, BenchError, mode_boost, signed6, note
+from lanelib import ROOT, MODEL_BUILD, BenchError, mode_boost, signed6, note
 
 sys.path.insert(0, str(ROOT / "model"))
 import measure                 # noqa: E402
@@ -41,7 +41,7 @@ def train(e, channel, cases=NOMINAL, folder=None, trace_lane=VICTIM, plus=()):
     measure.write_params(params, path)
     try:
         out = model_run.run(folder / f"model_{channel}", path, cases, mode=channel, limit=LIMIT,
-                            trace_lane=trace_lane, plus=plus, build_dir=folder / "model_build")
+                            trace_lane=trace_lane, plus=plus, build_dir=MODEL_BUILD)
     except model_run.RunError as error:
         raise BenchError(f"model run on {channel}: {error}") from None
     note(f"model trained {channel} at {e['corner']}: {out['end']['time_us']:.1f} us, "

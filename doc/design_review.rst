@@ -68,7 +68,7 @@ The table below holds R1 to R10.
      - bench ``model`` (row r4_start_phases: lanes starting over two UI, both channels);
        bench ``dlystep`` (row r4_dly_step: the code stepped through the segment
        boundaries 15-16 and 31-32 with the clock running)
-     - model: all eight lanes trained from start phases over two UI on both channels at fast (run E). dlystep: no runt and no divider slip at tt, slow_cold and fast; a boundary step moves one ck edge by up to 181 / 267 / 121 ps for one cycle (shortest high or low time 472 / 426 / 508 ps; run F). Not run at slow
+     - model: all eight lanes trained from start phases over two UI on both channels at fast (run E). dlystep: no runt and no divider slip at tt, slow, slow_cold and fast; a boundary step moves one ck edge by up to 181 / 273 / 267 / 121 ps for one cycle (shortest high or low time 472 / 396 / 426 / 508 ps; runs F and A)
    * - R5
      - front-end offsets lie outside every loop
      - high
@@ -77,7 +77,7 @@ The table below holds R1 to R10.
      - bench ``model`` (row r5_skewed_training: slicer, ctle and pad offsets at their
        budget edges, both channels); ``make r5``: the transistor lane at slow with the
        TX supply 60 mV below the RX's
-     - model: all eight lanes trained with offsets at their budget edges on both channels at fast (run E). ``make r5`` was started (run G) and had not finished when this table was written: no figure
+     - model: all eight lanes trained with offsets at their budget edges on both channels at fast (run E). ``make r5``: the transistor lane at slow with the TX supply 60 mV low, on the codes trained at the nominal supply: 0 errors in 280 bits, eye 395 mV and 0.79 UI (425 mV and 0.77 UI at the nominal supply, run A); the model, which does not see the drop, 23 % above the lane at the sampling instant (run G)
    * - R6
      - clock duty error and the DFE loop exceed their budget
      - high
@@ -104,7 +104,7 @@ The table below holds R1 to R10.
        on one phase reference
      - bench ``lane`` (row model_agreement at the trained code, every corner; the note
        on the model's sampling instant against the transistor lane's)
-     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). The comparison at three delay codes is not run (open list)
+     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). At three delay codes at tt (``make r8``, run K; the trained code 82 from run L): the model's eye height at the even summer output against the transistor lane's, both at the moved sampling instant: code 66 (-178 ps) 195.5 / 235.5 mV, 17.0 %; code 82 461.7 / 402.9 mV, 14.6 %; code 98 (+178 ps) 405.7 / 315.0 mV, 28.8 %: beyond 20 % on the eye's late side (open, cause not found; the lane's eye centre sat at +187 / -43 / -181 ps from its sampling instant). The lane carried 0 errors at all three codes
    * - R9
      - the distant-term trim needs the next-but-one coupling's phase
      - medium
@@ -238,7 +238,7 @@ The figures above come from these runs, all on 2026-12-20.
      - dly_line, clk_buf, clk_div as committed
    * - G
      - ``make r5`` (``signoff sim signoff/sweeps.toml lane_r5 --corner slow``)
-     - commit 873889d; not finished
+     - commit f1f6dec with the measuring bench's cache (the lane bench before its two segments)
    * - H
      - ``signoff sim signoff/dubxcan.toml dfe_loop summer --corner C``, each corner
      - dfe_tap as committed, slicer before its last edit
@@ -249,3 +249,9 @@ The figures above come from these runs, all on 2026-12-20.
    * - J
      - ``signoff sim signoff/dubxcan.toml model --corner tt`` and ``--corner slow``
      - the cells before the clk_rx, slicer and xt_shape commits
+   * - K
+     - ``make r8`` (``signoff sim signoff/sweeps.toml lane_r8m lane_r8p --corner tt``)
+     - commit f1f6dec with the measuring bench's cache (the lane bench before its two segments)
+   * - L
+     - ``signoff sim signoff/dubxcan.toml lane --corner tt`` (the lane in two segments)
+     - commit f1f6dec with the measuring bench's cache and the two-segment lane bench

@@ -6,6 +6,7 @@
 # the harness prints is checked against its expected keys: a missing line, an
 # unknown key or a value that is not a number stops with RunError.
 import argparse
+import fcntl
 import hashlib
 import json
 import resource
@@ -123,8 +124,16 @@ def _sources(logic):
 
 
 def build(folder, logic="rtl"):
-    """Verilate once into folder/obj_<logic>; returns (binary, cpu seconds spent)."""
+    """Verilate once into folder/obj_<logic>; returns (binary, cpu seconds spent). Benches at
+    several corners share one folder: a lock lets one build and the others wait for it."""
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"obj_{logic}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)          # released when the file closes
+        return _build(folder, logic)
+
+
+def _build(folder, logic):
     obj = folder / f"obj_{logic}"
     srcs = _sources(logic)
     digest = hashlib.sha256(" ".join(VFLAGS).encode())

@@ -218,4 +218,30 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   0.764 V. Fix: the LSBs are measured at the summer's measured CM.
 - **A planted slip in thr_dac's level diode broke the measuring bench's threshold search**
   (case lo or lv at the edge of its window at tt and fast): a crash, not a catch, so the
-  fault is not kept; the circuit fault that moves a model row stays on the open list.
+  fault is not kept.
+- **Slips in the ctle's sizes did not move the model's short-channel eye past 60 mV:** the
+  tail reference drawn 10x wide (tails cut by 10) left 139 mV, drawn as a 1:1 copy of the
+  tail 235 mV, the degeneration resistor 10x long 439 mV (its h1 is taken by the DFE; model
+  in short mode on that slip's own pulse runs at tt). Cause: the eye has that much room.
+  Fix: the planted model-row fault is the input pair with its gates swapped (inverted data;
+  tests/faults/ctle_pair_gates.patch): the model bench prints -489 mV at tt and -599 mV at
+  slow_cold, while the ctle's own rows (gain magnitudes) do not see it.
+
+## Benches and CI time
+- **The whole CI ran 100 to 122 minutes** (58 to 72 the issue before): the offset bench's
+  120 runs took 140 s each, three benches at a corner each measured every block again, and
+  each built the model with Verilator. Cause: thr_dac's operating point never converges by
+  Newton (even from a .nodeset at its own solution, with itl1 = 400, rshunt or gmin
+  1e-10): each of the offset bench's 14 decisions paid about 300 iterations of gmin
+  stepping. Fix: one measurement and one model build a corner, shared by the lane, xtalk
+  and model benches through a lock (benches/measure.py, model/run.py); the offset bench's
+  search is in hand of its own note below.
+- **The lane's CPU a bit stays at 4.5 to 6.5 s against an aim of 1.5.** On a 15 ns cut of the
+  tt lane deck: KLU in place of Sparse was many times slower (tiny steps, stopped after 7
+  minutes at 1.25 ns), Gear 1.3x slower, a 60 ps step limit no faster, reltol 2e-3 12 %
+  faster (not taken: it loosens every figure). Cause: device evaluation is 85 % of the
+  time, and four thr_dacs hold 600 of the lane bench's 1900 MOSFETs. Not fixed in the
+  circuit; the lane bench instead runs its 272 compared bits (the specification asks for
+  254) as two simulations side by side, each on the next 136 bits of the same streams with
+  its own 28 bits of settling: the bench's wall time falls by about 40 %, its CPU rises by
+  about 14 %.
