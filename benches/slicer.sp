@@ -34,8 +34,9 @@ slicer bench: t_cq, hold, threshold DAC LSBs, full scale and monotonicity
 * Codes come from three words (trim vo in offset binary, 32 = code 0; level vlw; sign
 * vls) through ideal bit sources, so the DC transfer is three sweeps, each point starting
 * from the last. This DAC's operating points need gmin stepping (Newton alone does not
-* converge), so noopiter and itl2=10 go to it at once: 576 separate operating points took
-* 10 minutes at slow_cold, the sweeps with these options about 3.
+* converge), so itl2=10 goes to it at once: 576 separate operating points took 10 minutes
+* at slow_cold, the sweeps about 3. The latch holds q = 0 at each operating point (.ic):
+* its memory of the last decision (about +-3.5 mV) then acts the same in every search step.
 
 .include cells/slicer.sp
 .include cells/thr_dac.sp
@@ -74,7 +75,8 @@ cq q 0 2f
 cqb qb 0 2f
 * operating-point guesses: the latch is bistable, and the DAC's loops are slow to find
 .nodeset v(q)=0 v(qb)=1.2 v(xdac.nb)=0.2 v(xdac.nbt)=0.18 v(xdac.vc)=0.45 v(xdac.pg)=0.55 v(xdac.g)=0.7
-.options noopiter itl2=10
+.options itl2=10
+.ic v(q)=0
 .control
 set num_threads=1
 op

@@ -10,9 +10,14 @@
 * threshold, and the winner slews down through an NMOS whose gate is the loser.
 * Latch: active-low set (op) and reset (on) in Nikolic's symmetric form: op low pulls q up
 * directly, on low pulls q down through one inverter; series keepers never fight a set or
-* reset. Every device that op/on drive has its source at a rail (no state-dependent load).
+* reset. Every device that op/on drive has its source at a rail (an input at the top of a
+* NAND stack gave a state-dependent offset above 10 mV in a first cut).
 * Offset: Avt 3.9 mV.um; 8u/0.13u pairs give about 7.6 mV rms for both pairs, inside the
-* trim's +-50 mV. ck input 23 fF at tt (17 fF before the sizes below; clk_buf budgets 15).
+* trim's +-48 mV. ck input 23 fF at tt (17 fF before the sizes below; clk_buf budgets 15).
+* Memory: the threshold moves away from the last decision by 3.5 / 0.5 / 4.0 mV (tt /
+* slow_cold / fast; 2.8 mV at tt with the old sizes): xqu's channel under op, full with q
+* high, saturated with q low. A 0.5u PMOS on op with source and drain on qb (and its
+* mirror) halves it but costs 7 ps at slow, which then misses 250 ps.
 .subckt slicer inp inn thp thn ck q qb vdd vss
 * ---- StrongARM --------------------------------------------------------------------
 xm0  tl  ck  vss vss sg13_lv_nmos w=10u  l=0.13u ng=2 m=1  ; tail switch; 16u was 5 ps faster for 6 fF more ck load

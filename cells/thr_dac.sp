@@ -6,11 +6,11 @@
 *   l  level l7..l0 (0..255), ls its sign; data slicers tie l7..l0 and ls to vss
 * LSBs input-referred at the slicer (bench slicer, schematic, input CM 0.75 V):
 *     corner       trim LSB    level LSB ls=0 / ls=1    level at 255, ls=0 / ls=1
-*     tt           1.626 mV    2.432 / 2.395 mV         +620 / -611 mV
-*     slow         1.531 mV    2.422 / 2.390 mV         +618 / -609 mV
-*     slow_cold    1.614 mV    2.435 / 2.420 mV         +621 / -617 mV
-*     fast         1.582 mV    2.335 / 2.368 mV         +596 / -604 mV
-*   i.e. trim 1.59 mV -3.6/+2.4 % (range -52..+50 mV at tt), level 2.40 mV -2.7/+1.5 %.
+*     tt           1.514 mV    2.405 / 2.423 mV         +613 / -618 mV
+*     slow         1.531 mV    2.397 / 2.415 mV         +611 / -616 mV
+*     slow_cold    1.554 mV    2.421 / 2.435 mV         +617 / -621 mV
+*     fast         1.459 mV    2.335 / 2.367 mV         +596 / -604 mV
+*   i.e. trim 1.51 mV -3.4/+2.9 % (range -48..+47 mV at tt), level 2.40 mV -2.7/+1.5 %.
 *   At DC (thp - thn) the spread is under +-2 % (trim 1.53-1.57, level 2.381-2.400 mV):
 *   each LSB is a fixed voltage (vrs) times a ratio of rppd resistors, not a share of vdd;
 *   the rest is the threshold pair's gain at the 5-18 mV between the bench's input CM and
