@@ -59,7 +59,7 @@ The table below holds R1 to R10.
      - bench ``slicer`` (full scale, both signs); bench ``model`` (row r3_level_reach:
        full scale over the highest level the model's lanes train to, both channels);
        the lane bench checks the error slicers against the level
-     - level full scale +620 / +618 / +621 / +596 mV and -611 / -609 / -617 / -604 mV (run D); the model's lanes train the level to 111 / 108 / 135 codes at tt / slow / slow_cold (about 260 / 253 / 317 mV, run A) and to at most 150 codes at fast (row r3_level_reach 1.70, run E). The lane's error slicers: 0 of 62 and 0 of 61 judged decisions wrong at tt and slow, 7 of 58 at slow_cold (run A): open, not yet explained
+     - level full scale +620 / +618 / +621 / +596 mV and -611 / -609 / -617 / -604 mV (run D); the model's lanes train the level to 111 / 108 / 135 codes at tt / slow / slow_cold (about 260 / 253 / 317 mV, run A) and to at most 150 codes at fast (row r3_level_reach 1.70, run E). The lane's error slicers: 0 of 62 and 0 of 61 judged decisions wrong at tt and slow, 7 of 58 at slow_cold (run A); 0 / 1 / 10 / 0 of 60 / 60 / 56 / 64 at tt / slow / slow_cold / fast (run M): open, not yet explained (N2)
    * - R4
      - training adapts before the clock phase is known; centring range; code jumps
      - high
@@ -104,7 +104,7 @@ The table below holds R1 to R10.
        on one phase reference
      - bench ``lane`` (row model_agreement at the trained code, every corner; the note
        on the model's sampling instant against the transistor lane's)
-     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). At three delay codes at tt (``make r8``, run K; the trained code 82 from run L): the model's eye height at the even summer output against the transistor lane's, both at the moved sampling instant: code 66 (-178 ps) 195.5 / 235.5 mV, 17.0 %; code 82 461.7 / 402.9 mV, 14.6 %; code 98 (+178 ps) 405.7 / 315.0 mV, 28.8 %: beyond 20 % on the eye's late side (open, cause not found; the lane's eye centre sat at +187 / -43 / -181 ps from its sampling instant). The lane carried 0 errors at all three codes
+     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); 14.6 / 10.7 / 0.6 / 19.8 % at tt / slow / slow_cold / fast (run M: met, at fast with 0.2 % to spare); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). At three delay codes at tt (``make r8``, run K; the trained code 82 from run L): the model's eye height at the even summer output against the transistor lane's, both at the moved sampling instant: code 66 (-178 ps) 195.5 / 235.5 mV, 17.0 %; code 82 461.7 / 402.9 mV, 14.6 %; code 98 (+178 ps) 405.7 / 315.0 mV, 28.8 %: beyond 20 % on the eye's late side (open, cause not found; the lane's eye centre sat at +187 / -43 / -181 ps from its sampling instant). The lane carried 0 errors at all three codes
    * - R9
      - the distant-term trim needs the next-but-one coupling's phase
      - medium
@@ -178,7 +178,7 @@ The table below holds R1 to R10.
        left 34-60 % of shape error; the first cut stays, the rows on the open list
      - rows xt_shape_err and xt_shape_delay (bench ``ctle_ac``); xtalk_residual (bench
        ``xtalk``) at every corner at the trained weight
-     - shape error 209 / 157 / 219 / 274 %, delay +32 / +57 / +33 / +4.7 ps (run B); residual crosstalk at the trained weight 22.4 / 27.9 / 42.6 / 27.0 % against 25 % (run A): met at tt only. Open, three attempts recorded
+     - shape error 209 / 157 / 219 / 274 %, delay +32 / +57 / +33 / +4.7 ps (run B); residual crosstalk at the trained weight 22.4 / 27.9 / 42.6 / 27.0 % against 25 % (runs A and M alike): met at tt only. Open, three attempts recorded
    * - N2
      - the level reaches 249-402 mV against cursors of 286-416 mV; the search clipped the
        code silently
@@ -187,7 +187,7 @@ The table below holds R1 to R10.
        referenced to the summer's output CM; the lane bench fails on a clipped level
      - bench ``slicer`` (level_fs_mv, level_fs_neg_mv); row r3_level_reach (model);
        lane bench's error-slicer check
-     - as R3: the level is never clipped (at most 150 of 255 codes); the lane bench fails on a clipped code
+     - as R3: the level is never clipped (at most 150 of 255 codes); the lane bench fails on a clipped code. The error slicers at slow_cold (run A, 7 of 58 judged decisions wrong): the odd slicer's five misses are all ones 20-70 mV below its level (317.6 mV) that it still called above, four of them right after a zero; the even slicer's two include a zero at -301 mV called above. Read again from that run's waveforms (a script over its lane.raw): moving the read instant by +-40 ps or by one decision of the same half does not remove them, so neither the bench's instant nor the word alignment explains them; the latch at slow_cold, slow to regenerate (slicer_tcq 271 ps, open), is the suspect. Open
    * - N3
      - the DFE tap is never used; at fast h1 is -15 mV and the tap only subtracts
      - high
@@ -196,14 +196,14 @@ The table below holds R1 to R10.
        overrange
      - bench ``dfe_loop`` on clk_buf's real ck and ckb, both signs; lane bench on the
        trained tap at every corner
-     - the logic trains the tap to -9 / -7 / -13 codes (tt / slow / slow_cold, sign 1: h1 is negative at boost 5) and the transistor lane runs error-free on it (run A); dfe_loop met for both signs on clk_buf's ck and ckb (run H)
+     - the logic trains the tap to -9 / -7 / -13 / -13 codes (tt / slow / slow_cold / fast, sign 1: h1 is negative at boost 5) and the transistor lane runs error-free on it, 272 bits at every corner (run M); dfe_loop met for both signs on clk_buf's ck and ckb (run H)
    * - N4
      - the lane was signed at per-corner boost codes the logic cannot set
      - high
      - one boost code per mode in rtl/dubxcan_pkg.sv (long 5, short 1), set by the mode
        register; every bench reads it from there
      - lane, xtalk and model benches at every corner at the mode's code
-     - the benches ran at boost 5 (long) and 1 (short) at every corner: lane, xtalk and model benches at every corner of run A
+     - the benches ran at boost 5 (long) and 1 (short) at every corner: lane, xtalk and model benches at every corner of runs A and M
 
 5. The runs
 ===========
@@ -255,3 +255,7 @@ The figures above come from these runs, all on 2026-12-20.
    * - L
      - ``signoff sim signoff/dubxcan.toml lane --corner tt`` (the lane in two segments)
      - commit f1f6dec with the measuring bench's cache and the two-segment lane bench
+   * - M
+     - ``bash .ci/run`` in a fresh clone beside a copy of the shared folder, empty HOME,
+       CI=true, 2026-12-21 from 01:44 (the whole sign-off; the lane's figures read from it)
+     - commit fea6956

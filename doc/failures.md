@@ -235,7 +235,26 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   1e-10): each of the offset bench's 14 decisions paid about 300 iterations of gmin
   stepping. Fix: one measurement and one model build a corner, shared by the lane, xtalk
   and model benches through a lock (benches/measure.py, model/run.py); the offset bench's
-  search is in hand of its own note below.
+  14 decisions in one transient after one operating point (the notes below): 53-62 CPU s a
+  run at slow_cold against 118-138, the same trim codes as the old search on seeds 1-6 at tt
+  and slow_cold, residuals within one 94 uV bisection step. The aim of 25 s is not met:
+  each decision needs about 85 steps of 11 ms, four thr_dacs being 80 % of the devices.
+- **The offset bench's one-transient search first gave codes and residuals off by up to
+  3 mV.** Causes and fixes, in the order met: ngspice's own step control took 20-50 ps
+  steps through a decision (a tighter chgtol did not help): sines on dummy capacitors hold
+  5 ps from the clock edge to 150 ps after it and 15 ps on to the read; a pulse source
+  once dropped the clock's breakpoint (a 43 ps step across the edge): the clock is a
+  B-source with a break 25 ps before each edge; the StrongARM's tail node drifted in the
+  long precharge on sub-threshold current (0.57 V after 40 ns against 0.70 V at the
+  operating point) and flipped a decision with 1.5 mV of margin: the bench pulls it back
+  while the clock is low; a soft read of q fed half-steps into the search at slow_cold (q
+  moves 0.32 V per mV of input): a sharp read that fails on any value within 1e-5 of vdd/2,
+  closed at 0.405 ns by a break; 50 ns after a 16-LSB trim step thr_dac was still 36-48 uV
+  from its settled output (its slower loops, about 14 ns): decisions 100 ns apart, within
+  2 uV; a 1 ns clock fall to save steps broke decisions by ringing: kept at 15 ps.
+- **The old offset search's own time step moved codes:** a 25 ps step limit gave codes
+  -7 -6 7 3 against -8 -6 8 3 at tt, seed 1; 1 ps gives the 5 ps results exactly. The new
+  deck holds 5 ps through each decision.
 - **The lane's CPU a bit stays at 4.5 to 6.5 s against an aim of 1.5.** On a 15 ns cut of the
   tt lane deck: KLU in place of Sparse was many times slower (tiny steps, stopped after 7
   minutes at 1.25 ns), Gear 1.3x slower, a 60 ps step limit no faster, reltol 2e-3 12 %
@@ -245,3 +264,9 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   254) as two simulations side by side, each on the next 136 bits of the same streams with
   its own 28 bits of settling: the bench's wall time falls by about 40 %, its CPU rises by
   about 14 %.
+- **The whole CI still takes 103 minutes** after these changes (run M: fresh clone of
+  fea6956, 652 CPU minutes on 8 cores; 88 minutes of rows, 14 of planted faults) against the
+  aim of 40. Cause: the four lane benches (two segments of 180 bits each at 5.5-7.7 CPU s a
+  bit), the offset bench's 120 runs of about a minute, and the model-row fault, which
+  measures and trains the model at four corners in its patched copy. Not fixed.
+
