@@ -59,7 +59,7 @@ The table below holds R1 to R10.
      - bench ``slicer`` (full scale, both signs); bench ``model`` (row r3_level_reach:
        full scale over the highest level the model's lanes train to, both channels);
        the lane bench checks the error slicers against the level
-     - level full scale +620 / +618 / +621 / +596 mV and -611 / -609 / -617 / -604 mV (run D); the model's lanes train the level to 111 / 108 / 135 codes at tt / slow / slow_cold (about 260 / 253 / 317 mV, run A) and to at most 150 codes at fast (row r3_level_reach 1.70, run E). The lane's error slicers: 0 of 62 and 0 of 61 judged decisions wrong at tt and slow, 7 of 58 at slow_cold (run A); 0 / 1 / 10 / 0 of 60 / 60 / 56 / 64 at tt / slow / slow_cold / fast (run M): open, not yet explained (N2)
+     - level full scale +613 / +611 / +617 / +596 mV and -618 / -616 / -621 / -604 mV (run M); the model's lanes train the level to 111 / 108 / 135 codes at tt / slow / slow_cold (about 260 / 253 / 317 mV, run A) and to at most 150 codes at fast (row r3_level_reach 1.70, run E). The lane's error slicers: 0 of 62 and 0 of 61 judged decisions wrong at tt and slow, 7 of 58 at slow_cold (run A); 0 / 1 / 10 / 0 of 60 / 60 / 56 / 64 at tt / slow / slow_cold / fast (run M): open, not yet explained (N2)
    * - R4
      - training adapts before the clock phase is known; centring range; code jumps
      - high
