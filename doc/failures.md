@@ -230,9 +230,9 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
 ## Benches and CI time
 - **The whole CI ran 100 to 122 minutes** (58 to 72 the issue before): the offset bench's
   120 runs took 140 s each, three benches at a corner each measured every block again, and
-  each built the model with Verilator. Cause: thr_dac's operating point never converges by
-  Newton (even from a .nodeset at its own solution, with itl1 = 400, rshunt or gmin
-  1e-10): each of the offset bench's 14 decisions paid about 300 iterations of gmin
+  each built the model with Verilator. Cause: thr_dac's operating point did not converge by
+  Newton in any try (slow_cold, seed 8, four DACs and one alone: from a .nodeset at its
+  own solution, with itl1 = 400, rshunt or gmin 1e-10): each of the offset bench's 14 decisions paid about 300 iterations of gmin
   stepping. Fix: one measurement and one model build a corner, shared by the lane, xtalk
   and model benches through a lock (benches/measure.py, model/run.py); the offset bench's
   14 decisions in one transient after one operating point (the notes below): 53-62 CPU s a
