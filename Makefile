@@ -6,22 +6,33 @@
 PYTHON  ?= python3
 CONFIG   = signoff/dubxcan.toml
 CROSSED  = signoff/crossed.toml
+FRONTEND = signoff/frontend.toml
 BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slicer duty \
            txmux clkdiv deser dlystep
 CROSSED_CORNERS = ss_cold_high,ff_hot_low,ss_fast_rc,ff_slow_rc
 
-.PHONY: all setup lane model logic test unit signoff pending crossed r5 r8 plots clean
+.PHONY: all setup gds layout lane model logic test unit signoff pending crossed r5 r8 plots clean
 
 all: lane
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+# ---- the drawn front end: GDS, Magic's extraction, fingers merged (all under build/) ----
+gds:
+	$(PYTHON) layout/rx_frontend.py
+
+layout: gds
+	signoff extract $(FRONTEND) rx_frontend -D own=
+	cp build/extracted/rx_frontend.spice build/extracted/rx_frontend_magic.spice
+	$(PYTHON) layout/merge_extracted.py build/extracted/rx_frontend_magic.spice \
+	  build/extracted/rx_frontend_merged.spice
+
 # ---- the main job: train on the model, then the transistor lane at tt ------------------
-lane: setup
+lane: setup layout
 	signoff sim $(CONFIG) lane --corner tt
 
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner tt
 
 logic: setup
@@ -30,13 +41,16 @@ logic: setup
 # ---- the tests, as CI runs them ---------------------------------------------------------
 # The unit tests, the open list, then the whole sign-off. Fails on SIGNOFF FAIL or
 # SIGNOFF ERROR; SIGNOFF OPEN passes, and the open list is printed.
-test: setup unit pending signoff
+test: setup unit pending layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	mkdir -p build
+	signoff run $(FRONTEND) | tee build/signoff_frontend.log; \
+	verdict=$$(tail -n 1 build/signoff_frontend.log); \
+	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "verdict: $$verdict"; exit 1 ;; esac
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	verdict=$$(tail -n 1 build/signoff.log); \
 	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "verdict: $$verdict"; exit 1 ;; esac
@@ -52,11 +66,11 @@ crossed: setup
 	  | tee build/crossed.log
 
 # The lane at slow with the TX supply 60 mV below the RX's (design review R5).
-r5: setup
+r5: setup layout
 	signoff sim signoff/sweeps.toml lane_r5 --corner slow --out build/r5 | tee build/r5.log
 
 # The lane 16 delay codes each side of the trained one, model against transistors (R8).
-r8: setup
+r8: setup layout
 	signoff sim signoff/sweeps.toml lane_r8m lane_r8p --corner tt -j 2 --out build/r8 | tee build/r8.log
 
 # ---- plots (doc/), each from a named run's files --------------------------------------------

@@ -5,7 +5,8 @@ ctle_ac: ctle and xt_shape small-signal response over the boost code
 * Pad and vmid are ideal sources (pad AC 1 V, vmid = vdd/2); ibn from an ideal
 * 20 uA into the 2u/0.5u diode (doc/interfaces.md). Loads: each ctle output
 * drives the main pair of both summers (2 x 20 fF), each xt_shape output the
-* xt_gm input pair in each summer (2 x 20 fF); the cells carry their wire loads.
+* xt_gm input pair in each summer (2 x 20 fF), and 10 fF of route as estimate (the cells
+* carry no wiring; the drawn front end's is in its extracted netlist, bench fe_tau).
 * The modes' boost codes are rtl/dubxcan_pkg.sv's BOOST_LONG = 5 and
 * BOOST_SHORT = 1 (design review N4); this deck names them below (LONG, SHORT).
 * Prints, at this corner:
@@ -34,11 +35,11 @@ vb0  b0   0 dc 0
 vcal cal  0 dc 0
 
 xc   pad vm cop con b2 b1 b0 cal ibn vdd 0 ctle
-clcp cop 0 40f
-clcn con 0 40f
+clcp cop 0 50f
+clcn con 0 50f
 xx   pad vm xop xon b2 b1 b0 ibn vdd 0 xt_shape
-clxp xop 0 40f
-clxn xon 0 40f
+clxp xop 0 50f
+clxn xon 0 50f
 
 .control
 set num_threads=1

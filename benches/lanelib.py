@@ -154,7 +154,7 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
     lines = [f"* {title}, corner {e['corner']}",
              f".include {e['header']}",
              f".include {e['netlist']}",
-             f".include {ROOT}/lane/rx_frontend.sp",
+             frontend_include(e),
              f".include {ROOT}/lane/rx_half.sp",
              f".include {ROOT}/lane/lane.sp",
              f".include {ROOT}/lane/clock_lane.sp",
@@ -197,8 +197,8 @@ LANE_NODES = ["xrx.sume_p", "xrx.sume_n", "xrx.sumo_p", "xrx.sumo_n", "xrx.ck", 
 # victim lane blocks (mux to deserialiser, delay line and buffers)
 LANE_AMMETERS = ["xtx.vi_mux", "xtx.vi_drv", "xrx.vi_bias", "xrx.xck.vi_dly", "xrx.xck.vi_buf",
                  "xrx.xck.vi_div",
-                 "xrx.xfe.vi_term", "xrx.xfe.vi_ctle", "xrx.xfe.vi_xts", "xrx.xfe.vi_sume",
-                 "xrx.xfe.vi_sumo", "xrx.xfe.vi_dac", "xrx.xhe.vi_slc", "xrx.xhe.vi_des",
+                 "xrx.vi_term", "xrx.vi_ctle", "xrx.vi_xts", "xrx.vi_sume",
+                 "xrx.vi_sumo", "xrx.vi_dac", "xrx.xhe.vi_slc", "xrx.xhe.vi_des",
                  "xrx.xho.vi_slc", "xrx.xho.vi_des"]
 # the clock lane's driver, termination and receiver, shared by eight lanes
 CLOCK_AMMETERS = ["xctx.vi_mux", "xctx.vi_drv", "xcrx.vi_term", "xcrx.vi_crx"]
@@ -312,6 +312,19 @@ def fail(text):
     sys.exit(1)
 
 
+def frontend_include(e):
+    """The front end's level: lane/rx_frontend.sp over the schematic cells, unless the
+    sign-off netlist already holds rx_frontend (drawn: its extracted netlist)."""
+    if extracted_frontend(e):
+        return "* rx_frontend: the extracted netlist, from the sign-off netlist"
+    return f".include {ROOT}/lane/rx_frontend.sp"
+
+
+def extracted_frontend(e):
+    text = Path(e["netlist"]).read_text().lower()
+    return re.search(r"^\s*\.subckt\s+rx_frontend\b", text, re.M) is not None
+
+
 def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="chan_long",
                   title="dubxcan front-end search"):
     """TX, channel and the victim's front end (rx_frontend with bias_gen), no slicers or
@@ -325,7 +338,7 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
     lines = [f"* {title}, corner {e['corner']}",
              f".include {e['header']}",
              f".include {e['netlist']}",
-             f".include {ROOT}/lane/rx_frontend.sp",
+             frontend_include(e),
              f".include {ROOT}/lane/lane.sp",
              f".include {ROOT}/channel/{channel}.sp",
              "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}",
@@ -354,7 +367,7 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
             lines.append(f"v{net} {net} 0 {'{vdd}' if bit else '0'}")
     lines.append("xbias ibn vrx 0 bias_gen")
     lines.append("xfe rp3 rp2 rp4 dfe dfeb dfo dfob sume_p sume_n sumo_p sumo_n vmid "
-                 + " ".join(nets) + " ibn vrx 0 rx_frontend")
+                 + " ".join(nets) + " ibn vrx vrx vrx vrx vrx vrx 0 rx_frontend")
     return "\n".join(lines) + "\n"
 
 

@@ -22,7 +22,7 @@ import numpy as np
 
 import lanelib
 from lanelib import (ROOT, UI, TCK, BenchError, env, mode_boost, frontend_deck, clock_deck, control,
-                     run_ngspice, read_raw, vec, crossings, pwl, clock_pwl, fail)
+                     run_ngspice, read_raw, vec, crossings, pwl, clock_pwl, fail, extracted_frontend)
 
 T0       = 1e-9            # first TX clock edge of every deck
 GRID     = 5e-12           # pulse grid
@@ -204,7 +204,9 @@ def dc_run(e, folder, channel, boost):
     # the victim's TX is idle and the ctle on vmid: its mux latches only trouble the
     # operating points
     deck = drop(deck, [f"vk_{c}{k} " for c in "hw" for k in range(6)] + ["xtx "])
-    gm = "@n.xfe.xgel.xm1.nsg13_lv_nmos[gm]"      # one device of the left even-half xt_gm
+    # one device of the left even-half xt_gm (drawn: its fingers, named by layout/merge_extracted.py)
+    gm = ("@n.xfe.xm_xlp_sume_p_tel.nsg13_lv_nmos[gm]" if extracted_frontend(e)
+          else "@n.xfe.xgel.xm1.nsg13_lv_nmos[gm]")
     lines = ["* code sweeps: index v(sh), v(sw); codes in Gray order",
              "vsh sh 0 0", "vsw sw 0 0"] + gray_sources("k_h", "sh", vdd) + gray_sources("k_w", "sw", vdd) + [
              "* AC check of the weight law: current into the left neighbour's pad",

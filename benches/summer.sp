@@ -2,7 +2,8 @@ summer with its branches: output CM over codes, tau_out, gain, main cursor, tap 
 * One summer with what the lane hangs on it: one dfe_tap and two xt_gm, each tail from an
 * idac. ibn as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
 * diode. The ctle and xt_shape outputs are ideal sources at CM 0.85 V. Each summer output
-* carries two slicer inputs (10 fF each, estimate) besides the cell's own wire load.
+* carries two slicer inputs (10 fF each, estimate) and 10 fF of route (estimate; the cell
+* carries no wiring, the drawn front end's is in its extracted netlist, bench fe_tau).
 * Tap idac k = 1, weight idacs k = 4 (cells/idac.sp). Prints:
 *   out_cm_v_min/max   output CM over (tap, weight) codes (0,0) (63,0) (0,63) (63,63),
 *                      both decisions (DC operating points)
@@ -67,9 +68,10 @@ xgr xc xc outp outn tr vdd 0 xt_gm
 xit t5 t4 t3 t2 t1 t0 ibn ttail vdd 0 idac
 xil w5 w4 w3 w2 w1 w0 ibn tl vdd 0 idac k=4
 xir w5 w4 w3 w2 w1 w0 ibn tr vdd 0 idac k=4
-* slicer inputs: two slicers on each output, 10 fF each (estimate)
-csp outp 0 20f
-csn outn 0 20f
+* slicer inputs: two slicers on each output, 10 fF each (estimate), and 10 fF of route
+* (the schematic cell has no wiring; the drawn block's is in its extracted netlist)
+csp outp 0 30f
+csn outn 0 30f
 * differential test current into the outputs for the output impedance (ac only)
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0

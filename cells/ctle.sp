@@ -117,7 +117,6 @@ xmc4  hp  c1  vdd vdd sg13_lv_pmos w=8u     l=1u    ng=2  m=1
 xmct  ct  ibn vss vss sg13_lv_nmos w=2u     l=0.5u  ng=1  m=1
 xccm  vdd hp  cap_cmim w=15u  l=15u                              $ dominant pole of the CM loop
 
-* wire load, removed when drawn: ~100 um route to both summers' input pairs
-cwp   outp vss 10f
-cwn   outn vss 10f
+* wire load: none here; the drawn front end's extracted netlist carries the route to the
+* summers, and the block bench loads the outputs itself
 .ends ctle

@@ -22,6 +22,5 @@ xrm2 vmid vss vss rppd w=1u l=92u
 * in two above the pole (equal caps) as below it (equal resistors)
 xcm1 vmid vss cap_cmim w=26u l=26u
 xcm2 vdd vmid cap_cmim w=26u l=26u
-* wire load, removed when drawn: vmid to ctle and two xt_shape level shifters
-cw vmid vss 30f
+* wire load: none here; the drawn front end's extracted netlist carries vmid's wiring
 .ends rx_term

@@ -61,6 +61,6 @@ xcs vcmfb x vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1       ; replica of xo3/xo4, 
 xpd vcmfb vcmfb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1  ; diode, 1:24 to xmpp/xmpn
 xcc x vss cap_cmim w=30u l=30u             ; 1.35 pF: dominant pole of the CM loop, at x
 * ---- wire load, removed when drawn ----
-cwp outp vss 10f   ; wire load, removed when drawn (route to two slicers, about 60 um)
-cwn outn vss 10f   ; wire load, removed when drawn
+* wire load: none here; the drawn front end's extracted netlist carries it, and the block
+* bench adds its estimate for the route to two slicers
 .ends summer

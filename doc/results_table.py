@@ -6,7 +6,8 @@
 
 RUN_FOLDER is the sign-off tool's output of `signoff run signoff/dubxcan.toml`
 (default build/signoff/dubxcan); its spec/values.csv holds each row's figure at each
-corner. Limits come from signoff/dubxcan.limits.toml (the locked rows) and
+corner. The drawn front end's own row comes from the run of signoff/frontend.toml beside
+it (RUN_FOLDER/../frontend). The column "from" says what each figure simulates. Limits come from signoff/dubxcan.limits.toml (the locked rows) and
 signoff/dubxcan.toml and signoff/blocks.toml (the project's own); open rows and their reasons from signoff/pending.
 A row with no figure in the run says so. The table lists the locked rows first.
 """
@@ -20,10 +21,20 @@ CORNERS = ["tt", "slow", "slow_cold", "fast"]
 START, END = "<!-- results: made by doc/results_table.py -->", "<!-- end of results -->"
 
 
+# what a figure simulates, by its bench
+SOURCE = {"lane": "transistors, front end extracted", "xtalk": "transistors, front end extracted",
+          "fe_tau": "front end extracted", "model": "model (blocks measured on the extracted front end)",
+          "logic": "logic", "channel": "channel model", "flow": "logic, routed"}
+
+
+def source(row):
+    return SOURCE.get(row["figure"].split(".")[0], "schematic")
+
+
 def rows():
     locked = tomllib.loads((ROOT / "signoff/dubxcan.limits.toml").read_text())["spec"]
     own = []
-    for name in ("signoff/dubxcan.toml", "signoff/blocks.toml"):
+    for name in ("signoff/dubxcan.toml", "signoff/blocks.toml", "signoff/frontend.toml"):
         own += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return [(row, True) for row in locked] + [(row, False) for row in own]
 
@@ -33,19 +44,19 @@ def pending():
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             key, _, reason = line.partition(" ")
-            if key.startswith("dubxcan:spec:"):
+            if key.startswith(("dubxcan:spec:", "frontend:spec:")):
                 found[key.split(":")[2]] = reason.strip()
     return found
 
 
 def figures(run):
-    path = Path(run) / "spec/values.csv"
-    if not path.is_file():
-        sys.exit(f"no {path}: run `signoff run signoff/dubxcan.toml` first")
     found = {}
-    with path.open() as handle:
-        for entry in csv.DictReader(handle):
-            found.setdefault(entry["row"], {}).setdefault(entry["where"].split()[0], []).append(entry["value"])
+    for path in (Path(run) / "spec/values.csv", Path(run).parent / "frontend/spec/values.csv"):
+        if not path.is_file():
+            sys.exit(f"no {path}: run `make signoff` first")
+        with path.open() as handle:
+            for entry in csv.DictReader(handle):
+                found.setdefault(entry["row"], {}).setdefault(entry["where"].split()[0], []).append(entry["value"])
     return found
 
 
@@ -72,8 +83,8 @@ def fmt(values):
 
 def table(run):
     got, open_rows = figures(run), pending()
-    lines = ["| row | requirement | limit | " + " | ".join(CORNERS) + " | status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| row | requirement | from | limit | " + " | ".join(CORNERS) + " | status |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row, locked in rows():
         name = row["name"]
         per = got.get(name, {})
@@ -87,7 +98,7 @@ def table(run):
         else:
             status = "met" + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", "").replace("|", "\\|")
-        lines.append(f"| {name}{'' if locked else ' (project)'} | {about} | {limit(row)} | "
+        lines.append(f"| {name}{'' if locked else ' (project)'} | {about} | {source(row)} | {limit(row)} | "
                      + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 

@@ -23,8 +23,15 @@ xdrv y pad vdd_drv vss tx_drv
 + qe3 qe2 qe1 qe0 qee qo3 qo2 qo1 qo0 qoe ck200 vdd vss
 vi_bias vdd vdd_bias 0
 xbias ibn vdd_bias vss bias_gen
+vi_term vdd vdd_term 0
+vi_ctle vdd vdd_ctle 0
+vi_xts  vdd vdd_xts 0
+vi_sume vdd vdd_sume 0
+vi_sumo vdd vdd_sumo 0
+vi_dac  vdd vdd_dac 0
 xfe pad padl padr d_e d_eb d_o d_ob sume_p sume_n sumo_p sumo_n vmid
-+ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 hs ibn vdd vss rx_frontend
++ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 hs ibn
++ vdd_term vdd_ctle vdd_xts vdd_sume vdd_sumo vdd_dac vss rx_frontend
 xck clk rst c6 c5 c4 c3 c2 c1 c0 ck ckb ck400 ck200 ck100 vdd vss rx_clock
 xhe sume_p sume_n ck ck400 ck200 de5 de4 de3 de2 de1 de0 ee5 ee4 ee3 ee2 ee1 ee0
 + l7 l6 l5 l4 l3 l2 l1 l0 lse d_e d_eb e_e qe3 qe2 qe1 qe0 qee vdd vss rx_half

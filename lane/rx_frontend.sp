@@ -2,8 +2,8 @@
 * Termination, CTLE, the two crosstalk shapers (left and right neighbour), the even and
 * odd summers, each with two crosstalk transconductors (one per neighbour) and a DFE tap,
 * and the six current DACs that set the weight and tap tails. Wiring only: every block
-* is a cell under cells/. Each block has its own zero-volt supply ammeter (vi_*), so a
-* bench reads its current as i(v.<instance>.vi_<block>).
+* is a cell under cells/. The sub-blocks keep their own supply pins (vdd_term .. vdd_dac),
+* so that the level above reads each one's current; the layout draws them apart.
 *
 * Ports
 *   pad         victim's receiver pad          padl, padr  neighbours' receiver pads
@@ -15,14 +15,10 @@
 *   w5..w0      crosstalk weight code (all four xt_gm tails)
 *   h5..h0      DFE tap code (both taps)   hs  its sign: 0 cancels h1 > 0, 1 cancels h1 < 0
 *   ibn         bias from bias_gen
+*   vdd_term vdd_ctle vdd_xts vdd_sume vdd_sumo vdd_dac   supplies of the sub-blocks
 .subckt rx_frontend pad padl padr dfe_e dfe_eb dfe_o dfe_ob sume_p sume_n sumo_p sumo_n vmid
-+ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 hs ibn vdd vss
-vi_term vdd vdd_term 0
-vi_ctle vdd vdd_ctle 0
-vi_xts  vdd vdd_xts 0
-vi_sume vdd vdd_sume 0
-vi_sumo vdd vdd_sumo 0
-vi_dac  vdd vdd_dac 0
++ b2 b1 b0 cal w5 w4 w3 w2 w1 w0 h5 h4 h3 h2 h1 h0 hs ibn
++ vdd_term vdd_ctle vdd_xts vdd_sume vdd_sumo vdd_dac vss
 xterm pad vmid vdd_term vss rx_term
 xctle pad vmid ctp ctn b2 b1 b0 cal ibn vdd_ctle vss ctle
 xxsl padl vmid xlp xln b2 b1 b0 ibn vdd_xts vss xt_shape

@@ -1,0 +1,635 @@
+#!/usr/bin/env python3
+# ============================================================================
+# rx_frontend -- layout of the receiver's front end (KLayout, SG13G2 PCells)
+# ============================================================================
+# Devices are the kit's SG13_dev PCells, sized from the cells' SPICE (cells/*.sp, as
+# lane/rx_frontend.sp wires them). Placement is by hand: each sub-block's devices in the
+# order written below, in rows. Wiring: every terminal drops on Metal2 into the channel
+# beside its row, where each net has one Metal3 track; a net met in more than one channel,
+# and every port, has one Metal4 spine near its pins (ports labelled on it). Needs the
+# klayout module (requirements.txt); make gds.
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path += [str(PDK), str(PDK / "pycell4klayout-api" / "source" / "python")]
+import klayout.db as db        # noqa: E402
+import sg13g2_pycell_lib       # noqa: E402,F401  (registers SG13_dev)
+
+# ---- layers (GDS layer, datatype) -----------------------------------------------
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1 = (125, 0), (126, 0)
+M4PIN, M4TXT = (50, 2), (50, 25)
+
+# ---- rules used (um), with margin ------------------------------------------------
+PAD      = 0.39       # via landing pad on M2..M4 (area and enclosure)
+TRACK    = 0.30       # Metal3 track, Metal4 spine
+PITCH    = 0.70       # track and spine pitch
+WIDE     = 1.00       # supply tracks and spines
+GAP_SAME = 1.00       # between devices of one kind
+GAP_KIND = 3.50       # between kinds, wells of other nets (NW.b1 1.8, NBL.b 1.5 on the ties)
+GAP_CAP  = 2.40       # between MIM caps (TM1.b 1.64, M5.f 0.6 on the plates)
+ROW_W    = 240.0      # a row wraps past this width
+SEG_MAX  = 24.0       # rppd segment length; odd segment counts keep heads top and bottom
+PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
+CH_MARGIN = 0.5       # channel edge to the first track (short drops: NW.b1 still holds across)
+SPACED   = 0.80       # more room each side of a signal track and spine (coupling)
+SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
+
+
+def um(v):
+    return int(round(v * 1000))
+
+
+def grid(v):
+    """Placement grid: 10 nm, so that the half-widths used here land on the 5 nm grid."""
+    return round(v * 100) / 100
+
+
+# ---- the schematic: flat devices of rx_frontend ------------------------------------
+
+def spice_value(s):
+    s = s.strip().lower()
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    m = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", s)
+    if not m:
+        raise SystemExit(f"layout: can't read the value '{s}'")
+    return float(m.group(1)) * mult.get(m.group(2), 1.0)
+
+
+def read_subckts(path, into):
+    lines, cur = [], None
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt":
+            ports = [t for t in tok[2:] if "=" not in t]
+            params = dict(t.split("=") for t in tok[2:] if "=" in t)
+            cur = into[tok[1]] = {"ports": ports, "params": params, "items": []}
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            cur["items"].append(tok)
+
+
+def flatten(subckts, name, prefix, netmap, params, out):
+    sc = subckts[name]
+    env = dict(sc["params"])
+    env.update(params)
+    env = {k: float(v) for k, v in env.items()}
+
+    def net(n):
+        return netmap.get(n, n if prefix == "" else f"{prefix}.{n}")
+
+    for tok in sc["items"]:
+        inst = tok[0]
+        if inst[0] == "c":
+            raise SystemExit(f"layout: {name} still holds the ideal capacitor {inst}")
+        if inst[0] != "x":
+            raise SystemExit(f"layout: {name} holds {inst}, which has no drawn device")
+        args = [t for t in tok[1:] if "=" not in t]
+        kv = {}
+        for t in tok[1:]:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                v = v.strip("{}")
+                kv[k] = v if re.fullmatch(r"[-+0-9.e]+[fpnumk]?", v) else eval(v, {}, env)
+        model = args[-1]
+        nets = [net(n) for n in args[:-1]]
+        full = inst if prefix == "" else f"{prefix}.{inst}"
+        if model in subckts:
+            flatten(subckts, model, full, dict(zip(subckts[model]["ports"], nets)),
+                    {k: v for k, v in kv.items()}, out)
+            continue
+        d = {"name": full, "model": model, "nets": nets}
+        for k in ("w", "l"):
+            if k in kv:
+                d[k] = spice_value(str(kv[k])) * 1e6
+        d["ng"] = int(float(kv.get("ng", 1)))
+        d["m"] = int(round(float(kv.get("m", 1))))
+        out[full] = d
+
+
+def schematic():
+    subckts = {}
+    for p in sorted((ROOT / "cells").glob("*.sp")):
+        read_subckts(p, subckts)
+    read_subckts(ROOT / "lane" / "rx_frontend.sp", subckts)
+    devs = {}
+    flatten(subckts, "rx_frontend", "", {}, {}, devs)
+    return subckts["rx_frontend"]["ports"], devs
+
+
+# ---- drawing ------------------------------------------------------------------------
+
+class Block:
+    """The top cell and the rows placed in it."""
+
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell("rx_frontend")
+        self.variants = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        li = self.ly.layer(*layer)
+        self.top.shapes(li).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+    def square(self, layer, x, y, half):
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def stack(self, x, y, lo, hi):
+        """Vias from metal lo up to metal hi at (x, y), with landing pads."""
+        metals = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
+        vias = {1: V1, 2: V2, 3: V3, 4: V4}
+        for k in range(lo, hi + 1):
+            self.square(metals[k], x, y, PAD / 2)
+        for k in range(lo, hi):
+            self.square(vias[k], x, y, 0.095)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.ly.create_cell(name, "SG13_dev", params)
+        return self.variants[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+    def shapes_of(self, cell, layer):
+        li = self.ly.layer(*layer)
+        out = set()
+        for s in cell.shapes(li).each():
+            if not s.is_text():
+                b = s.bbox()
+                out.add((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+        return sorted(out)
+
+
+def fmt(v):
+    return f"{round(v, 3):g}u"
+
+
+# ---- devices as drawn ----------------------------------------------------------------
+# Each drawn item: kind, width, height, pins [(net, x, y, side)] relative to its left
+# edge and the row's floor, and draw(block, x, y) that puts it at the row's (x, y).
+
+class Mos:
+    def __init__(self, blk, dev, fingers, tag):
+        self.name, self.dev = f"{dev['name']}{tag}", dev
+        self.kind = "n" if dev["model"] == "sg13_lv_nmos" else "p"
+        d, g, s, b = dev["nets"]
+        self.body = b
+        wf = round(dev["w"] / dev["ng"], 2)          # finger width on the 10 nm grid
+        self.cell = blk.pcell("nmos" if self.kind == "n" else "pmos",
+                              {"w": fmt(wf * fingers), "l": fmt(dev["l"]), "ng": str(fingers)})
+        wf = max(r[3] - r[1] for r in blk.shapes_of(self.cell, ACTIV))
+        bb = self.cell.bbox()
+        self.x0, self.lift = -bb.left / 1000, -bb.bottom / 1000
+        strips = blk.shapes_of(self.cell, M1)
+        polys = blk.shapes_of(self.cell, GATPOLY)
+        assert len(strips) == fingers + 1 and len(polys) == fingers, (self.name, strips, polys)
+        self.strips, self.polys, self.wf = strips, polys, wf
+        self.ptop = max(r[3] for r in polys)
+        self.gy = max(max(r[3] for r in strips), PAD) + 0.30
+        self.w = bb.width() / 1000
+        self.h = self.lift + self.gy + 0.32
+        self.pins = []
+        for i, r in enumerate(strips):
+            cx = (r[0] + r[2]) / 2 + self.x0
+            self.pins.append((s if i % 2 == 0 else d, cx, self.lift + PAD / 2, "bot"))
+        mid = polys[len(polys) // 2]
+        self.pins.append((g, (mid[0] + mid[2]) / 2 + self.x0, self.lift + self.gy + 0.16, "top"))
+
+    def draw(self, blk, x, y):
+        ox, oy = x + self.x0, y + self.lift
+        blk.place(self.cell, ox, oy)
+        for r in self.strips:
+            cx = (r[0] + r[2]) / 2 + ox
+            blk.rect(M1, cx - 0.145, oy, cx + 0.145, oy + PAD)
+            blk.square(V1, cx, oy + PAD / 2, 0.095)
+            blk.rect(M2, cx - 0.1, oy, cx + 0.1, oy + PAD)
+        gy = oy + self.gy
+        p0, p1 = self.polys[0], self.polys[-1]
+        c0 = (p0[0] + p0[2]) / 2 + ox
+        c1 = (p1[0] + p1[2]) / 2 + ox
+        blk.rect(GATPOLY, min(ox + p0[0], c0 - 0.15), oy + self.ptop - 0.05,
+                 max(ox + p1[2], c1 + 0.15), gy + 0.32)
+        for p in self.polys:
+            cx = (p[0] + p[2]) / 2 + ox
+            blk.square(CONT, cx, gy + 0.16, 0.08)
+        blk.rect(M1, c0 - 0.2, gy, c1 + 0.2, gy + 0.32)
+        net, gx, gyy, _ = self.pins[-1]
+        blk.square(V1, x + gx, y + gyy, 0.095)
+        blk.rect(M2, x + gx - 0.1, y + gyy - 0.195, x + gx + 0.1, y + gyy + 0.195)
+
+
+class Res:
+    def __init__(self, blk, dev, tag):
+        self.name, self.dev, self.kind = f"{dev['name']}{tag}", dev, "r"
+        a, b, _ = dev["nets"]
+        n = max(1, int(-(-dev["l"] // SEG_MAX)))
+        n += 1 - n % 2
+        self.cell = blk.pcell("rppd", {"w": fmt(dev["w"]), "l": fmt(round(dev["l"] / n, 2)),
+                                       "NumberOfSegments": n})
+        bb = self.cell.bbox()
+        self.x0, self.lift = -bb.left / 1000, -bb.bottom / 1000 + 0.2
+        heads = blk.shapes_of(self.cell, (8, 2))
+        lo = min(heads, key=lambda r: (r[1], r[0]))
+        hi = max(heads, key=lambda r: (r[1], r[0]))
+        self.w, self.h = bb.width() / 1000, bb.height() / 1000 + 0.4
+        self.pins = [(b, (lo[0] + lo[2]) / 2 + self.x0, (lo[1] + lo[3]) / 2 + self.lift, "bot"),
+                     (a, (hi[0] + hi[2]) / 2 + self.x0, (hi[1] + hi[3]) / 2 + self.lift, "top")]
+
+    def draw(self, blk, x, y):
+        blk.place(self.cell, x + self.x0, y + self.lift)
+        for _, px, py, _ in self.pins:
+            blk.square(V1, x + px, y + py, 0.095)
+            blk.rect(M2, x + px - 0.1, y + py - 0.195, x + px + 0.1, y + py + 0.195)
+
+
+class Cap:
+    def __init__(self, blk, dev, tag):
+        self.name, self.dev, self.kind = f"{dev['name']}{tag}", dev, "c"
+        top, bot = dev["nets"]
+        self.W, self.L = dev["w"], dev["l"]
+        self.cell = blk.pcell("cmim", {"w": fmt(self.W), "l": fmt(self.L)})
+        self.x0, self.lift = 0.6, 0.8
+        self.w, self.h = self.W + 1.2, self.L + 0.8 + 2.84 + 0.2
+        cx = self.x0 + self.W / 2
+        self.pins = [(bot, cx, self.lift - 0.3, "bot"), (top, cx, self.lift + self.L + 2.02, "top")]
+
+    def draw(self, blk, x, y):
+        ox, oy = x + self.x0, y + self.lift
+        blk.place(self.cell, ox, oy)
+        cx = ox + self.W / 2
+        blk.square(V4, cx, oy - 0.3, 0.095)
+        blk.stack(cx, oy - 0.3, 2, 4)
+        blk.rect(TM1, cx - 0.82, oy + self.L - 2.0, cx + 0.82, oy + self.L + 2.84)
+        blk.rect(M5, cx - 0.82, oy + self.L + 1.2, cx + 0.82, oy + self.L + 2.84)
+        blk.square(TV1, cx, oy + self.L + 2.02, 0.21)
+        blk.stack(cx, oy + self.L + 2.02, 2, 5)
+
+
+def tap_strip(blk, kind, net, x0, x1, y):
+    """A substrate tie (under NMOS) or well tie (PMOS) along a run, its pin at the left."""
+    if kind == "n":
+        cell = blk.pcell("ptap1", {"w": fmt(x1 - x0), "l": "0.78u"})
+    else:
+        cell = blk.pcell("ntap1", {"w": fmt(x1 - x0), "l": "1u"})
+    blk.place(cell, x0, y)
+    m1 = blk.shapes_of(cell, M1)[0]
+    py = y + (m1[1] + m1[3]) / 2
+    blk.square(V1, x0 + 0.5, py, 0.095)
+    blk.rect(M2, x0 + 0.4, py - 0.195, x0 + 0.6, py + 0.195)
+    return (net, x0 + 0.5, py, "top"), (1.0 if kind == "n" else 1.24)
+
+
+# ---- parts: a device split into PCells ------------------------------------------------
+
+def fingers_max(l):
+    return max(1, int(PIECE_MAX // (l + 0.38)))
+
+
+def parts(blk, dev, count=None):
+    """The drawn pieces of one schematic device (parallel pieces: LVS merges them)."""
+    if dev["model"] == "rppd":
+        return [Res(blk, dev, f"#{i}") for i in range(dev["m"])]
+    if dev["model"] == "cap_cmim":
+        return [Cap(blk, dev, "")]
+    total = dev["ng"] * dev["m"]
+    count = count or -(-total // fingers_max(dev["l"]))
+    split = [total // count + (1 if i < total % count else 0) for i in range(count)]
+    return [Mos(blk, dev, f, f"#{i}") for i, f in enumerate(split)]
+
+
+def abba(a, b, n):
+    """Tokens of two matched devices, each in n pieces, as A B B A A B B A ..."""
+    seq = []
+    for i in range(n):
+        seq += [(a, i, n), (b, i, n)] if i % 2 == 0 else [(b, i, n), (a, i, n)]
+    return seq
+
+
+# ---- the placement, by sub-block -----------------------------------------------------
+# A plan is a list of groups; each group starts a row and wraps at ROW_W. A token is a
+# device name, or (name, piece, pieces) for matched devices.
+
+PLAN = {
+    "rx_term": [
+        ["xrt1", "xrt2", "xrm1", "xrm2"],
+        ["xcm1", "xcm2"],
+    ],
+    "ctle": [
+        abba("xm1", "xm2", 4) + abba("xmt1", "xmt2", 4),
+        ["xms0", "xms2", "xms4", "xmb0", "xmb3", "xmi1", "xmkq", "xmkp", "xmkn", "xmct", "xmc1", "xmc2",
+         "xsw0", "xpd0p", "xpd0n", "xsw1", "xpd1p", "xpd1n", "xsw2", "xpd2p", "xpd2n",
+         "xswx", "xpdxp", "xpdxn", "xg67c", "xg67d", "xg67f"],
+        ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmlp", "xmlq", "xmln", "xmvr", "xmc3", "xmc4",
+         "xmhp", "xmhn", "xmi0", "xmwp", "xmwn", "xg67a", "xg67b", "xg67e"],
+        ["xrlp", "xrln", "xrs", "xr1p", "xr1n", "xr3p", "xr3n", "xr4p", "xr4n", "xrcp", "xrcn", "xrv1", "xrv2"],
+        ["xc1p", "xc1n", "xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcs2a", "xcs2b", "xcsxa", "xcsxb",
+         "xcvr", "xccm"],
+    ],
+    "xt_shape": [
+        abba("xm1", "xm2", 4) + abba("xmt1", "xmt2", 2),
+        abba("xm3", "xm4", 2) + abba("xmt3", "xmt4", 2),
+        ["xms0", "xms2", "xms4", "xmb0", "xmb3", "xmb5", "xmkp", "xmkn", "xmct", "xmc1", "xmc2",
+         "xsw0", "xpd0p", "xpd0n", "xsw1", "xpd1p", "xpd1n", "xsw2", "xpd2p", "xpd2n"],
+        ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmb4", "xmlp", "xmln", "xmvr", "xmc3", "xmc4",
+         "xmhp", "xmhn", "xmwp", "xmwn"],
+        ["xrlp", "xrln", "xrl3", "xrl4", "xrs", "xr1p", "xr1n", "xr2p", "xr2n", "xr4p", "xr4n",
+         "xrcp", "xrcn", "xrv1", "xrv2", "xrap", "xran"],
+        ["xc1p", "xc1n", "xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcs2a", "xcs2b", "xchp",
+         "xcap", "xcan", "xcvr", "xcvb", "xccm"],
+    ],
+    # one half: the summer with its two xt_gm and its dfe_tap, whose drains share the
+    # summer's outputs, in as few rows as they fit (short output nets: the 90 ps budget)
+    "half": [
+        abba("G1.xm1", "G1.xm2", 2) + abba("S.xm1", "S.xm2", 4) + abba("G2.xm1", "G2.xm2", 2)
+        + ["T.xsbn", "T.xka", "T.xkb"] + abba("T.xa1", "T.xa2", 2) + abba("T.xb1", "T.xb2", 2),
+        abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs"],
+        ["T.xsbp", "S.xpt", "S.xmpp", "S.xmpn", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd"],
+        ["S.xrlp", "S.xrln", "S.xrd", "S.xrsp", "S.xrsn", "S.xrsd", "S.xrr1", "S.xrr2", "S.xrra",
+         "S.xrrb"],
+        ["S.xcc"],
+    ],
+    # binary units: the upper bits' pieces either side of the lower bits (idac_units)
+    "idac": [
+        "units",
+        ["xmr", "xnd", "xw5", "xw4", "xw3", "xw2", "xw1", "xw0"],
+        ["xpd", "xpm"],
+        ["xcg"],
+    ],
+}
+
+
+def idac_units(devs, inst):
+    left, mid, right = [], [], []
+    for bit in (5, 4, 3, 2, 1, 0):
+        d = devs[f"{inst}.xs{bit}"]
+        n = -(-d["ng"] * d["m"] // fingers_max(d["l"]))
+        if n == 1:
+            mid.append(f"xs{bit}")
+            continue
+        half = [(f"xs{bit}", i, n) for i in range(n)]
+        left += half[: n // 2]
+        right = half[n // 2:] + right
+    return left + mid + right
+
+
+# Sub-blocks bottom to top, with the schematic instances of each (a half names its summer
+# S, its two xt_gm G1 G2 and its dfe_tap T): the ctle between the two halves that it
+# drives, each half beside the DACs of its tails, each shaper beside its nearer half.
+ORDER = [("xt_shape", {"": "xxsl"}),
+         ("idac", {"": "xdel"}), ("idac", {"": "xder"}), ("idac", {"": "xdte"}),
+         ("half", {"S": "xsume", "G1": "xgel", "G2": "xger", "T": "xtpe"}),
+         ("rx_term", {"": "xterm"}), ("ctle", {"": "xctle"}),
+         ("half", {"S": "xsumo", "G1": "xgol", "G2": "xgor", "T": "xtpo"}),
+         ("idac", {"": "xdol"}), ("idac", {"": "xdor"}), ("idac", {"": "xdto"}),
+         ("xt_shape", {"": "xxsr"})]
+
+
+LABEL = {"xterm": "rx_term", "xctle": "ctle", "xxsl": "xt_shape left", "xxsr": "xt_shape right",
+         "xsume": "even half", "xsumo": "odd half", "xdel": "idac", "xder": "idac", "xdol": "idac",
+         "xdor": "idac", "xdte": "idac tap", "xdto": "idac tap"}
+
+
+def qualify(tok, insts):
+    """A plan's token as the flat device name: 'S.xm1' -> 'xsume.xm1', 'xm1' -> 'xctle.xm1'."""
+    if "." in tok:
+        key, dev = tok.split(".", 1)
+        return f"{insts[key]}.{dev}"
+    return f"{insts['']}.{tok}"
+
+
+# ---- rows ----------------------------------------------------------------------------
+
+def run_key(item):
+    return (item.kind, item.body if item.kind == "p" else "")
+
+
+def build_rows(blk, devs):
+    rows, placed = [], {}
+    labels = []
+    for cell, insts in ORDER:
+        first = len(rows)
+        for group in PLAN[cell]:
+            if group == "units":
+                group = idac_units(devs, insts[""])
+            items = []
+            for tok in group:
+                if isinstance(tok, tuple):
+                    name, i, n = tok
+                    name = qualify(name, insts)
+                    items.append(parts(blk, devs[name], n)[i])
+                    placed.setdefault(name, set()).add((i, n))
+                else:
+                    name = qualify(tok, insts)
+                    items += parts(blk, devs[name])
+                    placed.setdefault(name, set()).add((0, 1))
+            row, x, last = [], 2.0, None
+            for it in items:
+                gap = 0 if last is None else (
+                    GAP_CAP if it.kind == "c" else GAP_SAME if run_key(it) == last else GAP_KIND)
+                if it.kind == "r" and last is not None and last[0] == "r":
+                    gap = 2.0
+                if row and x + gap + it.w > ROW_W:
+                    rows.append(row)
+                    row, x, last, gap = [], 2.0, None, 0
+                row.append([it, grid(x + gap)])
+                x = grid(x + gap) + it.w
+                last = run_key(it)
+            rows.append(row)
+        for row in rows[first:]:
+            labels.append(LABEL.get(insts.get("", insts.get("S")), cell))
+    for name in devs:
+        got = placed.get(name, set())
+        counts = {n for _, n in got}
+        if len(counts) != 1 or len(got) != counts.pop():
+            raise SystemExit(f"layout: {name} is placed as pieces {sorted(got)}, not once whole")
+    return rows, labels
+
+
+def runs_of(row):
+    """Runs of one kind under one tie: [(kind, body), x0, x1]."""
+    runs = []
+    for it, x in row:
+        if it.kind in "np" and runs and runs[-1][0] == run_key(it):
+            runs[-1][2] = x + it.w
+        elif it.kind in "np":
+            runs.append([run_key(it), x, x + it.w])
+    return runs
+
+
+def tie_net(key):
+    return "vss" if key[0] == "n" else key[1]
+
+
+def row_info(row):
+    """Nets met at the row's floor and top, and its height (ties included)."""
+    bot, top = {}, {}
+    for it, _ in row:
+        for p in it.pins:
+            side = bot if p[3] == "bot" else top
+            side[p[0]] = side.get(p[0], 0) + 1
+    runs = runs_of(row)
+    for r in runs:
+        top[tie_net(r[0])] = top.get(tie_net(r[0]), 0) + 1
+    extra = max([0.5 + (1.0 if r[0][0] == "n" else 1.24) + 0.5 for r in runs] + [0.0])
+    return bot, top, max(it.h for it, _ in row) + extra
+
+
+def draw_row(blk, row, y):
+    """Draws one row at floor y: its items, their ties and wells; returns the pins."""
+    h = max(it.h for it, _ in row)
+    pins = []
+    for it, x in row:
+        it.draw(blk, x, y)
+        pins += [(n, x + px, y + py, side) for n, px, py, side in it.pins]
+    ty = grid(y + h + 0.5)
+    for key, x0, x1 in runs_of(row):
+        pin, th = tap_strip(blk, key[0], tie_net(key), x0 - 1.0, x1, ty)
+        pins.append(pin)
+        if key[0] == "p":
+            blk.rect(NWELL, x0 - 1.31, y, x1 + 0.31, ty + th + 0.24)
+    return pins
+
+
+# ---- channels and spines ----------------------------------------------------------------
+
+def wide(net):
+    return net == "vss" or net.startswith("vdd")
+
+
+def tracks_for(nets, floor, near_top):
+    """y of each net's track, from floor up, and the height they take. The nets with the
+    most pins lie nearest their row (short Metal2 drops: less coupling between them)."""
+    out, y = {}, floor
+    for n in sorted(nets, key=lambda n: (nets[n], n), reverse=not near_top):
+        w = WIDE if wide(n) else TRACK
+        gap = SPACED if n in SIGNALS else 0.0
+        out[n] = grid(y + gap + w / 2)
+        y += w + (PITCH - TRACK) + 2 * gap
+    return out, y - floor
+
+
+def build():
+    blk = Block()
+    ports, devs = schematic()
+    rows, labels = build_rows(blk, devs)
+    infos = [row_info(r) for r in rows]
+    # the stack: channel 0, row 0, channel 1, ..., row n-1, channel n
+    y, chans, floors = 0.0, [], []
+    for k in range(len(rows) + 1):
+        below = infos[k - 1][1] if k > 0 else {}        # top pins of the row below
+        above = infos[k][0] if k < len(rows) else {}     # floor pins of the row above
+        lo, hl = tracks_for(below, y + CH_MARGIN, False)
+        hi, hh = tracks_for(above, y + CH_MARGIN + hl + 0.8, True)
+        chans.append((lo, hi))
+        y = grid(y + CH_MARGIN + hl + 0.8 + hh + CH_MARGIN)
+        if k < len(rows):
+            floors.append(y)
+            y = grid(y + infos[k][2] + 0.01)
+    height = y
+    right = max(x + it.w for row in rows for it, x in row) + 2.0
+    # draw rows and drop every pin onto its track
+    where = {}                                            # net -> [(x, y)] track ends
+    for k, row in enumerate(rows):
+        for net, px, py, side in draw_row(blk, row, floors[k]):
+            ty = chans[k][1][net] if side == "bot" else chans[k + 1][0][net]
+            blk.rect(M2, px - 0.1, min(py, ty) - 0.2, px + 0.1, max(py, ty) + 0.2)
+            blk.square(V2, px, ty, 0.095)
+            where.setdefault((net, ty), []).append(px)
+    # spines: nets on more than one track, and every port; each near its own pins,
+    # clear of the other spines and of the MIM caps' Metal4 landing pads
+    spine_nets = {n for n, _ in where if sum(1 for m, _ in where if m == n) > 1} | set(ports)
+    missing = [p for p in ports if not any(n == p for n, _ in where)]
+    if missing:
+        raise SystemExit(f"layout: ports with no device: {missing}")
+    pads = [(floors[k] + py, x + px) for k, row in enumerate(rows) for it, x in row
+            if it.kind == "c" for _, px, py, _ in it.pins]
+    taken = []                                            # (x, half width, y0, y1)
+    xs = {}
+    order = sorted(spine_nets, key=lambda n: (not wide(n), -len([1 for m, _ in where if m == n])))
+    for net in order:
+        ys = [ty for n, ty in where if n == net]
+        pxs = sorted(px for (n, _), v in where.items() if n == net for px in v)
+        w = WIDE if wide(net) else TRACK
+        y0, y1 = min(ys) - 0.15, max(ys) + 0.15
+        if net in ports:
+            y1 = max(y1, y0 + 2.0)
+        want = grid(pxs[len(pxs) // 2])
+
+        room = 0.3 + (SPACED * 2 if net in SIGNALS else 0.0)
+
+        def free(x):
+            for tx, th, a0, a1, troom in taken:
+                if a0 < y1 + 0.4 and y0 - 0.4 < a1 and abs(x - tx) < th + w / 2 + max(room, troom):
+                    return False
+            for py, px in pads:
+                if y0 - 0.5 < py < y1 + 0.5 and abs(x - px) < PAD / 2 + w / 2 + 0.3:
+                    return False
+            return x > 1.0 and x < right
+        step = 0
+        while not free(want + step):
+            step = -step if step > 0 else -step + PITCH
+            if abs(step) > right:
+                raise SystemExit(f"layout: no room for the spine of {net}")
+        xs[net] = grid(want + step)
+        taken.append((xs[net], w / 2, y0, y1, room))
+    width = right
+    for (net, ty), pxs in where.items():
+        w = WIDE if wide(net) else TRACK
+        xa = min(pxs + [xs.get(net, pxs[0])])
+        xb = max(pxs + [xs.get(net, pxs[0])])
+        if xb - xa < 0.3:                                 # M3.d: 0.144 um2 at least
+            xa, xb = xa - 0.15, xb + 0.15
+        blk.rect(M3, xa - 0.15, ty - w / 2, xb + 0.15, ty + w / 2)
+        if net in xs:
+            blk.square(V3, xs[net], ty, 0.095)
+    for net, sx in xs.items():
+        ys = [ty for n, ty in where if n == net]
+        w = WIDE if wide(net) else TRACK
+        y0, y1 = min(ys) - 0.15, max(ys) + 0.15
+        if net in ports:
+            y1 = max(y1, y0 + 2.0)
+        blk.rect(M4, sx - w / 2, y0, sx + w / 2, y1)
+        if net in ports:
+            blk.rect(M4PIN, sx - w / 2, y1 - 1.0, sx + w / 2, y1)
+            li = blk.ly.layer(*M4TXT)
+            blk.top.shapes(li).insert(db.Text(net, db.Trans(um(sx), um(y1 - 0.5))))
+    boxes = [{"block": labels[k], "kind": it.kind, "x0": x, "y0": floors[k], "x1": x + it.w,
+              "y1": floors[k] + it.h} for k, row in enumerate(rows) for it, x in row]
+    return blk, devs, rows, width, height, boxes
+
+
+def main():
+    ap = argparse.ArgumentParser(description="rx_frontend layout")
+    ap.add_argument("--out", default=str(ROOT / "build" / "layout" / "rx_frontend.gds"))
+    a = ap.parse_args()
+    blk, devs, rows, width, height, boxes = build()
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    blk.ly.write(a.out)
+    Path(a.out).with_suffix(".json").write_text(json.dumps(
+        {"width_um": width, "height_um": height, "devices": boxes}, indent=0))
+    n = sum(len(r) for r in rows)
+    print(f"rx_frontend: {len(devs)} schematic devices as {n} drawn pieces in {len(rows)} rows; "
+          f"{width:.1f} x {height:.1f} um = {width * height / 1e6:.4f} mm2 -> {a.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+# ============================================================================
+# test_layout -- the extracted netlist's merge: fingers, folded resistors, capacitors
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import merge_extracted as mx  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "extracted_small.spice"
+
+
+def merged():
+    lines = CASE.read_text().splitlines(keepends=True)
+    sub = next(line for line in lines if line.lower().startswith(".subckt"))
+    return mx.lump(mx.merge(mx.join_segments(lines, set(sub.split()[2:]))))
+
+
+def devices(lines):
+    return [line.split() for line in lines if line.split() and line.split()[0][0] in "Xx"]
+
+
+def caps(lines):
+    return [line.split() for line in lines if line.split() and line.split()[0][0] == "C"]
+
+
+# ---- fingers: one device with m, the junctions' totals kept ------------------------------
+
+def test_fingers_merge_with_their_junctions():
+    mos = [d for d in devices(merged()) if d[5] == "sg13_lv_nmos"]
+    assert len(mos) == 1
+    kv = dict(t.split("=") for t in mos[0][6:])
+    assert kv["m"] == "2" and kv["w"] == "1u"
+    assert float(kv["ad"]) + float(kv["as"]) == pytest.approx(0.5e-12)     # mean of 0.2/0.3 each side
+    assert float(kv["ad"]) == pytest.approx(float(kv["as"]))
+
+
+# ---- folded resistors: one of the summed length, ports kept --------------------------------
+
+def test_segments_join_but_not_through_a_port():
+    res = sorted((d for d in devices(merged()) if d[4] == "rppd"), key=lambda d: d[0])
+    lengths = {frozenset(d[1:3]): d[5] for d in res}
+    assert lengths[frozenset(("a", "b"))] == "l=30u"                        # three segments
+    assert frozenset(("b", "c")) in lengths and frozenset(("c", "s")) in lengths   # b, c are ports
+
+
+# ---- capacitors: totals kept, nothing left on a joint, small and quiet couplings grounded --
+
+def test_capacitance_is_kept_and_lands_on_live_nets():
+    before = sum(mx.value(c[3]) for c in caps(CASE.read_text().splitlines()))
+    after = caps(merged())
+    # a grounded coupling between two live nets counts at both its ends (Cw2, 0.5 fF)
+    assert sum(mx.value(c[3]) for c in after) == pytest.approx(before + 0.5e-15)
+    nets = {n for c in after for n in c[1:3]}
+    assert not nets & {"j1", "j2"}
+    coupling = [c for c in after if "vss" not in c[1:3]]
+    assert {frozenset(c[1:3]) for c in coupling} == {frozenset(("a", "g")), frozenset(("b", "g")),
+                                                      frozenset(("f", "g"))}
+
+
+def test_a_netlist_without_the_cell_is_refused(tmp_path):
+    bad = tmp_path / "x.spice"
+    bad.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(SystemExit):
+        sys.argv = ["merge_extracted", str(bad), str(tmp_path / "y.spice")]
+        mx.main()

@@ -134,11 +134,15 @@ signoff/dubxcan.toml` runs every check and row, and only a last line of **SIGNOF
 signed off (SIGNOFF OPEN means that all that failed is on the open list, `signoff/pending`).
 
 ```
-make lane     # the main job: measure the blocks, train on the model, run the transistor lane at tt
-make test     # the tests: unit tests, the open list, then the whole sign-off run (.ci/run calls this)
+make lane     # the main job: draw and extract the front end, measure the blocks, train on the model, run the transistor lane at tt
+make test     # the tests: unit tests, the open list, the front end's and the whole sign-off run (.ci/run calls this)
 ```
 
-`make lane` measures the model's parameters from the transistor blocks at tt
+`make layout` draws the front end (`build/layout/rx_frontend.gds`, never committed),
+extracts it with the sign-off tool (`signoff extract`, Magic, capacitance only) and merges
+the extracted netlist's parallel fingers and folded resistor segments
+(`build/extracted/rx_frontend_merged.spice`), which the lane, model and xtalk benches
+simulate in place of the front end's schematic. `make lane` then measures the model's parameters from the transistor blocks at tt
 (`benches/measure.py`, once a corner, shared with the xtalk and model benches), trains the
 eight lanes of the model with the logic in the loop, and runs the whole transistor lane on
 lane 3's trained codes, its 272 compared bits as two simulations side by side; it prints
@@ -158,6 +162,7 @@ against transistors); their results are in `doc/design_review.rst`.
 | `rtl/` | the logic: one module a file, `dubxcan_logic` on top; constants and the modes' boost codes in `dubxcan_pkg.sv` |
 | `model/` | the real-number model of eight lanes, its harness and runner, the link budget (`budget.py`) |
 | `benches/` | plain ngspice decks for the blocks; `measure.py`, `model.py`, `lane.py`, `xtalk.py`, `logic.py`, `dlystep.py`, `channel.py` |
-| `signoff/` | the configuration (`dubxcan.toml`, `blocks.toml`), the locked limits (an unchanged copy), `crossed.toml` and `sweeps.toml` for runs outside CI, and `pending`, the open list |
+| `layout/` | `rx_frontend.py`, the front end's layout script (KLayout, the kit's PCells); `merge_extracted.py`, which merges the extracted netlist's fingers and folded resistors; `plot_layout.py` |
+| `signoff/` | the configuration (`dubxcan.toml`, `blocks.toml`), the drawn front end's own (`frontend.toml`), the locked limits (an unchanged copy), `crossed.toml` and `sweeps.toml` for runs outside CI, and `pending`, the open list |
 | `tests/` | unit tests of the benches' and the model's code; `tests/cases/` the project's own inputs; `tests/faults/` the planted faults |
 | `doc/` | interfaces, registers, the design review table, design failures, plots |

@@ -227,6 +227,70 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   tests/faults/ctle_pair_gates.patch): the model bench prints -489 mV at tt and -599 mV at
   slow_cold, while the ctle's own rows (gain magnitudes) do not see it.
 
+## Layout of the front end
+Met while drawing rx_frontend (layout/rx_frontend.py), judged by `signoff run
+signoff/frontend.toml --only drc,lvs,pex` on each build.
+- **DRC, first build: 21 rule families failed.** Causes and fixes:
+  - off-grid shapes on every layer (3.1 Offgrid, 5 nm grid): positions were sums of
+    floats. Fix: every placement, floor, track and spine on a 10 nm grid, so that the
+    half-widths used (0.095, 0.145, 0.195 um) land on 5 nm.
+  - Cnt.g and Cnt.d (384 and 50): the gate contacts over 0.13 and 0.26 um fingers stuck out
+    of the poly bar, which ended at the outer fingers' edges. Fix: the bar runs 0.15 um past
+    the outer fingers' centres.
+  - M1.d (103): the gate's Metal1 bar of a one-finger device was 0.26 x 0.32 um, under
+    0.09 um2. Fix: 0.4 um wide at least.
+  - V2.c1 (4,520, every Via2): the Metal2 drops ended 5 nm past their Via2. Fix: 0.1 um of
+    endcap.
+  - TM1.b (2): a 30 um cap's top plate is drawn 0.51 um inside its MIM, so the TopMetal1 tab
+    started 10 nm above it. Fix: the tab starts 2 um down inside the plate.
+  - NBL.b, pSD.b, EXTB.b/c, Sal.b: the kit's ntap1 draws nBuLay, and neighbouring wells'
+    ties were 1.1 um apart; resistor segments with a 1.5 um spacing. Fix: 3.5 um between
+    runs of different kinds or wells, the PCell's own 2 um segment spacing, 2 um between
+    resistors.
+- **DRC, second build: M2.b (8).** A 0.3 um finger's gate pad on Metal2 came within 0.2 um
+  of its drain and source drops. Fix: the gate bar 0.30 um above the strips' top (was 0.24).
+- **DRC, third build: M3.d (57).** Tracks with one Via2 were 0.3 x 0.3 um. Fix: 0.6 um long
+  at least.
+- **LVS, first match: 211 NMOS in the layout, 213 in the schematic.** The summer's bias
+  diode xnb was left out of the placement plan. Fix: the script now stops unless every
+  schematic device is placed exactly once (whole, or all its pieces).
+- **Wiring on the summer outputs 436 fF** (sume_p, Magic's extraction), against the 10 fF
+  that the schematic carried: every net's Metal4 spine stood at the block's right edge,
+  so every Metal3 track ran across the 240 um rows to it. Fix: each spine placed near its
+  own pins (clear of other spines and the MIM caps' landing pads), the summer, its two
+  xt_gm and its tap in one row set, and the tracks with the most pins nearest their row:
+  57-67 fF. Still six times the schematic's estimate; what it costs the lane is in
+  doc/extraction.md.
+- **The summers' output time constant on the extracted front end misses its 90 ps**
+  (row fe_summer_tau, bench fe_tau: tt, `signoff sim signoff/frontend.toml fe_tau`).
+  Schematic 68.6 ps; the extracted devices alone (every wiring capacitor moved to a
+  dummy node) 71.6 ps: the wiring costs the rest. Attempt 1, spines beside their pins and
+  the summer, its xt_gm and its tap in one row set (above): 120.5 ps. Attempt 2, the ctle
+  between the two halves it drives (its outputs had 39 fF between them along 700 um of
+  spines past the weight DACs), the DACs beside their halves, and signal tracks and spines
+  0.8 um further from their neighbours: 111.5 ps (sume_p 50 fF: 9 to vdd_sume, 9 to vss,
+  6.5 to the pair's own source, 6 to each xt_gm tail). Attempt 3, channel margins 0.5 um
+  (shorter Metal2 drops from every drain): 107.2 ps. Open: the rest is the drop-per-finger
+  wiring, each drain finger's own Metal2 drop beside its source's; a drawn summer that
+  joins its drains over the device is the next step.
+- **Magic extracts every finger as its own transistor**: 3,601 devices against 416 in the
+  schematic, ten times the lane's front-end device count. Fix: layout/merge_extracted.py
+  merges fingers with the same nets and size into one device with m (626 devices); all of
+  Magic's 6,100 capacitors kept. The merged netlist is what the benches simulate, named in
+  the configurations as the project's own extraction.
+- **The lane's front-end pulse deck ran more than ten times slower on the extracted front
+  end** (over 15 minutes where the schematic takes about 1), first because its operating
+  point failed (gmin and source stepping both failed; a transient operating point took
+  minutes). Causes: (1) the first merge script moved the capacitors of folded resistor
+  joints one merge at a time and left 108 of them on joints already gone, nets with no DC
+  path; rewritten to move them once, after all merges (total capacitance kept to 1e-17 F);
+  (2) Magic's 281 rppd segments (the PCell folds a long resistor) each simulated as its own
+  r3_cmc device: joined again into the schematic's 77; (3) 7,400 capacitors, 6,200 of them
+  couplings, most under 1 fF: on an 8 ns cut of the deck 188 s against 13.7 s for the
+  schematic, the operating point alone 55 s. Fix: couplings under 1 fF, and those to a
+  supply, a code bit or the bias input, put to vss at each end, one capacitor to vss a net
+  (900 capacitors): 14.4 s on the same cut.
+
 ## Benches and CI time
 - **The whole CI ran 100 to 122 minutes** (58 to 72 the issue before): the offset bench's
   120 runs took 140 s each, three benches at a corner each measured every block again, and
@@ -270,3 +334,12 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   bit), the offset bench's 120 runs of about a minute, and the model-row fault, which
   measures and trains the model at four corners in its patched copy. Not fixed.
 
+- **CI is still over the hour that the front-end issue asks** with the extracted lane at four
+  corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
+  on the schematic). Two cuts were tried on the slowest block benches and not taken, each
+  on the original against a rewritten deck at tt and slow_cold: the slicer bench (16.5-17.6
+  CPU minutes a corner; about half in three DC sweeps whose every point falls back to gmin
+  stepping) gained 1.26x with `noopiter` and nothing with one transient for its bisections;
+  the deserialiser bench (9-17 minutes) gained 1.18-1.33x, with identical figures, by ending
+  a failing sweep run at its first failed word. Neither reaches the 2x asked of it; both
+  decks unchanged.
