@@ -80,6 +80,8 @@ RUN ?= build/signoff/dubxcan
 RUN_NAME ?= signoff run, lane bench at tt
 plots:
 	$(PYTHON) channel/fit.py --plot
+	$(PYTHON) layout/plot_layout.py build/layout/rx_frontend.json doc/layout_frontend.png \
+	  --report $(RUN)/../frontend/report.json --run "$(RUN_NAME)"
 	$(PYTHON) benches/plot_eye.py $(RUN)/spec/lane/tt/eye.npz doc/eye_tt.png
 	$(PYTHON) model/budget.py --run "$(RUN_NAME)" --eye $(RUN)/spec/lane/tt/model_long/eye_lane*.txt \
 	  --trace $(RUN)/spec/lane/tt/model_long/trace.txt --trace-lane 3 \

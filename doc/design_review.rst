@@ -15,6 +15,10 @@ the second review of the plan (S1 to S3) and of the review of the first transist
 test or run that answers it with what that run showed. Unless a row names another run,
 its figures come from the sign-off run named in section 5.
 
+Every figure here comes from runs with the front end as a schematic, before it was drawn.
+What the drawn front end's extraction moves (residual crosstalk, model agreement, eye,
+overrange) is in doc/extraction.md, and the open list holds the rows as they stand now.
+
 Severity: **high** breaks a binding row or training; **medium** costs margin that a row
 or a budget counts; **low** costs a check, not a figure.
 

@@ -4,7 +4,7 @@
 # ============================================================================
 # Reads build/layout/rx_frontend.json (written beside the GDS by layout/rx_frontend.py)
 # and draws every placed device as its box, coloured by sub-block. The title carries the
-# area and the wiring capacitance of a named sign-off run.
+# area and the wiring capacitance from a sign-off run's report (signoff/frontend.toml).
 import argparse
 import json
 
@@ -23,11 +23,15 @@ def main():
     ap = argparse.ArgumentParser(description="floor plan of the drawn front end")
     ap.add_argument("json")
     ap.add_argument("png")
-    ap.add_argument("--run", required=True, help="the sign-off run that gave the figures")
-    ap.add_argument("--area-um2", type=float, required=True)
-    ap.add_argument("--wiring-ff", type=float, required=True)
+    ap.add_argument("--report", required=True, help="report.json of a run of signoff/frontend.toml")
+    ap.add_argument("--run", required=True, help="the name of that run, for the title")
     a = ap.parse_args()
     d = json.load(open(a.json))
+    figures = json.load(open(a.report)).get("figures", {})
+    missing = [k for k in ("rx_frontend.area_um2", "rx_frontend.wiring_fF") if k not in figures]
+    if missing:
+        raise SystemExit(f"plot_layout: {a.report} lacks {missing}")
+    area, wiring = figures["rx_frontend.area_um2"], figures["rx_frontend.wiring_fF"]
     fig, ax = plt.subplots(figsize=(3.6, 9.0), dpi=110)
     for b in d["devices"]:
         ax.add_patch(Rectangle((b["x0"], b["y0"]), b["x1"] - b["x0"], b["y1"] - b["y0"],
@@ -49,7 +53,7 @@ def main():
     ax.set_xlabel("um", fontsize=7)
     ax.tick_params(labelsize=6)
     ax.set_title(f"rx_frontend: {d['width_um']:.0f} x {d['height_um']:.0f} um, "
-                 f"{a.area_um2 / 1e6:.3f} mm2\nwiring {a.wiring_ff / 1000:.1f} pF "
+                 f"{area / 1e6:.3f} mm2\nwiring {wiring / 1000:.1f} pF "
                  f"({a.run})", fontsize=6)
     fig.tight_layout()
     fig.savefig(a.png)

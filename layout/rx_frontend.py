@@ -564,7 +564,7 @@ def build():
             if it.kind == "c" for _, px, py, _ in it.pins]
     taken = []                                            # (x, half width, y0, y1)
     xs = {}
-    order = sorted(spine_nets, key=lambda n: (not wide(n), -len([1 for m, _ in where if m == n])))
+    order = sorted(spine_nets, key=lambda n: (not wide(n), -len([1 for m, _ in where if m == n]), n))
     for net in order:
         ys = [ty for n, ty in where if n == net]
         pxs = sorted(px for (n, _), v in where.items() if n == net for px in v)

@@ -28,99 +28,105 @@ transistor lane then runs on the codes it found.
 Every row of the specification (and, marked "project", the project's own rows on its
 block budgets and design-review runs), with its limit and the figure at each corner, from
 the sign-off run `signoff run signoff/dubxcan.toml` named below the table. "pending" rows
-are on the open list, `signoff/pending`, with their reason and best figure. The rows
-judge schematics: no block is drawn or extracted yet; the model rows come from the model,
-the lane rows from the transistor lane.
+are on the open list, `signoff/pending`, with their reason and best figure. The front end
+(`rx_frontend`) is drawn: the lane, xtalk and model rows simulate its extracted netlist
+with the other blocks' schematics, and the row fe_summer_tau comes from the front end's
+own sign-off run (`signoff run signoff/frontend.toml`); the block benches' rows judge the
+schematic cells. The column "from" says which, row by row.
 
 <!-- results: made by doc/results_table.py -->
-| row | requirement | limit | tt | slow | slow_cold | fast | status |
-|---|---|---|---|---|---|---|---|
-| prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | <= 0 bits | 0 | 0 | 0 | 0 | met |
-| prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | <= 0 bits | 0 |  |  |  | met |
-| prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | >= 254 bits | 272 | 272 | 272 | 272 | met |
-| eye_height_slow | vertical eye at the even summer output, differential | >= 50 mV |  | 422.6 | 545.5 |  | met |
-| eye_width_slow | horizontal eye at the even summer output | >= 0.4 UI |  | 0.813 | 0.771 |  | met |
-| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | <= 30 pJ/bit | 15.48 |  |  |  | met |
-| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | <= 20 % | 14.6 | 10.65 | 0.56 | 19.76 | met |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | <= 25 % | 22.41 | 27.85 | 42.61 | 27 | pending: unmet at slow (27.9 %), slow_cold (42.6 %) and fast (27.0 %) against 25 % at the trained weight (tt 22.4 % met; sign-off runs of 873889d and fea6956); xt_shape's second-stage zero is not at DC (design review N1); three redesigns recorded in doc/failures.md, the first cut kept |
-| slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | <= 10 mV | 1.828 (worst of 30 mismatch samples) | 2.109 (worst of 30 mismatch samples) | 3.891 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
-| delay_range_fast | delay-line range, first to last code | >= 625 ps |  |  |  | 952.2 | met |
-| delay_step_slow | largest step between adjacent codes | <= 30 ps |  | 21.41 | 19.56 |  | met |
-| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | >= 60 mV | 571.5 | 521.1 | 556 | 578.8 | met |
-| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | >= 1 flag | 1 | 1 | 0 | 1 | pending: unmet at slow_cold (met at tt, slow, fast; sign-off runs of 873889d and fea6956): at 0.9x the weight's range one lane of eight (lane 6) timed out in centring, a flag though not overrange. The model's trace (its parameters of that run, cases at 0.9x): the first LMS pass, before centring, trains the weight to about 19 at the start phase; after centring the final pass walks it up by about 4 codes a step and stops at 30-51 where about 55 is needed, leaving two lanes with checker errors and no flag. Attempt 1 of 3 (analysis); the final pass's settling test is the suspect |
-| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | >= 0.2 UI | 0.848 | 0.84 | 0.816 | 0.824 | met (stretch) |
-| training_time_long | training, reset to done, long channel, model | <= 100 us | 49.27 | 48.95 | 55.35 | 46.87 | met (stretch) |
-| training_time_short | training, reset to done, short channel, model | <= 100 us | 50.71 | 55.67 | 43.51 | 51.99 | met (stretch) |
-| logic_bench | failed checks of the SystemVerilog bench | <= 0 checks | 0 |  |  |  | met |
-| logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | <= 0 outputs | 0 |  |  |  | met |
-| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
-| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
-| flow_drc | DRC markers on the routed logic's GDS | <= 0 markers |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
-| chan_long_s21 (project) | long channel through \|S21\| at 800 MHz | >= -7.2 and <= -6.8 dB | -6.999 |  |  |  | met |
-| chan_short_s21 (project) | short channel through \|S21\| at 800 MHz | >= -2.2 and <= -1.8 dB | -2 |  |  |  | met |
-| chan_long_fext1 (project) | long channel adjacent far-end crosstalk over through, 800 MHz | >= 0.19 and <= 0.21 ratio | 0.2005 |  |  |  | met |
-| chan_long_fext2 (project) | long channel next-but-one far-end crosstalk over through, 800 MHz | >= 0.038 and <= 0.042 ratio | 0.03995 |  |  |  | met |
-| chan_short_fext1 (project) | short channel adjacent far-end crosstalk over through, 800 MHz | >= 0.095 and <= 0.105 ratio | 0.0999 |  |  |  | met |
-| chan_short_fext2 (project) | short channel next-but-one far-end crosstalk over through, 800 MHz | >= 0.0095 and <= 0.0105 ratio | 0.01001 |  |  |  | met |
-| chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | <= 2 % | 0.002 |  |  |  | met |
-| r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | >= 1.3 ratio | 1.848 | 2.008 | 1.835 | 1.7 | met |
-| tx_rout_up (project) | tx_drv pull-up output resistance, 50 ohm +-15 % | >= 42.5 and <= 57.5 ohm | 49.88 | 56.21 | 54.58 | 44.28 | met |
-| tx_rout_dn (project) | tx_drv pull-down output resistance, 50 ohm +-15 % | >= 42.5 and <= 57.5 ohm | 49.91 | 56.41 | 53.94 | 45.17 | met |
-| tx_rout_match (project) | tx_drv pull-up against pull-down | >= -5 and <= 5 % | 0.05582 | 0.3531 | 1.179 | 1.991 | met |
-| term_r (project) | rx_term Thevenin resistance, 50 ohm +-15 % | >= 42.5 and <= 57.5 ohm | 49.86 | 55.34 | 54.24 | 44.94 | met |
-| term_vmid (project) | vmid against vdd/2 | >= -10 and <= 10 mV | 0.000569 | 0.0005138 | 0.0005136 | 0.0006269 | met |
-| bias_current (project) | bias_gen's mirrored current against 20 uA | >= -25 and <= 25 % | -1.153 | -6.3 | -2.475 | 4.292 | met |
-| ctle_dc_gain (project) | ctle DC gain at the middle boost code | >= -3 and <= 3 dB | -1.715 | -2.353 | -1.597 | -1.38 | met |
-| ctle_peaking (project) | ctle peaking at 800 MHz at the highest boost code (range 0-8 dB) | >= 8 dB | 8.513 | 8.74 | 8.958 | 8.27 | met |
-| xt_shape_err (project) | xt_shape against jf x ctle over 50-800 MHz at the long mode's boost (design review N1) | <= 10 % | 209.4 | 156.9 | 219 | 274.4 | pending: unmet: xt_shape against jf x ctle over 50-800 MHz at boost 5 is 209 / 157 / 219 / 274 % off (tt / slow / slow_cold / fast) against 10 %; three attempts in doc/failures.md (design review N1), the first cut kept |
-| xt_shape_delay (project) | xt_shape group delay against ctle's, 400-800 MHz (design review R1) | >= -10 and <= 10 ps | 32.21 | 57.05 | 32.64 | 4.718 | pending: unmet at tt (+32 ps), slow (+57 ps) and slow_cold (+33 ps) against 10 ps at boost 5 (fast +4.7 ps met); xt_shape's second stage lags the ctle; three attempts in doc/failures.md |
-| r2_headroom (project) | every tail and input device of the pad-facing pairs in saturation, pad high and low (design review R2) | >= 0 mV | 26.04 | 12.49 | -25.02 | 11.79 | pending: unmet at slow_cold: xt_shape's first-stage tail 25 mV out of saturation with the pad 0.27 vdd below vmid (the short channel's swing); the ctle meets it at every corner; xt_shape's redesign with the ctle's level shift was among the three attempts of N1 and is not kept |
-| r2_headroom_clk (project) | clk_rx's pad-facing pair and tail in saturation with the pad at its low and high level (design review R2) | >= 0 mV | 151.7 | 97.81 | 100.9 | 107.1 | met |
-| clock_duty_rx_short (project) | clk_rx's own duty error on the short channel's clock lane (design review R6) | <= 8 ps | 5.545 | 10.53 | 9.33 | 6.775 | pending: unmet at slow (10.5 ps) and slow_cold (9.3 ps) against 8 ps: clk_rx's own duty error on the short channel's larger clock swing; three tries in doc/failures.md; a complementary input stage or a duty-cycle corrector is the likely fix |
-| clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | <= 8 ps | 0.34 | 3.875 | 1.875 | 2.445 | met |
-| summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | >= 0.72 V | 0.7509 | 0.7412 | 0.7484 | 0.7513 | met |
-| summer_cm_high (project) | summer output common mode, highest over tap and weight codes 0 and 63 | <= 0.78 V | 0.7632 | 0.7588 | 0.7574 | 0.763 | met |
-| summer_tau (project) | summer output time constant (design review R6) | <= 90 ps | 74.9 | 80.34 | 81.85 | 71.23 | met |
-| summer_main (project) | summer differential output for a +-0.1 V input step | >= 150 mV | 179 | 170.7 | 188.9 | 181.7 | met |
-| idac_dnl (project) | idac differential non-linearity | <= 0.5 LSB | 2.008e-05 | 1.056e-05 | 5.985e-06 | 0.0003344 | met |
-| idac_monotonic (project) | idac monotonic over 64 codes | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| dfe_loop (project) | odd clock edge through the odd data slicer to 90 % of the tap step at the even summer, 10 mV in (design review R6) | <= 520 ps | 313.1 | 416 | 439.3 | 245.2 | met |
-| dfe_tap_step (project) | q at 50 % to 90 % of the tap step at the even summer, worse sign and edge (design review N3, R6) | <= 210 ps | 120.3 | 138 | 144.4 | 109.2 | met |
-| slicer_tcq (project) | slicer clock to q, 10 mV input | <= 250 ps | 174.1 | 247.2 | 271.1 | 124.5 | pending: unmet at slow_cold: 271 ps against 250 ps (slow 247 ps met); the latch regenerates slowly at 1.14 V and -40 C; the DFE loop meets its 520 ps at every corner |
-| slicer_hold (project) | slicer output held one clock period | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| thr_trim_monotonic (project) | thr_dac trim monotonic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| thr_level_monotonic (project) | thr_dac level monotonic, both signs | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| clock_duty (project) | ck and ckb high time against 625 ps through clk_rx, dly_line and clk_buf (clk_rx 8 ps plus dly_line 5 ps) | <= 13 ps | 3.09 | 9.2 | 8.665 | 5.315 | met |
-| clock_skew (project) | ck against ckb crossing skew | <= 10 ps | 1.22 | 1.67 | 1.93 | 1.16 | met |
-| txmux_edge (project) | tx_mux2 output edge 10-90 % | <= 120 ps | 66.54 | 92.77 | 80.18 | 49.52 | met |
-| txmux_function (project) | tx_mux2 carries the right bits | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| clkdiv_function (project) | clk_div divides by 2, 4, 8 after reset from both start states | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| deser_setup (project) | deser4 setup margin | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
-| deser_hold (project) | deser4 hold margin | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
-| r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| row | requirement | from | limit | tt | slow | slow_cold | fast | status |
+|---|---|---|---|---|---|---|---|---|
+| prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | transistors, front end extracted | <= 0 bits | 0 | 0 | 0 | 0 | met |
+| prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | transistors, front end extracted | <= 0 bits | 0 |  |  |  | met |
+| prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | transistors, front end extracted | >= 254 bits | 272 | 272 | 272 | 272 | met |
+| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 354.8 | 437.6 |  | met |
+| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.707 | 0.749 |  | met |
+| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.37 |  |  |  | met |
+| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 15.78 | 29.63 | 9.5 | 23.06 | pending: unmet at slow (29.6 %) and fast (23.1 %) on the extracted front end, met at tt (15.8 %) and slow_cold (9.5 %) (local CI run N of 9c62b26, 2026-12-21 06:59-08:25); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). The transistor lane's eye centre sits 35-123 ps before the sampling instant that the model trained (its own eye's centre), so the lane's opening compared there is the smaller; the model's pulses come from the same extracted front end with 20 fF standing for each summer output's two slicers. Attempt 1 of 3 (analysis); the slicers' load and kickback on the slower summer outputs (fe_summer_tau) are the suspects |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 48.68 | 62.83 | 56.73 | 54.99 | pending: unmet at every corner on the extracted front end: 48.7 / 62.8 / 56.7 / 55.0 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run N of 9c62b26, 2026-12-21 06:59-08:25); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept), and the drawn wiring loads the main and the crosstalk paths differently (doc/extraction.md) |
+| slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 1.828 (worst of 30 mismatch samples) | 2.109 (worst of 30 mismatch samples) | 3.891 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
+| delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
+| delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
+| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 499.7 | 461.4 | 499.1 | 488.1 | met |
+| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 1 | 1 | pending: unmet at slow on the extracted front end (0; met at tt, slow_cold and fast in local CI run N of 9c62b26, 2026-12-21 06:59-08:25; slow_cold gave 0 in an earlier build of the same layout script, whose wiring then varied from run to run, doc/failures.md): the lanes train the weight to 10-11 at coupling 1 at slow, so the weight's range is 2.2x that coupling, and at 0.9x of it every lane ends at weight 62-63 with its time-out flag set. Before the layout it failed at slow_cold alone (the final pass stopped the weight at 30-51). Attempt 1 of 3 (analysis); the weight law's top codes and the final pass's settling test are the suspects |
+| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.784 | 0.744 | 0.776 | 0.768 | met (stretch) |
+| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 56.31 | 47.51 | 59.99 | 50.07 | met (stretch) |
+| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 43.67 | 47.83 | 43.67 | 59.51 | met (stretch) |
+| logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
+| logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
+| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
+| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
+| flow_drc | DRC markers on the routed logic's GDS | logic, routed | <= 0 markers |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
+| chan_long_s21 (project) | long channel through \|S21\| at 800 MHz | channel model | >= -7.2 and <= -6.8 dB | -6.999 |  |  |  | met |
+| chan_short_s21 (project) | short channel through \|S21\| at 800 MHz | channel model | >= -2.2 and <= -1.8 dB | -2 |  |  |  | met |
+| chan_long_fext1 (project) | long channel adjacent far-end crosstalk over through, 800 MHz | channel model | >= 0.19 and <= 0.21 ratio | 0.2005 |  |  |  | met |
+| chan_long_fext2 (project) | long channel next-but-one far-end crosstalk over through, 800 MHz | channel model | >= 0.038 and <= 0.042 ratio | 0.03995 |  |  |  | met |
+| chan_short_fext1 (project) | short channel adjacent far-end crosstalk over through, 800 MHz | channel model | >= 0.095 and <= 0.105 ratio | 0.0999 |  |  |  | met |
+| chan_short_fext2 (project) | short channel next-but-one far-end crosstalk over through, 800 MHz | channel model | >= 0.0095 and <= 0.0105 ratio | 0.01001 |  |  |  | met |
+| chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | channel model | <= 2 % | 0.002 |  |  |  | met |
+| r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
+| r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
+| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.992 | 2.217 | 2.073 | 1.783 | met |
+| tx_rout_up (project) | tx_drv pull-up output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.88 | 56.21 | 54.58 | 44.28 | met |
+| tx_rout_dn (project) | tx_drv pull-down output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.91 | 56.41 | 53.94 | 45.17 | met |
+| tx_rout_match (project) | tx_drv pull-up against pull-down | schematic | >= -5 and <= 5 % | 0.05582 | 0.3531 | 1.179 | 1.991 | met |
+| term_r (project) | rx_term Thevenin resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.86 | 55.34 | 54.24 | 44.94 | met |
+| term_vmid (project) | vmid against vdd/2 | schematic | >= -10 and <= 10 mV | 0.000569 | 0.0005138 | 0.0005136 | 0.0006269 | met |
+| bias_current (project) | bias_gen's mirrored current against 20 uA | schematic | >= -25 and <= 25 % | -1.153 | -6.3 | -2.475 | 4.292 | met |
+| ctle_dc_gain (project) | ctle DC gain at the middle boost code | schematic | >= -3 and <= 3 dB | -1.715 | -2.353 | -1.597 | -1.38 | met |
+| ctle_peaking (project) | ctle peaking at 800 MHz at the highest boost code (range 0-8 dB) | schematic | >= 8 dB | 8.513 | 8.74 | 8.958 | 8.27 | met |
+| xt_shape_err (project) | xt_shape against jf x ctle over 50-800 MHz at the long mode's boost (design review N1) | schematic | <= 10 % | 209.4 | 156.9 | 219 | 274.4 | pending: unmet: xt_shape against jf x ctle over 50-800 MHz at boost 5 is 209 / 157 / 219 / 274 % off (tt / slow / slow_cold / fast) against 10 %; three attempts in doc/failures.md (design review N1), the first cut kept |
+| xt_shape_delay (project) | xt_shape group delay against ctle's, 400-800 MHz (design review R1) | schematic | >= -10 and <= 10 ps | 32.21 | 57.05 | 32.64 | 4.718 | pending: unmet at tt (+32 ps), slow (+57 ps) and slow_cold (+33 ps) against 10 ps at boost 5 (fast +4.7 ps met); xt_shape's second stage lags the ctle; three attempts in doc/failures.md |
+| r2_headroom (project) | every tail and input device of the pad-facing pairs in saturation, pad high and low (design review R2) | schematic | >= 0 mV | 26.04 | 12.49 | -25.02 | 11.79 | pending: unmet at slow_cold: xt_shape's first-stage tail 25 mV out of saturation with the pad 0.27 vdd below vmid (the short channel's swing); the ctle meets it at every corner; xt_shape's redesign with the ctle's level shift was among the three attempts of N1 and is not kept |
+| r2_headroom_clk (project) | clk_rx's pad-facing pair and tail in saturation with the pad at its low and high level (design review R2) | schematic | >= 0 mV | 151.7 | 97.81 | 100.9 | 107.1 | met |
+| clock_duty_rx_short (project) | clk_rx's own duty error on the short channel's clock lane (design review R6) | schematic | <= 8 ps | 5.545 | 10.53 | 9.33 | 6.775 | pending: unmet at slow (10.5 ps) and slow_cold (9.3 ps) against 8 ps: clk_rx's own duty error on the short channel's larger clock swing; three tries in doc/failures.md; a complementary input stage or a duty-cycle corrector is the likely fix |
+| clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | schematic | <= 8 ps | 0.34 | 3.875 | 1.875 | 2.445 | met |
+| summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | schematic | >= 0.72 V | 0.7509 | 0.7412 | 0.7484 | 0.7513 | met |
+| summer_cm_high (project) | summer output common mode, highest over tap and weight codes 0 and 63 | schematic | <= 0.78 V | 0.7632 | 0.7588 | 0.7574 | 0.763 | met |
+| summer_tau (project) | summer output time constant (design review R6) | schematic | <= 90 ps | 74.9 | 80.34 | 81.85 | 71.23 | met |
+| summer_main (project) | summer differential output for a +-0.1 V input step | schematic | >= 150 mV | 179 | 170.7 | 188.9 | 181.7 | met |
+| idac_dnl (project) | idac differential non-linearity | schematic | <= 0.5 LSB | 2.008e-05 | 1.056e-05 | 5.985e-06 | 0.0003344 | met |
+| idac_monotonic (project) | idac monotonic over 64 codes | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| dfe_loop (project) | odd clock edge through the odd data slicer to 90 % of the tap step at the even summer, 10 mV in (design review R6) | schematic | <= 520 ps | 303 | 406.4 | 427.4 | 234.7 | met |
+| dfe_tap_step (project) | q at 50 % to 90 % of the tap step at the even summer, worse sign and edge (design review N3, R6) | schematic | <= 210 ps | 110.1 | 128.4 | 132.4 | 98.64 | met |
+| slicer_tcq (project) | slicer clock to q, 10 mV input | schematic | <= 250 ps | 174.1 | 247.2 | 271.1 | 124.5 | pending: unmet at slow_cold: 271 ps against 250 ps (slow 247 ps met); the latch regenerates slowly at 1.14 V and -40 C; the DFE loop meets its 520 ps at every corner |
+| slicer_hold (project) | slicer output held one clock period | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| thr_trim_monotonic (project) | thr_dac trim monotonic | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| thr_level_monotonic (project) | thr_dac level monotonic, both signs | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| clock_duty (project) | ck and ckb high time against 625 ps through clk_rx, dly_line and clk_buf (clk_rx 8 ps plus dly_line 5 ps) | schematic | <= 13 ps | 3.09 | 9.2 | 8.665 | 5.315 | met |
+| clock_skew (project) | ck against ckb crossing skew | schematic | <= 10 ps | 1.22 | 1.67 | 1.93 | 1.16 | met |
+| txmux_edge (project) | tx_mux2 output edge 10-90 % | schematic | <= 120 ps | 66.54 | 92.77 | 80.18 | 49.52 | met |
+| txmux_function (project) | tx_mux2 carries the right bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| clkdiv_function (project) | clk_div divides by 2, 4, 8 after reset from both start states | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
+| deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
+| r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109.3 | 111.6 | 126 | 106.2 | pending: unmet at every corner: 109.3 / 111.6 / 126.0 / 106.2 ps (tt / slow / slow_cold / fast; local CI run N of 9c62b26, 2026-12-21 06:59-08:25) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
 <!-- end of results -->
 
-Run: `bash .ci/run` (the whole `signoff run signoff/dubxcan.toml`) on commit fea6956,
-2026-12-21 from 01:44, in a fresh clone beside a copy of the shared folder with an empty
-HOME and CI=true (run M of `doc/design_review.rst`); its verdict was SIGNOFF OPEN: every
-row that failed is on the open list. It took 103 minutes (652 CPU minutes on 8 cores),
-against an aim of 40. At every corner the logic trained the model's eight
-lanes on parameters measured from the transistor cells at that corner, and the transistor
-lane then carried 272 compared PRBS7 bits without error over the long channel with all
-four neighbours toggling, on model lane 3's codes: the DFE tap trained to -9 / -7 / -13 /
--13 codes (tt / slow / slow_cold / fast; h1 is negative at the long mode's boost 5), the
-model's eye height within 0.6-19.8 % of the transistor lane's. Residual crosstalk misses
-its 25 % at three corners (design review N1, open), and the overrange flag at slow_cold
-(open). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
+Run N: `bash .ci/run` on commit 9c62b26, 2026-12-21 06:59-08:25 (86 minutes), in a fresh
+clone beside a copy of the shared folder with an empty HOME and CI=true. The drawn front
+end's own run (`signoff/frontend.toml`) was SIGNOFF OPEN: DRC clean, LVS matched, its planted
+layout fault caught, fe_summer_tau open. Every row of `signoff/dubxcan.toml` met or failed
+as the open list says, but its verdict was SIGNOFF FAIL on one planted fault: the ctle fault
+patches the ctle's schematic, which no longer matched the drawn front end the model
+simulates, so the row gave no value. The fault now rebuilds the layout from the patched
+cells (`build = "make layout"`); a hand run in a patched copy gave short_channel_eye
+-447 mV at tt. With the front end extracted, the transistor lane carried 272 compared PRBS7
+bits without error at every corner, with an eye of 336 / 355 / 438 / 357 mV and 0.787 /
+0.707 / 0.749 / 0.787 UI (tt / slow / slow_cold / fast) and 15.4 pJ/bit at tt; residual
+crosstalk, the model's agreement at slow and fast, the overrange flag at slow and the
+summers' output time constant are open (`doc/extraction.md` says what the extraction
+moved). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
 and `doc/design_review.rst`; the datasheet is not written yet.
 
 ![eye at tt](doc/eye_tt.png)
 
 `doc/eye_tt.png`: the even summer output at tt, folded on the even slicer's sampling
-instants, from that run's lane bench. `doc/training.png`: lane 3's codes while the logic
+instants, from run N's lane bench (the extracted front end). `doc/layout_frontend.png`: the
+drawn front end, sub-blocks named, with its area and wiring from run N's front-end run. `doc/training.png`: lane 3's codes while the logic
 trains the model at tt, and `doc/bathtub.png`: the model's statistical eye (2 mV rms
 noise, 2 ps rms jitter), both from the same lane bench (`make plots RUN=...`).
 `doc/channel.png`: loss and crosstalk ratios of both channels (`python3 channel/fit.py --plot`).

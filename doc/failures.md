@@ -334,8 +334,21 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   bit), the offset bench's 120 runs of about a minute, and the model-row fault, which
   measures and trains the model at four corners in its patched copy. Not fixed.
 
-- **CI is still over the hour that the front-end issue asks** with the extracted lane at four
-  corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
+- **The layout script draws a different wiring on each run.** Two builds of the same
+  commit (the working tree at 06:17 and the CI clone at 07:09) differ on Metal3, Via3 and
+  Metal4: the spines' order among nets with equal pin counts came from iterating a Python
+  set, whose order follows the interpreter's hash seed. Both builds pass DRC and LVS, but the
+  wiring capacitance moves (sume_p 45.8 against 48.5 fF) and with it the lane's figures
+  (model agreement at slow 26.0 against 29.6 %, the overrange flag at slow_cold 0 against 1).
+  Fix (after run N, the CI run of 9c62b26): the net's name is the spines' last sort key;
+  builds under two hash seeds are now equal on every layer.
+- **The planted ctle fault gave no value in run N** (SIGNOFF FAIL on it alone): it patches
+  the ctle's schematic, the model simulates the drawn front end's extraction, and the
+  sign-off tool refused that extraction as no longer the patched schematic's. Fix: the
+  fault rebuilds the layout from the patched cells (`build = "make layout"`), as a designer's
+  slip in the schematic is drawn; by hand in a patched copy, short_channel_eye -447 mV at tt.
+- **CI is still over the hour that the front-end issue asks** (run N: 86 minutes) with the
+  extracted lane at four corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
   on the schematic). Two cuts were tried on the slowest block benches and not taken, each
   on the original against a rewritten deck at tt and slow_cold: the slicer bench (16.5-17.6
   CPU minutes a corner; about half in three DC sweeps whose every point falls back to gmin
