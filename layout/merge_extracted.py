@@ -10,10 +10,11 @@
 # joined in Metal1) are one resistor again, of their summed length, wherever the joint
 # reaches nothing but the two segments and capacitors; each capacitor on a joint goes
 # half to either end. A coupling capacitor under CPL_MIN, or one to a quiet net (a supply,
-# a code bit, the bias input: steady in every bench), is put to vss at each of its ends,
-# and each net's capacitors to vss are one: the same capacitance on every net, and a
-# fraction of Magic's 6,000 capacitors in the matrix (ngspice ran the lane ten times
-# slower with them all). Every other line is kept as Magic wrote it.
+# a code bit, the bias input: steady in every bench), is put to vss at each of its live
+# ends; one between two quiet nets is dropped; each net's capacitors to vss are one: the
+# same capacitance on every live net, and a fraction of Magic's 6,000 capacitors in the
+# matrix (ngspice ran the lane ten times slower with them all). In all, 11.9 pF of Magic's
+# 13.2 pF stays in the netlist (run N); the rest lay between steady nets. Every other line is kept as Magic wrote it.
 # A merged transistor is named after its nets (Xm_gate_a_b, a and b its source and drain
 # in name order), so that a bench can probe it.
 import argparse
