@@ -26,6 +26,17 @@ cl_ckb ckb 0 40f
 * the switched-off delay units float at DC; 1 Tohm shunts let the operating point
 * converge at -40 C
 .options rshunt=1e12
+* the chain's DC state with clk low (every code): the operating point of each run then
+* converges in about 40 Newton iterations, not some 500 of gmin stepping; same solution
+.nodeset v(xdly.s0)={vdd}  v(xdly.s1)=0      v(xdly.s2)={vdd}  v(xdly.s3)=0      v(xdly.s4)={vdd}
+.nodeset v(xdly.s5)=0      v(xdly.s6)={vdd}  v(xdly.s7)=0      v(xdly.s8)={vdd}  v(xdly.s9)=0
+.nodeset v(xdly.s10)={vdd} v(xdly.s11)=0     v(xdly.s12)={vdd} v(xdly.s13)=0     v(xdly.s14)={vdd}
+.nodeset v(xdly.s15)=0     v(xdly.s16)={vdd} v(xdly.s17)=0     v(xdly.s18)={vdd} v(xdly.s19)=0
+.nodeset v(xdly.s20)={vdd} v(xdly.s21)=0     v(xdly.s22)={vdd} v(xdly.s23)=0     v(xdly.s24)={vdd}
+.nodeset v(xdly.s25)=0     v(xdly.s26)={vdd} v(xdly.s27)=0     v(xdly.s28)={vdd} v(xdly.s29)=0
+.nodeset v(xdly.s30)={vdd} v(xdly.s31)=0     v(xdly.s32)={vdd} v(ckd)=0
+.nodeset v(xbuf.x1)={vdd}  v(xbuf.x2)=0      v(xbuf.x3)={vdd}  v(ck)=0
+.nodeset v(xbuf.y1)=0      v(xbuf.y2)={vdd}  v(xbuf.y3)=0      v(ckb)={vdd}
 .control
 set num_threads=1
 * every vector the loop keeps lives in the const plot; each analysis plot is destroyed
@@ -72,8 +83,9 @@ while ci < 2
   let ci = ci + 1
 end
 * the loop: second rising edge of the 800 MHz clock (every node has already carried one
-* whole pulse), 5 ps steps (trap), the run stopped 400 ps after the previous code's delay
-let tstop = 1.85e-9 + chk[0]*1e-12
+* whole pulse), 5 ps steps (trap), the run stopped 150 ps after the previous code's ck
+* edge (1.37 ns + its delay; five times the 30 ps step limit)
+let tstop = 1.52e-9 + chk[0]*1e-12
 while code < 128
   let r = code
   let b6 = floor(r/64)
@@ -108,7 +120,7 @@ while code < 128
   meas tran tck when v(ck)=$&half rise=2
   let dl[code] = (tck - tin)*1e12
   destroy all
-  let tstop = 1.85e-9 + dl[code]*1e-12
+  let tstop = 1.52e-9 + dl[code]*1e-12
   let code = code + 1
 end
 let d0 = dl[0]

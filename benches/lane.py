@@ -28,6 +28,8 @@ TAIL_BITS    = 16         # the last word: every read word holds sent bits
 SEGMENTS     = 2          # COMPARE_BITS / SEGMENTS whole 8-bit words (the TX pairs stay even)
 ERR_BAND_V   = 0.015      # error decisions this close to their threshold are not judged
 SEAM         = 50e-9      # gap put between the segments' time axes when they are joined
+TSTEP        = "10p"      # the measuring bench's clock step: at 20 ps the delay line put ck
+                          # 17 ps late against 5 ps at tt, at 10 ps 4 ps (doc/failures.md)
 
 # deser4 (cells/deser4.sp): q3 the oldest bit of a word, q0 the newest, qe with q0
 DESER_ORDER = ["q3", "q2", "q1", "q0"]
@@ -185,7 +187,7 @@ def segment(e, codes, start, seg_bits, tx_drop, params):
     tstop = t0 + n_bits * UI
     raw_name = f"lane_{tag}.raw"
     deck = lane_deck(e, codes, n_bits, t0=t0, victim=victim, neighbours=neighbours, tx_drop=tx_drop,
-                     raw=raw_name) + control(tstop, "20p", LANE_NODES, LANE_AMMETERS + CLOCK_AMMETERS, raw_name)
+                     raw=raw_name) + control(tstop, TSTEP, LANE_NODES, LANE_AMMETERS + CLOCK_AMMETERS, raw_name)
     run_ngspice(deck, e["dir"], f"lane_{tag}")
     raw = read_raw(e["dir"] / raw_name)
     t = vec(raw, "time")

@@ -48,7 +48,7 @@ DLY_HOLD = 4               # clock periods a probe code is held (read on the las
 CLOCK_NCK = 13             # periods of the clock lane run (clk_rx settles in about 10)
 BISECT   = 10              # steps of each threshold search (0.1 mV on the trim window)
 LEVEL_FULL = 255
-WORKERS  = 2               # ngspice runs side by side (the corners take the other cores)
+WORKERS  = 4               # ngspice runs side by side: the lane waits on this measure
 ALL_CHANNELS = ("long", "short")
 # The lane, xtalk and model benches of one corner measure the same blocks: the first to
 # start measures both channels, the others wait on its lock and read its result. The key
@@ -637,7 +637,7 @@ def lsb_run(e, folder, dac, cm):
 
 # ---- the whole measure ---------------------------------------------------------------------
 class Pool:
-    """Independent simulations two at a time."""
+    """Independent simulations WORKERS at a time."""
 
     def __init__(self, workers=WORKERS):
         self.ex = ThreadPoolExecutor(max_workers=workers)

@@ -170,10 +170,11 @@ def lump(lines):
 
 
 def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    m = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.strip().lower())
+    """A SPICE number with its scale letter (also read by layout/rx_frontend.py)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    m = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", text.strip().lower())
     if not m:
-        raise SystemExit(f"merge_extracted: can't read '{text}'")
+        raise SystemExit(f"layout: can't read the value '{text}'")
     return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 

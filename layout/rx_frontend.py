@@ -20,6 +20,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 sys.path += [str(PDK), str(PDK / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db        # noqa: E402
 import sg13g2_pycell_lib       # noqa: E402,F401  (registers SG13_dev)
+from merge_extracted import value  # noqa: E402
 
 # ---- layers (GDS layer, datatype) -----------------------------------------------
 ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
@@ -53,15 +54,6 @@ def grid(v):
 
 
 # ---- the schematic: flat devices of rx_frontend ------------------------------------
-
-def spice_value(s):
-    s = s.strip().lower()
-    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    m = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", s)
-    if not m:
-        raise SystemExit(f"layout: can't read the value '{s}'")
-    return float(m.group(1)) * mult.get(m.group(2), 1.0)
-
 
 def read_subckts(path, into):
     lines, cur = [], None
@@ -117,7 +109,7 @@ def flatten(subckts, name, prefix, netmap, params, out):
         d = {"name": full, "model": model, "nets": nets}
         for k in ("w", "l"):
             if k in kv:
-                d[k] = spice_value(str(kv[k])) * 1e6
+                d[k] = value(str(kv[k])) * 1e6
         d["ng"] = int(float(kv.get("ng", 1)))
         d["m"] = int(round(float(kv.get("m", 1))))
         out[full] = d

@@ -211,7 +211,25 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   channel.
 - **At a 20 ps step the clock path came out about 24 ps late** (the 34-stage delay line).
   Fix: the measuring bench's clock runs at 10 ps (within about 6 ps of 5 ps). The lane bench
-  still runs at 20 ps: its clock stands about 17-20 ps from the model's (design review R8 note).
+  still ran at 20 ps: its clock stood 13-25 ps from the model's (design review R8 note); on
+  a 25 ns cut of the lane at tt its ck came 16.7 ps after the same deck's at 5 ps, at 10 ps
+  4.2 ps (the clock lane's clk alone 2.5 ps: the delay line's edges). Fix: the lane bench
+  runs at 10 ps too (its CPU 1.32x at slow).
+- **The model's eye at the even summer output stood 15-30 % above the transistor lane's on
+  the extracted front end** (row model_agreement; 17.2 / 26.9 / 11.0 / 23.9 % in the CI of
+  c2cfe63 against 20 %), met on the schematic front end. Attempt 1 (analysis): the lane's eye
+  centre 35-103 ps before its sampling instant. Attempt 2: the four slicers themselves,
+  held in precharge, in place of the measuring bench's 20 fF on the summer outputs: no
+  change (pulse peak 546.8 against 545.7 mV at slow, its cursor at the same instant).
+  Attempt 3: the lane bench at the measuring bench's 10 ps clock step (above): at slow the
+  model's instant 12.9 ps from the lane's (was 24.7), model agreement 23.6 % (was 26.9), eye
+  365 mV unchanged. Cause of the rest, read from the two eyes at tt (CI of c2cfe63): the
+  transistor lane's eye has a notch at its own sampling instant (the mean of the ones falls
+  from 193.9 to 186.7 mV between -20 and +20 ps while the model's rises from 212 to 220 mV):
+  the kickback of the two slicers that fire on that summer output, which the model does not
+  have; before the notch the lane's opening is 40-50 mV above the model's. Open on the
+  list; a kickback term in the model, measured with clocked slicers on the summer outputs,
+  is the next step.
 - **Dropping the tap-code lines also dropped the tap sign's,** leaving it floating: a garbage
   tap sweep. Fix: the lines are named exactly.
 - **The trim LSB depends on the summer's CM:** 1.53 mV at 0.750 V, 1.25-1.29 mV at the real
@@ -291,6 +309,15 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   supply, a code bit or the bias input, put to vss at each end, one capacitor to vss a net
   (900 capacitors): 14.4 s on the same cut.
 
+- **Residual crosstalk doubled on the extracted front end** (row xtalk_residual, 48-62 %
+  against 25 %; 22-43 % on the schematic). Attempt on the layout: both xt_shape beside the
+  ctle, the two halves side by side between them (order idacs, rx_term, xt_shape left, ctle,
+  even half, odd half, xt_shape right, idacs): the shapers' outputs fell from 108-114 to
+  67-84 fF, the ctle's from 88 to 82 fF, the xt_gm tails rose from 290 to 325-380 fF and the
+  pad from 76 to 111 fF; DRC and LVS clean, but the residual rose to 55.4 % at tt and 66.4 %
+  at slow (xtalk bench, `signoff sim ... xtalk`, against 48.2 and 62.4). Not kept: the
+  residual follows the shaper's own shape error (design review N1), not its wiring.
+
 ## Benches and CI time
 - **The whole CI ran 100 to 122 minutes** (58 to 72 the issue before): the offset bench's
   120 runs took 140 s each, three benches at a corner each measured every block again, and
@@ -356,3 +383,25 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   the deserialiser bench (9-17 minutes) gained 1.18-1.33x, with identical figures, by ending
   a failing sweep run at its first failed word. Neither reaches the 2x asked of it; both
   decks unchanged.
+- **Three more cuts for the hour, tried on the longest benches and not taken** (each against
+  the unchanged deck, on the figures of the CI of c2cfe63):
+  - offset (120 runs, the largest CPU share): step-holding sines in three phases, a later
+    read ramp and `noopiter`: 1.12x (iterations -11 %), every trim code the same at samples
+    1-6 at tt and slow_cold, 15 of 48 residuals one bisection step (0.094 mV) apart. Halving
+    the old deck's steps moved as many residuals and one code, so the bench is not more
+    accurate than that step. `.options klu`: its steps stayed near 0.5 ns between decisions
+    (sparse: 10 ns); stopped after 13 CPU minutes at 73 % of the run.
+  - lane: its 1,958 PSP MOSFETs take 81 % of the transient in the model's own evaluation, so
+    only fewer steps help. `.options klu` fails the operating point (singular matrix);
+    tmax 40 or 100 ps and gear are slower (2.5-4x the rejected steps). The stimuli as B
+    sources (no breakpoints at their 775 corners) cut the time points by 30 % at a 20 ps step
+    (1.2-1.3x, ck 4 ps later) but by 15 % at the 10 ps step now used (1.08x, ck 1.1 ps later,
+    the summer output within 1.7 mV).
+  - delay (taken, 1.27x): each code's operating point from the chain's known DC state
+    (.nodeset; about 40 Newton iterations where gmin stepping took some 500) and each run
+    stopped 150 ps after the previous code's edge (was 480): every printed figure the same
+    to its last digit at slow_cold and fast (845 against 1,064 and 730 against 928 CPU s).
+    Its 5 ps step stays: 10 ps moved the delays by 2 ps, 4 ps by -0.25 ps.
+  - The measuring bench's four workers in place of two (taken): the lane at each corner and
+    the model-row fault wait on it.
+
