@@ -419,7 +419,7 @@ def main():
         ok &= abs(fg["fext1"] / ch["fext1"] - 1) <= 0.05
         ok &= abs(fg["fext2"] / ch["fext2"] - 1) <= 0.05
     if args.plot:
-        png = os.path.join(ROOT, "docs", "channel.png")
+        png = os.path.join(ROOT, "doc", "channel.png")
         plot(nets, png)
         print(f"plot -> {png} ({os.path.getsize(png)} bytes)")
     if not ok:

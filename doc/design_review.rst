@@ -108,7 +108,7 @@ The table below holds R1 to R10.
        on one phase reference
      - bench ``lane`` (row model_agreement at the trained code, every corner; the note
        on the model's sampling instant against the transistor lane's)
-     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); 14.6 / 10.7 / 0.6 / 19.8 % at tt / slow / slow_cold / fast (run M: met, at fast with 0.2 % to spare); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). At three delay codes at tt (``make r8``, run K; the trained code 82 from run L): the model's eye height at the even summer output against the transistor lane's, both at the moved sampling instant: code 66 (-178 ps) 195.5 / 235.5 mV, 17.0 %; code 82 461.7 / 402.9 mV, 14.6 %; code 98 (+178 ps) 405.7 / 315.0 mV, 28.8 %: beyond 20 % on the eye's late side (open, cause not found; the lane's eye centre sat at +187 / -43 / -181 ps from its sampling instant). The lane carried 0 errors at all three codes
+     - model agreement 13.4 / 10.1 / 0.6 % at tt / slow / slow_cold against 20 % (run A); 14.6 / 10.7 / 0.6 / 19.8 % at tt / slow / slow_cold / fast (run M: met, at fast with 0.2 % to spare); the model's sampling instant lies 16.8 / 18.1 / 27.2 ps from the transistor lane's (the lane bench's 20 ps time step puts its clock later; doc/failures.md). At three delay codes at tt (``make r8``, run K; the trained code 82 from run L): the model's eye height at the even summer output against the transistor lane's, both at the moved sampling instant: code 66 (-178 ps) 195.5 / 235.5 mV, 17.0 %; code 82 461.7 / 402.9 mV, 14.6 %; code 98 (+178 ps) 405.7 / 315.0 mV, 28.8 %: beyond 20 % on the eye's late side (open, cause not found; the lane's eye centre sat at +187 / -43 / -181 ps from its sampling instant). The lane carried 0 errors at all three codes. On the extracted front end with the lane bench at the clock's 10 ps step (run P of doc/extraction.md): the model's instant 7.3 / 12.9 / 8.8 / 0.5 ps before the lane's (13-25 at 20 ps), model agreement 17.4 / 23.6 / 9.0 / 23.0 % (open at slow and fast); the lane's eye has a notch at its sampling instant, the kickback of the two slicers on that summer output, which the model lacks (doc/failures.md)
    * - R9
      - the distant-term trim needs the next-but-one coupling's phase
      - medium

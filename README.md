@@ -40,19 +40,19 @@ schematic cells. The column "from" says which, row by row.
 | prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | transistors, front end extracted | <= 0 bits | 0 | 0 | 0 | 0 | met |
 | prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | transistors, front end extracted | <= 0 bits | 0 |  |  |  | met |
 | prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | transistors, front end extracted | >= 254 bits | 272 | 272 | 272 | 272 | met |
-| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 354.8 | 437.6 |  | met |
-| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.707 | 0.749 |  | met |
-| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.37 |  |  |  | met |
-| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 15.78 | 29.63 | 9.5 | 23.06 | pending: unmet at slow (29.6 %) and fast (23.1 %) on the extracted front end, met at tt (15.8 %) and slow_cold (9.5 %) (local CI run N of 9c62b26, 2026-12-21 06:59-08:25); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). The transistor lane's eye centre sits 35-123 ps before the sampling instant that the model trained (its own eye's centre), so the lane's opening compared there is the smaller; the model's pulses come from the same extracted front end with 20 fF standing for each summer output's two slicers. Attempt 1 of 3 (analysis); the slicers' load and kickback on the slower summer outputs (fe_summer_tau) are the suspects |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 48.68 | 62.83 | 56.73 | 54.99 | pending: unmet at every corner on the extracted front end: 48.7 / 62.8 / 56.7 / 55.0 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run N of 9c62b26, 2026-12-21 06:59-08:25); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept), and the drawn wiring loads the main and the crosstalk paths differently (doc/extraction.md) |
+| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 364.8 | 438.9 |  | met |
+| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.71 | 0.742 |  | met |
+| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.39 |  |  |  | met |
+| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 17.38 | 23.56 | 9.03 | 22.95 | pending: unmet at slow (23.6 %) and fast (23.0 %) on the extracted front end, met at tt (17.4 %) and slow_cold (9.0 %) (local CI run P of 2f50884, 2026-12-21 13:08-14:50); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 48.23 | 62.37 | 56.32 | 54.22 | pending: unmet at every corner on the extracted front end: 48.2 / 62.4 / 56.3 / 54.2 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run P of 2f50884, 2026-12-21 13:08-14:50); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
 | slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 1.828 (worst of 30 mismatch samples) | 2.109 (worst of 30 mismatch samples) | 3.891 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
 | delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
 | delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
-| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 499.7 | 461.4 | 499.1 | 488.1 | met |
-| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 1 | 1 | pending: unmet at slow on the extracted front end (0; met at tt, slow_cold and fast in local CI run N of 9c62b26, 2026-12-21 06:59-08:25; slow_cold gave 0 in an earlier build of the same layout script, whose wiring then varied from run to run, doc/failures.md): the lanes train the weight to 10-11 at coupling 1 at slow, so the weight's range is 2.2x that coupling, and at 0.9x of it every lane ends at weight 62-63 with its time-out flag set. Before the layout it failed at slow_cold alone (the final pass stopped the weight at 30-51). Attempt 1 of 3 (analysis); the weight law's top codes and the final pass's settling test are the suspects |
-| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.784 | 0.744 | 0.776 | 0.768 | met (stretch) |
-| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 56.31 | 47.51 | 59.99 | 50.07 | met (stretch) |
-| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 43.67 | 47.83 | 43.67 | 59.51 | met (stretch) |
+| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 524.1 | 484.6 | 516.8 | 517.5 | met |
+| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 1 | 1 | pending: unmet at slow on the extracted front end (0; met at tt, slow_cold and fast in local CI run P of 2f50884, 2026-12-21 13:08-14:50, as in run N): the lanes train the weight to 12 at coupling 1 at slow, so the weight's range is 2.1x that coupling, and at 0.9x of it every lane ends at weight 63 flagged overrange and timed out (LSTAT 0x110). Before the layout it failed at slow_cold alone (the final pass stopped the weight at 30-51). Attempt 1 of 3 (analysis); the weight law's top codes and the final pass's settling test are the suspects |
+| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.776 | 0.736 | 0.768 | 0.768 | met (stretch) |
+| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 49.43 | 47.35 | 72.95 | 51.51 | met (stretch) |
+| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 47.35 | 49.27 | 39.35 | 48.31 | met (stretch) |
 | logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
 | logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
 | flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
@@ -67,7 +67,7 @@ schematic cells. The column "from" says which, row by row.
 | chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | channel model | <= 2 % | 0.002 |  |  |  | met |
 | r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
 | r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.992 | 2.217 | 2.073 | 1.783 | met |
+| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.917 | 2.107 | 2.056 | 1.735 | met |
 | tx_rout_up (project) | tx_drv pull-up output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.88 | 56.21 | 54.58 | 44.28 | met |
 | tx_rout_dn (project) | tx_drv pull-down output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.91 | 56.41 | 53.94 | 45.17 | met |
 | tx_rout_match (project) | tx_drv pull-up against pull-down | schematic | >= -5 and <= 5 % | 0.05582 | 0.3531 | 1.179 | 1.991 | met |
@@ -103,30 +103,28 @@ schematic cells. The column "from" says which, row by row.
 | deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
 | deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
 | r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109.3 | 111.6 | 126 | 106.2 | pending: unmet at every corner: 109.3 / 111.6 / 126.0 / 106.2 ps (tt / slow / slow_cold / fast; local CI run N of 9c62b26, 2026-12-21 06:59-08:25) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
+| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109 | 111.2 | 125.6 | 106 | pending: unmet at every corner: 109.0 / 111.2 / 125.6 / 106.0 ps (tt / slow / slow_cold / fast; local CI run P of 2f50884, 2026-12-21 13:08-14:50) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
 <!-- end of results -->
 
-Run N: `bash .ci/run` on commit 9c62b26, 2026-12-21 06:59-08:25 (86 minutes), in a fresh
-clone beside a copy of the shared folder with an empty HOME and CI=true. The drawn front
-end's own run (`signoff/frontend.toml`) was SIGNOFF OPEN: DRC clean, LVS matched, its planted
-layout fault caught, fe_summer_tau open. Every row of `signoff/dubxcan.toml` met or failed
-as the open list says, but its verdict was SIGNOFF FAIL on one planted fault: the ctle fault
-patches the ctle's schematic, which no longer matched the drawn front end the model
-simulates, so the row gave no value. The fault now rebuilds the layout from the patched
-cells (`build = "make layout"`); a hand run in a patched copy gave short_channel_eye
--447 mV at tt. With the front end extracted, the transistor lane carried 272 compared PRBS7
-bits without error at every corner, with an eye of 336 / 355 / 438 / 357 mV and 0.787 /
-0.707 / 0.749 / 0.787 UI (tt / slow / slow_cold / fast) and 15.4 pJ/bit at tt; residual
-crosstalk, the model's agreement at slow and fast, the overrange flag at slow and the
-summers' output time constant are open (`doc/extraction.md` says what the extraction
-moved). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
-and `doc/design_review.rst`; the datasheet is not written yet.
+Run P: `bash .ci/run` on commit 2f50884, 2026-12-21 13:08-14:50 (101 minutes), in a fresh
+clone beside a copy of the shared folder with an empty HOME and CI=true: unit tests passed;
+the drawn front end's own run (`signoff/frontend.toml`) SIGNOFF OPEN (DRC clean, LVS
+matched, its planted layout fault caught, fe_summer_tau open); `signoff/dubxcan.toml`
+SIGNOFF OPEN: every row met or on the open list, the three planted faults caught. With the
+front end extracted, the transistor lane carried 272 compared PRBS7 bits without error at
+every corner, with an eye of 334 / 365 / 439 / 363 mV and 0.784 / 0.710 / 0.742 / 0.787 UI
+(tt / slow / slow_cold / fast) and 15.4 pJ/bit at tt; residual crosstalk, the model's
+agreement at slow and fast, the overrange flag at slow and the summers' output time
+constant are open (`doc/extraction.md` says what the extraction moved), and so is the CI's
+time (101 minutes against the hour the front-end issue asks; the open list's row ci_time).
+The crossed corners and the design review's runs are in `doc/crossed_corners.md` and
+`doc/design_review.rst`; the datasheet is not written yet.
 
 ![eye at tt](doc/eye_tt.png)
 
 `doc/eye_tt.png`: the even summer output at tt, folded on the even slicer's sampling
-instants, from run N's lane bench (the extracted front end). `doc/layout_frontend.png`: the
-drawn front end, sub-blocks named, with its area and wiring from run N's front-end run. `doc/training.png`: lane 3's codes while the logic
+instants, from run P's lane bench (the extracted front end). `doc/layout_frontend.png`: the
+drawn front end, sub-blocks named, with its area and wiring from run P's front-end run. `doc/training.png`: lane 3's codes while the logic
 trains the model at tt, and `doc/bathtub.png`: the model's statistical eye (2 mV rms
 noise, 2 ps rms jitter), both from the same lane bench (`make plots RUN=...`).
 `doc/channel.png`: loss and crosstalk ratios of both channels (`python3 channel/fit.py --plot`).

@@ -374,7 +374,8 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   sign-off tool refused that extraction as no longer the patched schematic's. Fix: the
   fault rebuilds the layout from the patched cells (`build = "make layout"`), as a designer's
   slip in the schematic is drawn; by hand in a patched copy, short_channel_eye -447 mV at tt.
-- **CI is still over the hour that the front-end issue asks** (run N: 86 minutes) with the
+- **CI is still over the hour that the front-end issue asks** (run N: 86 minutes; run P of
+  2f50884, with the lane at a 10 ps step: 101 minutes, 713 CPU minutes) with the
   extracted lane at four corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
   on the schematic). Two cuts were tried on the slowest block benches and not taken, each
   on the original against a rewritten deck at tt and slow_cold: the slicer bench (16.5-17.6
