@@ -200,6 +200,13 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
 - **Toggling decisions alone cannot tell a dead lane:** calibration trims each slicer to
   50 % ones on noise. Fix: the error slicer must fire as well.
 
+- **The logic's first flow was far too large** (flow/, flat, 2026-12-21): Yosys and ABC made
+  164,031 cells on ihp-sg13g2 (9,624 flip-flops, 86,765 buffers from ABC's speed script;
+  1.78 mm2 of cells), and the floorplan's repair ran on into minutes with a 1.4 ns setup miss
+  before placement; stopped. Its SDC first used `set_max_delay -datapath_only`, which
+  OpenSTA does not know (STA-0563): the crossings now have a plain max delay and no hold
+  check. Not fixed: the lane is to be hardened once as a macro.
+
 ## Model and its measuring bench
 - **The model's tap term had the opposite sign to the contract's tap_v** (the summer's step
   as the opposite decision goes 0 to 1, negative at sign 0). Fix: model/lane_rx.sv and the
