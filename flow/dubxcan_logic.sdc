@@ -16,9 +16,10 @@ for {set i 0} {$i < 8} {incr i} {
 set_clock_uncertainty 0.10 [all_clocks]
 
 # ---- crossings ---------------------------------------------------------------
-# Every path between clk and a lane's ck200, and between two lanes, goes through the
-# lane's async FIFO (Gray pointers, two-flop synchronisers), its reset synchroniser or its
-# code transfer (request/acknowledge through dxc_sync): no phase relation to time against.
+# Paths between clk and a lane's ck200 are meant to pass only the lane's async FIFO (Gray
+# pointers, two-flop synchronisers), its reset synchroniser or its code transfer
+# (request/acknowledge through dxc_sync): no phase relation to time against. Not yet
+# checked on the netlist; paths between two lanes' ck200, if any, are timed as synchronous.
 # The pointers and the transferred codes must still arrive within one ck200 period, so
 # that a synchroniser never sees two of their bits from different words.
 # (a max delay in place of the clock relation; hold has no meaning across them)

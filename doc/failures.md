@@ -408,7 +408,8 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   - delay (taken, 1.27x): each code's operating point from the chain's known DC state
     (.nodeset; about 40 Newton iterations where gmin stepping took some 500) and each run
     stopped 150 ps after the previous code's edge (was 480): every printed figure the same
-    to its last digit at slow_cold and fast (845 against 1,064 and 730 against 928 CPU s).
+    to its last digit at slow_cold and fast (845 against 1,064 and 730 against 928 CPU s),
+    and range, largest step and edge check the same at slow, slow_cold and fast in run P.
     Its 5 ps step stays: 10 ps moved the delays by 2 ps, 4 ps by -0.25 ps.
   - The measuring bench's four workers in place of two (taken): the lane at each corner and
     the model-row fault wait on it.
