@@ -20,7 +20,6 @@ UI = 625e-12            # one bit at 1.6 Gb/s
 TCK = 2 * UI            # the half-rate clock's period
 PAD_C = "150f"          # pad and ESD capacitance at each end of each conductor
 CLK_FANOUT_C = "100f"   # the seven other lanes' delay-line inputs and the clock spine
-MODEL_BUILD = ROOT / "build" / "cache" / "model"   # the model's Verilator build, shared by the benches
 # With the clock pad at DC, clk_rx's operating point sits on its balance point (no
 # solution at slow_cold): its cross-coupled output pair starts latched, released at t = 0
 # (cells/clk_rx.sp, node a). Switched-off delay-line units float at DC: rshunt gives them a

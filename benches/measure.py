@@ -9,10 +9,6 @@
 # (design review R8).
 #
 #   python3 benches/measure.py long|short     (through signoff sim; files in $SIGNOFF_DIR)
-import fcntl
-import hashlib
-import os
-import pickle
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -50,26 +46,13 @@ BISECT   = 10              # steps of each threshold search (0.1 mV on the trim 
 LEVEL_FULL = 255
 WORKERS  = 4               # ngspice runs side by side: the lane waits on this measure
 ALL_CHANNELS = ("long", "short")
-# The lane, xtalk and model benches of one corner measure the same blocks: the first to
-# start measures both channels, the others wait on its lock and read its result. The key
-# is the content of everything that the measurement reads; a patched copy of the project
-# (a planted fault) has its own build/ and its own key.
-CACHE = ROOT / "build" / "cache" / "measure"
-KEY_FILES = ("benches/measure.py", "benches/lanelib.py", "lane/*.sp", "channel/*.sp",
-             "rtl/dubxcan_pkg.sv", "tests/cases/prbs_seeds.txt")
 
 BASE = {"b": 0, "cal": 0, "w": 0, "h": 0, "hs": 0, "c": 0, "de": 0, "ee": 0, "do": 0, "eo": 0,
         "l": 0, "lse": 0, "lso": 0}
 
 
 # ---- helpers -----------------------------------------------------------------------------
-_notes = []
-
-
-def note(text):
-    """lanelib.note, kept for the cache (a bench that reads a cached measure prints them)."""
-    _notes.append(text)
-    lanelib.note(text)
+note = lanelib.note
 
 
 def gray_index(code):
@@ -647,63 +630,19 @@ class Pool:
 
 
 def measure(e, channels, folder=None):
-    """Parameters of each channel in `channels` at e's corner: {channel: dict}. The slicer,
-    DAC and delay-line parts do not depend on the channel and run once. Both channels are
-    measured once a corner and kept in CACHE."""
+    """Parameters of each channel in `channels` at e's corner: {channel: dict}, simulated in
+    `folder` (default $SIGNOFF_DIR/measure). The slicer, DAC and delay-line parts do not
+    depend on the channel and run once."""
     bad = [ch for ch in channels if ch not in ALL_CHANNELS]
-    if bad:
-        raise BenchError(f"measure: unknown channel {bad}")
+    if bad or not channels:
+        raise BenchError(f"measure: unknown channel {bad or 'list (empty)'}")
     folder = folder or e["dir"] / "measure"
-    key = cache_key(e)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    path = CACHE / f"{e['corner']}_{key}.pkl"
-    with open(CACHE / f"{e['corner']}_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)          # released when the file closes
-        if path.exists():
-            try:
-                kept = pickle.loads(path.read_bytes())
-            except (pickle.UnpicklingError, EOFError, OSError) as error:
-                lanelib.note(f"measure cache {path.name} unreadable ({error}): measuring again")
-            else:
-                lanelib.note(f"measured at {e['corner']} by {kept['folder']} (cache {path.name}, "
-                             f"{kept['cpu_s']:.0f} CPU s there); its notes follow")
-                for text in kept["notes"]:
-                    lanelib.note(text)
-                return {ch: kept["out"][ch] for ch in channels}
-        folder.mkdir(parents=True, exist_ok=True)
-        _notes.clear()
-        before = os.times()
-        pool = Pool()
-        try:
-            out = _measure(e, list(ALL_CHANNELS), folder, pool)
-        finally:
-            pool.ex.shutdown(cancel_futures=True)
-        after = os.times()
-        cpu = sum(after[:4]) - sum(before[:4])
-        tmp = path.with_suffix(".tmp")
-        tmp.write_bytes(pickle.dumps({"out": out, "notes": list(_notes), "folder": str(folder),
-                                      "cpu_s": cpu}))
-        tmp.replace(path)
-        return {ch: out[ch] for ch in channels}
-
-
-def cache_key(e):
-    """Digest of what the measurement reads: the corner's header, the cells (comment lines
-    out: the tool's first line names the bench), the benches, wiring, channels and the
-    mode's boost."""
-    h = hashlib.sha256()
-    h.update(Path(e["header"]).read_bytes())
-    for line in Path(e["netlist"]).read_text().splitlines():
-        if not line.lstrip().startswith("*"):
-            h.update(line.encode() + b"\n")
-    for pattern in KEY_FILES:
-        files = sorted(ROOT.glob(pattern))
-        if not files:
-            raise BenchError(f"measure: no file matches {pattern}")
-        for f in files:
-            h.update(str(f.relative_to(ROOT)).encode() + b"\0" + f.read_bytes())
-    h.update(f"{e['corner']} {e['vdd']!r}".encode())
-    return h.hexdigest()[:16]
+    folder.mkdir(parents=True, exist_ok=True)
+    pool = Pool()
+    try:
+        return _measure(e, list(dict.fromkeys(channels)), folder, pool)
+    finally:
+        pool.ex.shutdown(cancel_futures=True)
 
 
 def _measure(e, channels, folder, pool):

@@ -14,7 +14,7 @@ import sys
 import time
 
 import measure
-from lanelib import ROOT, MODEL_BUILD, BenchError, env, note, say, fail
+from lanelib import ROOT, BenchError, env, note, say, fail
 
 sys.path.insert(0, str(ROOT / "model"))
 import budget          # noqa: E402
@@ -30,11 +30,11 @@ R4_CASES   = ROOT / "tests/cases/model_r4_skew.txt"       # start phases over tw
 R5_CASES   = ROOT / "tests/cases/model_r5_offsets.txt"    # offsets at their budget edges
 
 
-def model_run(folder, params, cases, mode):
-    """One model run; every run shares `folder`, so the harness is built once (each run's
-    eye files are read before the next)."""
+def model_run(folder, binary, params, cases, mode):
+    """One model run in `folder`, which every run shares (each run's eye files are read
+    before the next)."""
     try:
-        return harness.run(folder, params, cases, mode=mode, limit=LIMIT, build_dir=MODEL_BUILD)
+        return harness.run(folder, params, cases, mode=mode, limit=LIMIT, binary=binary)
     except harness.RunError as error:
         raise BenchError(f"model {mode}: {error}") from None
 
@@ -85,9 +85,14 @@ def main():
     note(f"measuring: {measure_cpu:.0f} CPU s, {time.time() - started:.0f} s")
 
     # ---- the model with the logic, nominal lanes, each channel ----
+    try:
+        binary, build_cpu = harness.build(folder / "model_build")
+    except harness.RunError as error:
+        raise BenchError(f"model build: {error}") from None
+    note(f"model built in {build_cpu:.0f} CPU s")
     runs, figs, times = {}, {}, {}
     for ch in ("long", "short"):
-        runs[ch] = out = model_run(folder / "model", files[ch], CASES, ch)
+        runs[ch] = out = model_run(folder / "model", binary, files[ch], CASES, ch)
         times[ch] = train_time(out, ch)
         figs[ch] = eye_figures(out, ch)
         note(f"model {ch}: codes " + "; ".join(
@@ -110,7 +115,7 @@ def main():
         ok = True
         for scale in R7_SCALES:
             c = scale * reach
-            out = model_run(folder / "model", files["long"],
+            out = model_run(folder / "model", binary, files["long"],
                             cases_with(c, folder / f"cases_r7_{scale:.1f}.txt"), "long")
             flags = [bool(l["stat"] & FLAG_MASK) for l in out["lane"]]
             ovr = [i for i, l in enumerate(out["lane"]) if l["stat"] >> OVR_BIT & 1]
@@ -129,7 +134,7 @@ def main():
     for tag, cases in (("r4", R4_CASES), ("r5", R5_CASES)):
         counts = []
         for ch in ("long", "short"):
-            out = model_run(folder / "model", files[ch], cases, ch)
+            out = model_run(folder / "model", binary, files[ch], cases, ch)
             good = [i for i, l in enumerate(out["lane"]) if l["fin"] and l["stat"] >> DONE_BIT & 1
                     and not l["stat"] & FLAG_MASK and l["errors"] == 0]
             eyes = eye_figures(out, f"{tag} {ch}")

@@ -3,7 +3,7 @@
 # ============================================================================
 import sys
 
-from lanelib import ROOT, MODEL_BUILD, BenchError, mode_boost, signed6, note
+from lanelib import ROOT, BenchError, mode_boost, signed6, note
 
 sys.path.insert(0, str(ROOT / "model"))
 import measure                 # noqa: E402
@@ -33,15 +33,16 @@ def lane_flags(lane):
 # ---- one channel ----------------------------------------------------------------
 
 def train(e, channel, cases=NOMINAL, folder=None, trace_lane=VICTIM, plus=()):
-    """Measure the blocks at e's corner on `channel`, write the parameter file, train the
-    model's eight lanes with the logic in the loop. Returns (params, path, model output)."""
+    """Measure the blocks at e's corner on `channel`, write the parameter file, build the
+    model and train its eight lanes with the logic in the loop, all in the bench's own
+    folder. Returns (params, path, model output)."""
     folder = folder or e["dir"]
     params = measure.measure(e, [channel], folder / "measure")[channel]
     path = folder / f"params_{e['corner']}_{channel}.txt"
     measure.write_params(params, path)
     try:
         out = model_run.run(folder / f"model_{channel}", path, cases, mode=channel, limit=LIMIT,
-                            trace_lane=trace_lane, plus=plus, build_dir=MODEL_BUILD)
+                            trace_lane=trace_lane, plus=plus)
     except model_run.RunError as error:
         raise BenchError(f"model run on {channel}: {error}") from None
     note(f"model trained {channel} at {e['corner']}: {out['end']['time_us']:.1f} us, "

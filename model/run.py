@@ -2,12 +2,9 @@
 # ============================================================================
 # run -- build the model harness in Verilator, run it, read what it printed
 # ============================================================================
-# One build per run folder and logic (rebuilt when a source changes). Every line
-# the harness prints is checked against its expected keys: a missing line, an
-# unknown key or a value that is not a number stops with RunError.
+# Every line the harness prints is checked against its expected keys: a missing line,
+# an unknown key or a value that is not a number stops with RunError.
 import argparse
-import fcntl
-import hashlib
 import json
 import resource
 import shutil
@@ -124,30 +121,16 @@ def _sources(logic):
 
 
 def build(folder, logic="rtl"):
-    """Verilate once into folder/obj_<logic>; returns (binary, cpu seconds spent). Benches at
-    several corners share one folder: a lock lets one build and the others wait for it."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / f"obj_{logic}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)          # released when the file closes
-        return _build(folder, logic)
-
-
-def _build(folder, logic):
-    obj = folder / f"obj_{logic}"
+    """Verilate the harness into folder/obj_<logic>, from scratch; returns (binary, CPU
+    seconds). A bench builds once in its own folder and passes the binary to its runs."""
+    obj = Path(folder).resolve() / f"obj_{logic}"
     srcs = _sources(logic)
-    digest = hashlib.sha256(" ".join(VFLAGS).encode())
-    for s in srcs:
-        digest.update(s.read_bytes())
-    stamp = obj / "sources.sha256"
-    binary = obj / "Vtb_link"
-    if binary.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
-        return binary, 0.0
     if shutil.which("verilator") is None:
         raise RunError("verilator is not on PATH")
     if obj.exists():
         shutil.rmtree(obj)
     obj.mkdir(parents=True)
+    binary = obj / "Vtb_link"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cmd = ["verilator", *VFLAGS, "-j", "2", "-Mdir", str(obj), *map(str, srcs)]
     res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
@@ -155,20 +138,24 @@ def _build(folder, logic):
     (obj / "build.log").write_text(res.stdout + res.stderr)
     if res.returncode != 0 or not binary.exists():
         raise RunError(f"verilator build failed (log {obj / 'build.log'}):\n" + res.stderr[-3000:])
-    stamp.write_text(digest.hexdigest())
     return binary, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def run(folder, params, cases, mode="long", lanes=0xFF, limit=20000, logic="rtl", seed=1,
-        eye=True, eye_n=256, trace_lane=None, plus=(), build_dir=None):
-    """Build if needed (in build_dir, else the run folder), run in the run folder; returns
-    the parsed output with 'cpu_s', 'build_cpu_s' and the files' paths."""
+        eye=True, eye_n=256, trace_lane=None, plus=(), binary=None):
+    """Run the harness in the run folder (built there first unless `binary`, a build of the
+    same logic, is given); returns the parsed output with 'cpu_s', 'build_cpu_s' and the
+    files' paths."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for f, what in ((params, "parameter"), (cases, "cases")):
         if not Path(f).is_file():
             raise RunError(f"the {what} file '{f}' does not exist")
-    binary, build_cpu = build(build_dir if build_dir is not None else folder, logic)
+    build_cpu = 0.0
+    if binary is None:
+        binary, build_cpu = build(folder, logic)
+    elif not Path(binary).is_file():
+        raise RunError(f"the harness binary '{binary}' does not exist")
     args = [str(binary), f"+params={Path(params).resolve()}", f"+cases={Path(cases).resolve()}",
             f"+mode={mode}", f"+lanes={lanes:x}", f"+limit={limit}", f"+seed={seed}"]
     if eye:
@@ -200,7 +187,7 @@ def main(argv=None):
     ap.add_argument("--params", required=True)
     ap.add_argument("--cases", required=True)
     ap.add_argument("--folder", required=True, help="run folder (outputs)")
-    ap.add_argument("--build", help="build folder, shared by runs (default: the run folder)")
+    ap.add_argument("--binary", help="a harness already built by build() (default: build in the run folder)")
     ap.add_argument("--mode", default="long", choices=["long", "short"])
     ap.add_argument("--lanes", default="ff", help="lanes that train, hex")
     ap.add_argument("--limit", type=int, default=20000, help="clk cycles")
@@ -212,7 +199,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         out = run(a.folder, a.params, a.cases, a.mode, int(a.lanes, 16), a.limit, a.logic, a.seed,
-                  eye=not a.no_eye, trace_lane=a.trace_lane, plus=a.plus, build_dir=a.build)
+                  eye=not a.no_eye, trace_lane=a.trace_lane, plus=a.plus, binary=a.binary)
     except RunError as e:
         print(f"run: {e}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_benches -- the lane bench's joined segments and the measuring bench's cache key
+# test_benches -- the lane bench's joined segments and the measurement's channels
 # ============================================================================
 import sys
 from pathlib import Path
@@ -46,34 +46,16 @@ def test_join_in_either_order_gives_the_same_worst_eye():
     assert eye.opening(*one) == pytest.approx(eye.opening(*two), abs=1e-9) == pytest.approx(0.5, abs=2e-3)
 
 
-# ---- the cache key: what the measurement reads, not the tool's comment lines ------------
+# ---- the measurement: channels it knows ------------------------------------------------
 
 @pytest.fixture
 def corner(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib models mos_tt\n.temp 27\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* The cells of bench lane\n.subckt a x y\nr1 x y 1k\n.ends\n")
-    return {"header": str(header), "netlist": str(cells), "corner": "tt", "vdd": 1.2}
+    return {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice"),
+            "dir": tmp_path, "corner": "tt", "vdd": 1.2}
 
 
-def test_cache_key_ignores_the_benchs_name_line(corner):
-    key = measure.cache_key(corner)
-    Path(corner["netlist"]).write_text("* The cells of bench model\n.subckt a x y\nr1 x y 1k\n.ends\n")
-    assert measure.cache_key(corner) == key
-
-
-def test_cache_key_follows_a_cell_the_corner_and_the_supply(corner):
-    key = measure.cache_key(corner)
-    Path(corner["netlist"]).write_text("* The cells of bench lane\n.subckt a x y\nr1 x y 2k\n.ends\n")
-    changed = measure.cache_key(corner)
-    assert changed != key
-    assert measure.cache_key(dict(corner, corner="fast")) != changed
-    assert measure.cache_key(dict(corner, vdd=1.14)) != changed
-    Path(corner["header"]).write_text("* tt\n.lib models mos_ff\n.temp 27\n")
-    assert measure.cache_key(corner) not in (key, changed)
-
-
-def test_measure_refuses_an_unknown_channel(corner):
+@pytest.mark.parametrize("channels", [["medium"], ["long", "medium"], []])
+def test_measure_refuses_an_unknown_channel_or_none(corner, channels):
     with pytest.raises(lanelib.BenchError):
-        measure.measure(corner, ["medium"])
+        measure.measure(corner, channels)
+    assert not (corner["dir"] / "measure").exists()

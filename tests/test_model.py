@@ -240,9 +240,9 @@ CODES = dict(sdly=30, swgt=40, stap=6, slvl=175)
 def model(tmp_path_factory):
     base = tmp_path_factory.mktemp("model")
     synth_params.write("long", base / "synth_long.txt")
-    folder = ROOT / "build" / "model" / "test"
-    model_run.build(folder, "standin")
-    return dict(base=base, folder=folder, params=base / "synth_long.txt")
+    folder = base / "runs"
+    binary, _ = model_run.build(folder, "standin")
+    return dict(base=base, folder=folder, binary=binary, params=base / "synth_long.txt")
 
 
 def cases_file(path, **over):
@@ -260,7 +260,7 @@ def run_model(model, name, cases, limit=500, seed=1, **plus):
     codes.update(plus)
     return model_run.run(model["folder"] / name, model["params"], cases, limit=limit, seed=seed,
                          logic="standin", trace_lane=3, plus=[f"{k}={v}" for k, v in codes.items()],
-                         build_dir=model["folder"])
+                         binary=model["binary"])
 
 
 def read_params(path):
@@ -371,13 +371,13 @@ def test_model_refuses_garbled_parameters(model, damage):
     bad.write_text(damage(Path(model["params"]).read_text()))
     with pytest.raises(model_run.RunError, match="parameter file"):
         model_run.run(model["folder"] / "bad", bad, cases_file(model["base"] / "ok.txt"),
-                      limit=50, logic="standin", eye=False, build_dir=model["folder"])
+                      limit=50, logic="standin", eye=False, binary=model["binary"])
 
 
 def test_model_refuses_missing_or_garbled_cases(model, tmp_path):
     def attempt(cases):
         model_run.run(model["folder"] / "bad", model["params"], cases, limit=50, logic="standin",
-                      eye=False, build_dir=model["folder"])
+                      eye=False, binary=model["binary"])
 
     with pytest.raises(model_run.RunError, match="does not exist"):
         attempt(tmp_path / "none.txt")
