@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CONFIG   = signoff/dubxcan.toml
 CROSSED  = signoff/crossed.toml
 FRONTEND = signoff/frontend.toml
-BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slicer duty \
+BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slicer trim duty \
            txmux clkdiv deser dlystep
 CROSSED_CORNERS = ss_cold_high,ff_hot_low,ss_fast_rc,ff_slow_rc
 
@@ -60,7 +60,7 @@ pending:
 	@cat signoff/pending
 
 # ---- longer sweeps, outside CI: results recorded in doc/ ----------------------------------
-# Each block bench once at the crossed corners (issue: crossed corners).
+# Each block bench once at the crossed corners.
 crossed: setup
 	signoff sim $(CROSSED) $(BLOCKS) --corner $(CROSSED_CORNERS) -j 2 --out build/crossed \
 	  | tee build/crossed.log

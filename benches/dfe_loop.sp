@@ -19,6 +19,7 @@
 .include cells/idac.sp
 .include cells/slicer.sp
 .include cells/thr_dac.sp
+.include cells/thr_trim.sp
 .include cells/dly_line.sp
 .include cells/clk_buf.sp
 vdd  vdd 0 {vdd}
@@ -52,7 +53,7 @@ bop  op_in 0 v = 0.75 + (0.02*v(pls) - 0.01)/2
 bon  on_in 0 v = 0.75 - (0.02*v(pls) - 0.01)/2
 * ---- odd data and error slicers ----------------------------------------------
 xso  op_in on_in thpo thno ckb dodd doddb vdd vss slicer
-xto  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss thpo thno vdd vss thr_dac
+xto  vss vss vss vss vss vss thpo thno vdd vss thr_trim
 xsoe op_in on_in thpe thne ckb eodd eoddb vdd vss slicer
 xtoe vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss thpe thne vdd vss thr_dac
 * ---- even summer with its branches -------------------------------------------
@@ -68,7 +69,7 @@ xil  vdd vss vss vss vss vss ibn tl vdd vss idac k=4
 xir  vdd vss vss vss vss vss ibn tr vdd vss idac k=4
 * ---- even data and error slicers: their input load and kickback ---------------
 xsd  outp outn thpd thnd ck qd qdb vdd vss slicer
-xtd  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss thpd thnd vdd vss thr_dac
+xtd  vss vss vss vss vss vss thpd thnd vdd vss thr_trim
 xsr  outp outn thpr thnr ck qr qrb vdd vss slicer
 xtr  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss thpr thnr vdd vss thr_dac
 * the odd slicer's latch starts in the state its -10 mV decisions give, so the even

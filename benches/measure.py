@@ -566,7 +566,8 @@ def lsb_run(e, folder, dac, cm):
     takes the slicer's kickback), the slicer's input searched by bisection at the summer's
     output CM, second decision after the operating point as in the slicer bench. DC of
     thp - thn alone leaves out the threshold pair's gain against the main pair and the
-    kickback; `dac` (DC outputs) only centres the search."""
+    kickback; `dac` (DC outputs) only centres the search. The data slicers' thr_trim has the
+    same trim LSB within 0.3 % at every corner (bench trim), so one trim LSB serves all four."""
     vdd = e["vdd"]
     lines = ["* dubxcan model input-referred thresholds, corner " + e["corner"]] + head(e) + [
              "vdd vdd 0 {vdd}", f"vck ck 0 pulse(0 {vdd} 0.485n 30p 30p 595p 1.25n)"]

@@ -1,9 +1,10 @@
 * ============================================================================
 * offset -- slicer offset after trim: four slicers, 6-bit trim search, residual
 * ============================================================================
-* One run is one mismatch sample (the tool draws device mismatch from its seed). As in
-* calibration (training step 1), each slicer's inputs sit at the summer CM, 0.75 V, its
-* level is 0, and the logic's binary search sets its 6-bit trim: offset-binary word
+* One run is one mismatch sample (the tool draws device mismatch from its seed). Slicers 1
+* and 3 stand for the data slicers, on thr_trim; 2 and 4 for the error slicers, on thr_dac
+* at level 0. As in calibration (training step 1), each slicer's inputs sit at the summer
+* CM, 0.75 V, and the logic's binary search sets its 6-bit trim: offset-binary word
 * w = {~t5,t4..t0}, MSB first, a trial bit kept while the slicer still decides 1 with the
 * input shorted. At the code found, an 8-step bisection of its differential input over
 * +-12 mV gives the residual input-referred offset (94 uV; beyond the window it prints
@@ -12,12 +13,15 @@
 * Prints: offset_mv (the worst |residual| of the four), res1_mv..res4_mv, code1..code4
 * (two's complement trim found), trim_in_range (1 if no code ended at a rail).
 .include cells/slicer.sp
+.include cells/thr_trim.sp
 .include cells/thr_dac.sp
 * ---- sequencer ----------------------------------------------------------------
 * decision k: clock edge (50 %) at e0 + k*per, q read at +0.4 ns, next trial bit or input
-* step at +0.47 ns. After a 16-LSB trim step thp - thn was 36 uV (tt) and 48 uV
+* step at +0.47 ns. After a 16-LSB trim step thr_dac's thp - thn was 36 uV (tt) and 48 uV
 * (slow_cold) from its settled value at 50 ns (R_L with 200 fF, 6-7 ns, then the DAC's
-* loops, about 14 ns); at 100 ns within 2 uV of its value at 300 ns.
+* loops, about 14 ns); at 100 ns within 2 uV of its value at 300 ns. thr_trim alone was
+* 61 uV off at 50 ns and within 8 uV at 100 ns (slow, its worst corner): its switched
+* sinks kick its CM loop, which is slower.
 .param per=100n e0=0.1n tsw=0.47n
 .csparam per={per}
 .csparam e0={e0}
@@ -144,11 +148,11 @@ rht   htl 0   1e12
 btl   0   tl  i = 1m*max(0, 1 - v(ck)/(0.1*vdd))^2*(v(htl) - v(tl))
 .ends srch
 * ---- slicers with their DACs --------------------------------------------------------
-xdac1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 vss vss vss vss vss vss vss vss vss thp1 thn1 vdd vss thr_dac
+xdac1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 thp1 thn1 vdd vss thr_trim
 xs1   inp1 inn1 thp1 thn1 ck q1 qb1 vdd vss slicer
 cq1   q1  0 2f
 cqb1  qb1 0 2f
-.nodeset v(q1)=0 v(qb1)=1.2 v(xdac1.nb)=0.2 v(xdac1.nbt)=0.18 v(xdac1.vc)=0.45 v(xdac1.pg)=0.55 v(xdac1.g)=0.7
+.nodeset v(q1)=0 v(qb1)=1.2 v(xdac1.nbt)=0.18 v(xdac1.vc)=0.45 v(xdac1.pg)=0.55 v(xdac1.g)=0.72 v(xdac1.top)=0.79
 xsr1  q1 ck xs1.tl inp1 inn1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 srch
 xdac2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 vss vss vss vss vss vss vss vss vss thp2 thn2 vdd vss thr_dac
 xs2   inp2 inn2 thp2 thn2 ck q2 qb2 vdd vss slicer
@@ -156,11 +160,11 @@ cq2   q2  0 2f
 cqb2  qb2 0 2f
 .nodeset v(q2)=0 v(qb2)=1.2 v(xdac2.nb)=0.2 v(xdac2.nbt)=0.18 v(xdac2.vc)=0.45 v(xdac2.pg)=0.55 v(xdac2.g)=0.7
 xsr2  q2 ck xs2.tl inp2 inn2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 srch
-xdac3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 vss vss vss vss vss vss vss vss vss thp3 thn3 vdd vss thr_dac
+xdac3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 thp3 thn3 vdd vss thr_trim
 xs3   inp3 inn3 thp3 thn3 ck q3 qb3 vdd vss slicer
 cq3   q3  0 2f
 cqb3  qb3 0 2f
-.nodeset v(q3)=0 v(qb3)=1.2 v(xdac3.nb)=0.2 v(xdac3.nbt)=0.18 v(xdac3.vc)=0.45 v(xdac3.pg)=0.55 v(xdac3.g)=0.7
+.nodeset v(q3)=0 v(qb3)=1.2 v(xdac3.nbt)=0.18 v(xdac3.vc)=0.45 v(xdac3.pg)=0.55 v(xdac3.g)=0.72 v(xdac3.top)=0.79
 xsr3  q3 ck xs3.tl inp3 inn3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 srch
 xdac4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 vss vss vss vss vss vss vss vss vss thp4 thn4 vdd vss thr_dac
 xs4   inp4 inn4 thp4 thn4 ck q4 qb4 vdd vss slicer

@@ -3,7 +3,8 @@
 * ============================================================================
 * Threshold, input-referred at the slicer:  thp - thn = LSB_T x c + (ls ? -1 : +1) x LSB_L x l
 *   c  trim, two's complement t5..t0 (-32..+31); offset binary {~t5,t4..t0} rises with it
-*   l  level l7..l0 (0..255), ls its sign; data slicers tie l7..l0 and ls to vss
+*   l  level l7..l0 (0..255), ls its sign
+* thr_dac serves the error slicers. The data slicers use thr_trim, which has the trim alone.
 * LSBs input-referred at the slicer (bench slicer, schematic, input CM 0.75 V):
 *     corner       trim LSB    level LSB ls=0 / ls=1    level at 255, ls=0 / ls=1
 *     tt           1.514 mV    2.405 / 2.423 mV         +613 / -618 mV

@@ -1,6 +1,7 @@
 * rx_half: one half of a lane's receiver after its summer: the data slicer and the error
 * slicer, each with its threshold DAC, and the half's 1:4 deserialiser. Wiring only.
-* The data slicer's level is tied off (level code 0, sign 0): it takes trim only.
+* The data slicer's threshold DAC is thr_trim (trim only), the error slicer's is thr_dac
+* (trim and level).
 *
 * Ports
 *   sum_p/n     this half's summer output       ck   this half's sampling clock
@@ -13,7 +14,7 @@
 + l7 l6 l5 l4 l3 l2 l1 l0 ls d db e q3 q2 q1 q0 qe vdd vss
 vi_slc vdd vdd_slc 0
 vi_des vdd vdd_des 0
-xthd dt5 dt4 dt3 dt2 dt1 dt0 vss vss vss vss vss vss vss vss vss thd_p thd_n vdd_slc vss thr_dac
+xthd dt5 dt4 dt3 dt2 dt1 dt0 thd_p thd_n vdd_slc vss thr_trim
 xsld sum_p sum_n thd_p thd_n ck d db vdd_slc vss slicer
 xthe et5 et4 et3 et2 et1 et0 l7 l6 l5 l4 l3 l2 l1 l0 ls the_p the_n vdd_slc vss thr_dac
 xsle sum_p sum_n the_p the_n ck e eb vdd_slc vss slicer

@@ -55,9 +55,9 @@ schematic cells. The column "from" says which, row by row.
 | training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 47.35 | 49.27 | 39.35 | 48.31 | met (stretch) |
 | logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
 | logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
-| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
-| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
-| flow_drc | DRC markers on the routed logic's GDS | logic, routed | <= 0 markers |  |  |  |  | pending: not built: the logic's OpenROAD flow (the next issue) |
+| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
+| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
+| flow_drc | DRC markers on the routed logic's GDS | logic, routed | <= 0 markers |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
 | chan_long_s21 (project) | long channel through \|S21\| at 800 MHz | channel model | >= -7.2 and <= -6.8 dB | -6.999 |  |  |  | met |
 | chan_short_s21 (project) | short channel through \|S21\| at 800 MHz | channel model | >= -2.2 and <= -1.8 dB | -2 |  |  |  | met |
 | chan_long_fext1 (project) | long channel adjacent far-end crosstalk over through, 800 MHz | channel model | >= 0.19 and <= 0.21 ratio | 0.2005 |  |  |  | met |
@@ -146,8 +146,10 @@ make test     # the tests: unit tests, the open list, the front end's and the wh
 extracts it with the sign-off tool (`signoff extract`, Magic, capacitance only) and merges
 the extracted netlist's parallel fingers and folded resistor segments
 (`build/extracted/rx_frontend_merged.spice`), which the lane, model and xtalk benches
-simulate in place of the front end's schematic. `make lane` then measures the model's parameters from the transistor blocks at tt
-(`benches/measure.py`, once a corner, shared with the xtalk and model benches), trains the
+simulate in place of the front end's schematic. `make lane` then measures the model's
+parameters of the long channel from the transistor blocks at tt (`benches/measure.py`, in
+the bench's own folder: the lane, xtalk and model benches each measure what they print and
+build the model themselves, and share no result), trains the
 eight lanes of the model with the logic in the loop, and runs the whole transistor lane on
 lane 3's trained codes, its 272 compared bits as two simulations side by side; it prints
 `errors`, `bits`, `eye_mv`, `eye_ui` (even summer output, the width at the data slicer's

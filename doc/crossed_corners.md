@@ -58,7 +58,7 @@ least 310 ps), deser_hold, and r4_dly_step (no runt, no divider slip).
 The crossings add no new kind of failure: each miss is a row that already misses or sits near
 its limit at a locked corner (xt_shape, clk_rx on the short channel's clock, the summer's CM
 reference), made worse by the supply or by the passives against the transistors. The lane
-benches (lane, xtalk, offset, model) were not run at the crossings: the crossed-corners issue
-asks for each block's shortest bench, and the lane's margin at the locked corners (eye at
+benches (lane, xtalk, offset, model) were not run at the crossings: the crossings were run
+with each block's shortest bench, and the lane's margin at the locked corners (eye at
 least 416 mV) is far from the rows above. Mending the summer's CM reference (a supply-
 independent reference) and xt_shape (design review N1) are the open work these rows point to.

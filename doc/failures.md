@@ -326,7 +326,7 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   residual follows the shaper's own shape error (design review N1), not its wiring.
 
 ## Benches and CI time
-- **The whole CI ran 100 to 122 minutes** (58 to 72 the issue before): the offset bench's
+- **The whole CI ran 100 to 122 minutes** (58 to 72 in the runs before): the offset bench's
   120 runs took 140 s each, three benches at a corner each measured every block again, and
   each built the model with Verilator. Cause: thr_dac's operating point did not converge by
   Newton in any try (slow_cold, seed 8, four DACs and one alone: from a .nodeset at its
@@ -381,7 +381,7 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   sign-off tool refused that extraction as no longer the patched schematic's. Fix: the
   fault rebuilds the layout from the patched cells (`build = "make layout"`), as a designer's
   slip in the schematic is drawn; by hand in a patched copy, short_channel_eye -447 mV at tt.
-- **CI is still over the hour that the front-end issue asks** (run N: 86 minutes; run P of
+- **CI is still over the hour aimed at for the drawn front end** (run N: 86 minutes; run P of
   2f50884, with the lane at a 10 ps step: 101 minutes, 713 CPU minutes) with the
   extracted lane at four corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
   on the schematic). Two cuts were tried on the slowest block benches and not taken, each
