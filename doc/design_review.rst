@@ -1,5 +1,5 @@
 .. ============================================================================
-.. design_review -- the project's review table: R1-R10, S1-S3, N1-N4
+.. design_review -- the project's review table: R, S, N and D findings
 .. ============================================================================
 
 ===========================
@@ -10,14 +10,16 @@ dubxcan design review table
 ========
 
 Every finding of the design review of the plan (dubxcan design review, R1 to R10), of
-the second review of the plan (S1 to S3) and of the review of the first transistor lane
-(N1 to N4), with its failing case, its severity, the fix or the reason for none, and the
-test or run that answers it with what that run showed. Unless a row names another run,
-its figures come from the sign-off run named in section 5.
+the second review of the plan (S1 to S3), of the review of the first transistor lane
+(N1 to N4) and of the review of the drawn front end and the training (D1 to D14, those
+answered so far), with its failing case, its severity, the fix or the reason for none, and
+the test or run that answers it with what that run showed. Unless a row names another
+run, its figures come from the sign-off runs named in section 6.
 
-Every figure here comes from runs with the front end as a schematic, before it was drawn.
-What the drawn front end's extraction moves (residual crosstalk, model agreement, eye,
+Sections 2 to 4 quote runs with the front end as a schematic, before it was drawn; what
+the drawn front end's extraction moves (residual crosstalk, model agreement, eye,
 overrange) is in doc/extraction.md, and the open list holds the rows as they stand now.
+Section 5 quotes runs on the extracted front end.
 
 Severity: **high** breaks a binding row or training; **medium** costs margin that a row
 or a budget counts; **low** costs a check, not a figure.
@@ -209,10 +211,55 @@ The table below holds R1 to R10.
      - lane, xtalk and model benches at every corner at the mode's code
      - the benches ran at boost 5 (long) and 1 (short) at every corner: lane, xtalk and model benches at every corner of runs A and M
 
-5. The runs
+5. Review of the drawn front end and the training
+=================================================
+
+The table below holds the findings of that review answered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 23 18 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - what it showed
+   * - D7
+     - the lane, xtalk and model benches of a corner read one pickled measurement and one
+       Verilator build under build/cache; in run P the lane bench at fast printed figures
+       measured in the xtalk bench's folder, and the planted faults' copies carried the
+       clean run's pickles
+     - high
+     - no cache: each bench measures the blocks and builds the model in its own folder
+       (benches/measure.py, model/run.py); the lane and xtalk benches measure the long
+       channel alone, the model bench both
+     - run Q, the whole ``.ci/run`` without the cache
+     - run Q: every row as in run P (model agreement 17.4 / 23.6 / 9.0 / 23.0 %, residual
+       crosstalk 48.2 / 62.4 / 56.3 / 54.2 %), the three planted faults caught in their own
+       copies, the whole ``.ci/run`` 47 minutes; each lane and xtalk bench spent 3-5 minutes
+       on its own measurement and model build
+   * - D10
+     - CI spent 95 to 101 minutes of its 120 before the flow was in it (run P: 713 CPU
+       minutes); the cache's removal adds a measurement and a model build to every lane,
+       xtalk and model bench
+     - high
+     - CI at most 75 minutes on 8 cores without the flow; thr_trim, a trim-only DAC, for
+       the data slicers (49 MOSFETs against thr_dac's 149); block benches listed longest
+       first
+     - run R, the whole ``.ci/run`` in a fresh clone, its time in the README
+     - run R: the whole ``.ci/run`` took 42 minutes and 293 CPU minutes on 8 cores, SIGNOFF
+       OPEN with every failing row on the open list; thr_trim took the offset bench from 54
+       to 40 CPU minutes and the lane from 3.7-4.2 to 3.4-3.8 CPU s a bit, every row as
+       before or better but slicer_offset, 2.48 / 2.48 / 3.61 / 2.77 mV against 1.83 /
+       2.11 / 3.89 / 2.77 on other mismatch draws, with the same spread (limit 10 mV). Met;
+       the flow is not in CI yet
+
+6. The runs
 ===========
 
-The figures above come from these runs, all on 2026-12-20.
+The figures above come from these runs, on 2026-12-20 and 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +310,13 @@ The figures above come from these runs, all on 2026-12-20.
      - ``bash .ci/run`` in a fresh clone beside a copy of the shared folder, empty HOME,
        CI=true, 2026-12-21 from 01:44 (the whole sign-off; the lane's figures read from it)
      - commit fea6956
+   * - P
+     - ``bash .ci/run`` in a fresh clone beside a copy of the shared folder, empty HOME,
+       CI=true, 2026-12-21 13:08-14:50 (the measuring bench's cache in use)
+     - commit 2f50884
+   * - Q
+     - ``bash .ci/run`` as run P, 2026-12-21 21:59-22:46, with no cache
+     - commit 689ecbe
+   * - R
+     - ``bash .ci/run`` as run P, 2026-12-21 23:38 to 2026-12-22 00:21
+     - commit db7379e

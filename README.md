@@ -40,19 +40,19 @@ schematic cells. The column "from" says which, row by row.
 | prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | transistors, front end extracted | <= 0 bits | 0 | 0 | 0 | 0 | met |
 | prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | transistors, front end extracted | <= 0 bits | 0 |  |  |  | met |
 | prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | transistors, front end extracted | >= 254 bits | 272 | 272 | 272 | 272 | met |
-| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 364.8 | 438.9 |  | met |
+| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 364.8 | 439.1 |  | met |
 | eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.71 | 0.742 |  | met |
-| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.39 |  |  |  | met |
-| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 17.38 | 23.56 | 9.03 | 22.95 | pending: unmet at slow (23.6 %) and fast (23.0 %) on the extracted front end, met at tt (17.4 %) and slow_cold (9.0 %) (local CI run P of 2f50884, 2026-12-21 13:08-14:50); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 48.23 | 62.37 | 56.32 | 54.22 | pending: unmet at every corner on the extracted front end: 48.2 / 62.4 / 56.3 / 54.2 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run P of 2f50884, 2026-12-21 13:08-14:50); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
-| slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 1.828 (worst of 30 mismatch samples) | 2.109 (worst of 30 mismatch samples) | 3.891 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
+| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.34 |  |  |  | met |
+| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 17.38 | 23.48 | 9.01 | 22.56 | pending: unmet at slow (23.5 %) and fast (22.6 %) on the extracted front end, met at tt (17.4 %) and slow_cold (9.0 %) (local CI run R of db7379e, 2026-12-21 23:38 to 2026-12-22 00:21; run P of 2f50884 gave 23.6 and 23.0 %); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 48.23 | 62.37 | 56.32 | 54.22 | pending: unmet at every corner on the extracted front end: 48.2 / 62.4 / 56.3 / 54.2 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run P of 2f50884, 2026-12-21 13:08-14:50, and the same in run R of db7379e); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
+| slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 2.484 (worst of 30 mismatch samples) | 2.484 (worst of 30 mismatch samples) | 3.609 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
 | delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
 | delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
-| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 524.1 | 484.6 | 516.8 | 517.5 | met |
-| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 1 | 1 | pending: unmet at slow on the extracted front end (0; met at tt, slow_cold and fast in local CI run P of 2f50884, 2026-12-21 13:08-14:50, as in run N): the lanes train the weight to 12 at coupling 1 at slow, so the weight's range is 2.1x that coupling, and at 0.9x of it every lane ends at weight 63 flagged overrange and timed out (LSTAT 0x110). Before the layout it failed at slow_cold alone (the final pass stopped the weight at 30-51). Attempt 1 of 3 (analysis); the weight law's top codes and the final pass's settling test are the suspects |
+| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 524.1 | 484.6 | 516.8 | 507.1 | met |
+| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 1 | 1 | pending: unmet at slow on the extracted front end (0; met at tt, slow_cold and fast in local CI run P of 2f50884, 2026-12-21 13:08-14:50, as in runs N and R): the lanes train the weight to 12 at coupling 1 at slow, so the weight's range is 2.1x that coupling, and at 0.9x of it every lane ends at weight 63 flagged overrange and timed out (LSTAT 0x110). Before the layout it failed at slow_cold alone (the final pass stopped the weight at 30-51). Attempt 1 of 3 (analysis); the weight law's top codes and the final pass's settling test are the suspects |
 | eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.776 | 0.736 | 0.768 | 0.768 | met (stretch) |
-| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 49.43 | 47.35 | 72.95 | 51.51 | met (stretch) |
-| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 47.35 | 49.27 | 39.35 | 48.31 | met (stretch) |
+| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 50.55 | 47.35 | 72.95 | 53.27 | met (stretch) |
+| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 47.35 | 49.27 | 39.35 | 58.71 | met (stretch) |
 | logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
 | logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
 | flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
@@ -67,7 +67,33 @@ schematic cells. The column "from" says which, row by row.
 | chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | channel model | <= 2 % | 0.002 |  |  |  | met |
 | r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
 | r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.917 | 2.107 | 2.056 | 1.735 | met |
+| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.917 | 2.107 | 2.056 | 1.711 | met |
+| deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
+| deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
+| clkdiv_function (project) | clk_div divides by 2, 4, 8 after reset from both start states | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| slicer_tcq (project) | slicer clock to q, 10 mV input | schematic | <= 250 ps | 174.1 | 247.2 | 271.1 | 124.5 | pending: unmet at slow_cold: 271 ps against 250 ps (slow 247 ps met); the latch regenerates slowly at 1.14 V and -40 C; the DFE loop meets its 520 ps at every corner |
+| slicer_hold (project) | slicer output held one clock period | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| thr_trim_monotonic (project) | thr_dac trim monotonic | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| thr_level_monotonic (project) | thr_dac level monotonic, both signs | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| dfe_loop (project) | odd clock edge through the odd data slicer to 90 % of the tap step at the even summer, 10 mV in (design review R6) | schematic | <= 520 ps | 301.7 | 404.9 | 427.4 | 233.8 | met |
+| dfe_tap_step (project) | q at 50 % to 90 % of the tap step at the even summer, worse sign and edge (design review N3, R6) | schematic | <= 210 ps | 110 | 128 | 132.4 | 98.79 | met |
+| trim_dac_monotonic (project) | thr_trim monotonic over 64 trim codes, DC | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| trim_dac_lsb_match (project) | thr_trim DC trim LSB against thr_dac's at level 0 | schematic | >= -3 and <= 3 % | 0.1669 | 0.253 | 0.31 | 0.221 | met |
+| clock_duty (project) | ck and ckb high time against 625 ps through clk_rx, dly_line and clk_buf (clk_rx 8 ps plus dly_line 5 ps) | schematic | <= 13 ps | 3.09 | 9.2 | 8.665 | 5.315 | met |
+| clock_skew (project) | ck against ckb crossing skew | schematic | <= 10 ps | 1.22 | 1.67 | 1.93 | 1.16 | met |
+| r2_headroom_clk (project) | clk_rx's pad-facing pair and tail in saturation with the pad at its low and high level (design review R2) | schematic | >= 0 mV | 151.7 | 97.81 | 100.9 | 107.1 | met |
+| clock_duty_rx_short (project) | clk_rx's own duty error on the short channel's clock lane (design review R6) | schematic | <= 8 ps | 5.545 | 10.53 | 9.33 | 6.775 | pending: unmet at slow (10.5 ps) and slow_cold (9.3 ps) against 8 ps: clk_rx's own duty error on the short channel's larger clock swing; three tries in doc/failures.md; a complementary input stage or a duty-cycle corrector is the likely fix |
+| clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | schematic | <= 8 ps | 0.34 | 3.875 | 1.875 | 2.445 | met |
+| txmux_edge (project) | tx_mux2 output edge 10-90 % | schematic | <= 120 ps | 66.54 | 92.77 | 80.18 | 49.52 | met |
+| txmux_function (project) | tx_mux2 carries the right bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
+| summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | schematic | >= 0.72 V | 0.7509 | 0.7412 | 0.7484 | 0.7513 | met |
+| summer_cm_high (project) | summer output common mode, highest over tap and weight codes 0 and 63 | schematic | <= 0.78 V | 0.7632 | 0.7588 | 0.7574 | 0.763 | met |
+| summer_tau (project) | summer output time constant (design review R6) | schematic | <= 90 ps | 74.9 | 80.34 | 81.85 | 71.23 | met |
+| summer_main (project) | summer differential output for a +-0.1 V input step | schematic | >= 150 mV | 179 | 170.7 | 188.9 | 181.7 | met |
+| idac_dnl (project) | idac differential non-linearity | schematic | <= 0.5 LSB | 2.008e-05 | 1.056e-05 | 5.985e-06 | 0.0003344 | met |
+| idac_monotonic (project) | idac monotonic over 64 codes | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | tx_rout_up (project) | tx_drv pull-up output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.88 | 56.21 | 54.58 | 44.28 | met |
 | tx_rout_dn (project) | tx_drv pull-down output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.91 | 56.41 | 53.94 | 45.17 | met |
 | tx_rout_match (project) | tx_drv pull-up against pull-down | schematic | >= -5 and <= 5 % | 0.05582 | 0.3531 | 1.179 | 1.991 | met |
@@ -79,46 +105,22 @@ schematic cells. The column "from" says which, row by row.
 | xt_shape_err (project) | xt_shape against jf x ctle over 50-800 MHz at the long mode's boost (design review N1) | schematic | <= 10 % | 209.4 | 156.9 | 219 | 274.4 | pending: unmet: xt_shape against jf x ctle over 50-800 MHz at boost 5 is 209 / 157 / 219 / 274 % off (tt / slow / slow_cold / fast) against 10 %; three attempts in doc/failures.md (design review N1), the first cut kept |
 | xt_shape_delay (project) | xt_shape group delay against ctle's, 400-800 MHz (design review R1) | schematic | >= -10 and <= 10 ps | 32.21 | 57.05 | 32.64 | 4.718 | pending: unmet at tt (+32 ps), slow (+57 ps) and slow_cold (+33 ps) against 10 ps at boost 5 (fast +4.7 ps met); xt_shape's second stage lags the ctle; three attempts in doc/failures.md |
 | r2_headroom (project) | every tail and input device of the pad-facing pairs in saturation, pad high and low (design review R2) | schematic | >= 0 mV | 26.04 | 12.49 | -25.02 | 11.79 | pending: unmet at slow_cold: xt_shape's first-stage tail 25 mV out of saturation with the pad 0.27 vdd below vmid (the short channel's swing); the ctle meets it at every corner; xt_shape's redesign with the ctle's level shift was among the three attempts of N1 and is not kept |
-| r2_headroom_clk (project) | clk_rx's pad-facing pair and tail in saturation with the pad at its low and high level (design review R2) | schematic | >= 0 mV | 151.7 | 97.81 | 100.9 | 107.1 | met |
-| clock_duty_rx_short (project) | clk_rx's own duty error on the short channel's clock lane (design review R6) | schematic | <= 8 ps | 5.545 | 10.53 | 9.33 | 6.775 | pending: unmet at slow (10.5 ps) and slow_cold (9.3 ps) against 8 ps: clk_rx's own duty error on the short channel's larger clock swing; three tries in doc/failures.md; a complementary input stage or a duty-cycle corrector is the likely fix |
-| clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | schematic | <= 8 ps | 0.34 | 3.875 | 1.875 | 2.445 | met |
-| summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | schematic | >= 0.72 V | 0.7509 | 0.7412 | 0.7484 | 0.7513 | met |
-| summer_cm_high (project) | summer output common mode, highest over tap and weight codes 0 and 63 | schematic | <= 0.78 V | 0.7632 | 0.7588 | 0.7574 | 0.763 | met |
-| summer_tau (project) | summer output time constant (design review R6) | schematic | <= 90 ps | 74.9 | 80.34 | 81.85 | 71.23 | met |
-| summer_main (project) | summer differential output for a +-0.1 V input step | schematic | >= 150 mV | 179 | 170.7 | 188.9 | 181.7 | met |
-| idac_dnl (project) | idac differential non-linearity | schematic | <= 0.5 LSB | 2.008e-05 | 1.056e-05 | 5.985e-06 | 0.0003344 | met |
-| idac_monotonic (project) | idac monotonic over 64 codes | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| dfe_loop (project) | odd clock edge through the odd data slicer to 90 % of the tap step at the even summer, 10 mV in (design review R6) | schematic | <= 520 ps | 303 | 406.4 | 427.4 | 234.7 | met |
-| dfe_tap_step (project) | q at 50 % to 90 % of the tap step at the even summer, worse sign and edge (design review N3, R6) | schematic | <= 210 ps | 110.1 | 128.4 | 132.4 | 98.64 | met |
-| slicer_tcq (project) | slicer clock to q, 10 mV input | schematic | <= 250 ps | 174.1 | 247.2 | 271.1 | 124.5 | pending: unmet at slow_cold: 271 ps against 250 ps (slow 247 ps met); the latch regenerates slowly at 1.14 V and -40 C; the DFE loop meets its 520 ps at every corner |
-| slicer_hold (project) | slicer output held one clock period | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| thr_trim_monotonic (project) | thr_dac trim monotonic | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| thr_level_monotonic (project) | thr_dac level monotonic, both signs | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| clock_duty (project) | ck and ckb high time against 625 ps through clk_rx, dly_line and clk_buf (clk_rx 8 ps plus dly_line 5 ps) | schematic | <= 13 ps | 3.09 | 9.2 | 8.665 | 5.315 | met |
-| clock_skew (project) | ck against ckb crossing skew | schematic | <= 10 ps | 1.22 | 1.67 | 1.93 | 1.16 | met |
-| txmux_edge (project) | tx_mux2 output edge 10-90 % | schematic | <= 120 ps | 66.54 | 92.77 | 80.18 | 49.52 | met |
-| txmux_function (project) | tx_mux2 carries the right bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| clkdiv_function (project) | clk_div divides by 2, 4, 8 after reset from both start states | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
-| deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
-| r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109 | 111.2 | 125.6 | 106 | pending: unmet at every corner: 109.0 / 111.2 / 125.6 / 106.0 ps (tt / slow / slow_cold / fast; local CI run P of 2f50884, 2026-12-21 13:08-14:50) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
+| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109 | 111.2 | 125.6 | 106 | pending: unmet at every corner: 109.0 / 111.2 / 125.6 / 106.0 ps (tt / slow / slow_cold / fast; local CI run P of 2f50884, 2026-12-21 13:08-14:50, and the same in run R of db7379e) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
 <!-- end of results -->
 
-Run P: `bash .ci/run` on commit 2f50884, 2026-12-21 13:08-14:50 (101 minutes), in a fresh
-clone beside a copy of the shared folder with an empty HOME and CI=true: unit tests passed;
+Run R: `bash .ci/run` on commit db7379e, 2026-12-21 23:38 to 2026-12-22 00:21, in a fresh
+clone beside a copy of the shared folder with an empty HOME and CI=true, took 42 minutes
+(293 CPU minutes) on 8 cores, with no result shared between benches: unit tests passed;
 the drawn front end's own run (`signoff/frontend.toml`) SIGNOFF OPEN (DRC clean, LVS
 matched, its planted layout fault caught, fe_summer_tau open); `signoff/dubxcan.toml`
 SIGNOFF OPEN: every row met or on the open list, the three planted faults caught. With the
 front end extracted, the transistor lane carried 272 compared PRBS7 bits without error at
 every corner, with an eye of 334 / 365 / 439 / 363 mV and 0.784 / 0.710 / 0.742 / 0.787 UI
-(tt / slow / slow_cold / fast) and 15.4 pJ/bit at tt; residual crosstalk, the model's
+(tt / slow / slow_cold / fast) and 15.3 pJ/bit at tt; residual crosstalk, the model's
 agreement at slow and fast, the overrange flag at slow and the summers' output time
-constant are open (`doc/extraction.md` says what the extraction moved), and so is the CI's
-time (101 minutes against the hour the front-end issue asks; the open list's row ci_time).
-The crossed corners and the design review's runs are in `doc/crossed_corners.md` and
-`doc/design_review.rst`; the datasheet is not written yet.
+constant are open (`doc/extraction.md` says what the extraction moved). The logic's flow is
+not in CI yet. The crossed corners and the design review's runs are in
+`doc/crossed_corners.md` and `doc/design_review.rst`; the datasheet is not written yet.
 
 ![eye at tt](doc/eye_tt.png)
 

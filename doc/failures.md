@@ -413,4 +413,49 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
     Its 5 ps step stays: 10 ps moved the delays by 2 ps, 4 ps by -0.25 ps.
   - The measuring bench's four workers in place of two (taken): the lane at each corner and
     the model-row fault wait on it.
-
+- **Benches read one another's results through a cache** (design review D7; runs M to P).
+  The lane, xtalk and model benches of a corner read one pickled measurement and one
+  Verilator build under build/cache, under a lock: in run P the lane bench at fast printed
+  figures measured in the xtalk bench's folder, and the copies made for the planted faults
+  lms_tap_sign and summer_cm_sense carried the clean run's pickles under an unchanged key,
+  a key that left out the simulator, the kit's model files and the OSDI set-up. Cause: the
+  cache was the cut that first brought CI from 100-122 minutes to about 100. Fix: no cache.
+  Each bench measures the blocks and builds the model in its own folder
+  (benches/measure.py, model/run.py); the lane and xtalk benches measure the long channel
+  alone, the model bench both. Run Q (the whole `.ci/run` of 689ecbe, 2026-12-21
+  21:59-22:46) took 47 minutes with every row as in run P; each lane and xtalk bench spent
+  3-5 minutes of its wall time on its own measurement and build. Run P took 101 minutes on
+  a slower machine: the same lane bench printed 9-10 CPU s a bit there and 3.7-4.2 in run Q,
+  so the two runs' times do not isolate the cache's cost.
+- **The data slicers simulated a level DAC they never use** (D10). Each lane's two data
+  slicers tied thr_dac's level to vss and still carried its level sinks, sign switches,
+  replica and code inverters: 200 of the lane's 1,958 MOSFETs and 200 of the offset
+  bench's 712. Fix: thr_trim, thr_dac's trim alone in 49 MOSFETs (the same reference, unit
+  current, cascoded trim sinks and loads; the output CM held by a divider on top itself;
+  an NMOS and a PMOS switch on each code line in place of the inverters). Its trim LSB is
+  within 0.31 % of thr_dac's and its CM within 2.7 mV at every corner (bench trim). The
+  offset bench at four corners, 30 samples, -j 4: 40 CPU minutes against 54, worst residual
+  2.48 / 2.48 / 3.61 / 2.77 mV against 1.83 / 2.11 / 3.89 / 2.77 (tt / slow / slow_cold /
+  fast; the mismatch draws change with the device list: in run R the residuals' standard
+  deviation is 0.44-0.54 mV on the thr_trim slicers and 0.41-0.59 mV on the thr_dac ones,
+  against 0.44-0.64 mV on four thr_dac slicers before); dfe_loop within 1.4 ps of its old figures; the lane's first 30 ns at tt
+  175 CPU s against 193, and 3.4-3.8 CPU s a bit in run R against 3.7-4.2 in run Q; lane
+  energy 15.34 against 15.39 pJ/bit. Left as it was: thr_trim's operating point still
+  needs gmin stepping, as thr_dac's does (its unit-current loop fails Newton alone, with an
+  ideal tail and itl1 = 5000; no .nodeset converged the whole cell at all four corners),
+  and after a 16-LSB step it settles to 8 uV in 100 ns at slow against thr_dac's 1.3 uV, a
+  tenth of the offset bench's 94 uV bisection step.
+- **thr_dac's DC code sweeps fall back to gmin stepping at every code** (D10, slicer bench:
+  576 points, about half its time). Tried: with ideal bias and ideal loads in place of
+  thr_dac's loops, every level code step still needed gmin stepping, while one level bit
+  cell alone converged; codes ramped in tenths of a code (each point a 0.13 V move of the
+  switching gates) still fell back at 47 of 311 points and took 1.6 times as long;
+  itl2 = 1000 with reltol 1e-2 did not converge either. Not fixed: the sweeps stay as they
+  are.
+- **A long block bench started last and ran on alone** (run Q): the sign-off tool starts
+  the benches in the order of the rows that judge them, and the deserialiser bench (about
+  8 minutes at slow_cold) came last among the block benches. Fix: signoff/blocks.toml lists
+  its rows longest bench first.
+- **The whole CI time** (D10): run R (the whole `.ci/run` of db7379e in a fresh clone,
+  2026-12-21 23:38 to 2026-12-22 00:21) took 42 minutes and 293 CPU minutes on 8 cores,
+  against the 75 minutes asked before the logic's flow joins it.
