@@ -148,6 +148,12 @@ def main():
     top = max(l["lvl"] for ch in runs for l in runs[ch]["lane"])
     note(f"R3: highest trained level code {top} of 255 ({top * p['lsb_level_v'] * 1e3:.0f} mV at the summer)")
 
+    # ---- design review D14: the trained instant against the 1e-12 eye's middle ----
+    offsets = [f["centre_offset_ui"] for ch in figs for f in figs[ch]]
+    note("instant against the 1e-12 eye's middle (UI), long then short: " + ", ".join(
+        "shut" if o is None else f"{o:+.3f}" for o in offsets))
+    instant = None if None in offsets else max(abs(o) for o in offsets)
+
     short_eye = min(f["height_v"] for f in figs["short"])
     width = min(f["width_1e12_ui"] for ch in figs for f in figs[ch])
     say("short_eye_mv", short_eye * 1e3, "{:.2f}")
@@ -158,6 +164,8 @@ def main():
     if times["short"] is not None:
         say("train_short_us", times["short"], "{:.2f}")
     say("eye_width_1e12_ui", width, "{:.4f}")
+    if instant is not None:
+        say("instant_offset_ui", instant, "{:.4f}")
     say("r4_lanes_trained", trained["r4"], "{:d}")
     say("r5_lanes_trained", trained["r5"], "{:d}")
     say("level_reach_ratio", 255 / max(top, 1), "{:.3f}")

@@ -159,6 +159,26 @@ def stat_eye(y, bits, taus, thr, sigma_n=SIGMA_N_V, sigma_j=SIGMA_J_PS, residual
     return float(gap[best]), min(widths)
 
 
+def centre_offset(y, bits, taus, thr, sigma_n=SIGMA_N_V, sigma_j=SIGMA_J_PS, q=Q_1E12):
+    """The middle of the eye's opening at the error probability Q(q), in ps from the
+    trained instant (tau = 0): the open run of phases that holds tau = 0, or the nearest
+    one. None when the eye is shut at every phase."""
+    y = np.asarray(y, float)
+    taus = np.asarray(taus, float)
+    ones = np.asarray(bits) == 1
+    s = sigma(y, taus, sigma_n, sigma_j)
+    inside = ((y - q * s)[ones].min(axis=0) > thr) & ((y + q * s)[~ones].max(axis=0) < thr)
+    at = _centre(inside, int(np.argmin(np.abs(taus))))
+    if at is None:
+        return None
+    lo = hi = at
+    while lo > 0 and inside[lo - 1]:
+        lo -= 1
+    while hi < inside.size - 1 and inside[hi + 1]:
+        hi += 1
+    return float(taus[lo] + taus[hi]) / 2
+
+
 def qfunc(x):
     return 0.5 * np.vectorize(math.erfc)(np.asarray(x, float) / math.sqrt(2.0))
 
@@ -183,10 +203,12 @@ def lane_figures(e, sigma_n=SIGMA_N_V, sigma_j=SIGMA_J_PS):
     res = e["lsb_trim_v"] / 2.0
     h, w, tb = eye(e["y"], e["bits"], taus, e["thr_v"])
     h12, w12 = stat_eye(e["y"], e["bits"], taus, e["thr_v"], sigma_n, sigma_j, res)
+    mid = centre_offset(e["y"], e["bits"], taus, e["thr_v"], sigma_n, sigma_j)
     k0 = int(np.argmin(np.abs(taus - tb)))
     slope = np.abs(np.gradient(e["y"], taus, axis=1)[:, k0]).max()
     return dict(lane=e["lane"], height_v=h, width_ui=w / ui, best_ps=tb,
                 height_1e12_v=h12, width_1e12_ui=w12 / ui, residual_v=res,
+                centre_offset_ui=None if mid is None else mid / ui,
                 jitter_v=Q_1E12 * sigma_j * slope, noise_v=Q_1E12 * sigma_n,
                 codes=e["codes"], corner=e["corner"], channel=e["channel"])
 

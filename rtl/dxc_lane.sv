@@ -113,7 +113,7 @@ module dxc_lane #(
   logic signed [6:0]  t_tap_ld, tap_ld, tap;
   logic [5:0]         t_wgt_ld, wgt_ld, wgt;
   logic [7:0]         t_lvp_ld, t_lvn_ld, lvp_ld, lvn_ld, lv_p, lv_n;
-  logic               near_t, near_w, near_lp, near_ln, conv_t, conv_w, conv_lp, conv_ln, ovr_t, ovr_w, ovr_l, rail_t, rail_w, rail_l;
+  logic               near_t, near_w, near_lp, near_ln, conv_t, conv_w, conv_lp, conv_ln, rail_t, rail_w, rail_l;
 
   assign load_tw  = t_load_tw || wr_codes;
   assign tap_ld   = wr_codes ? (wdata[14] ? -$signed({1'b0, wdata[13:8]}) : $signed({1'b0, wdata[13:8]}))
@@ -132,7 +132,7 @@ module dxc_lane #(
     .tap(tap), .wgt(wgt), .lv_p(lv_p), .lv_n(lv_n),
     .near_t(near_t), .near_w(near_w), .near_lp(near_lp), .near_ln(near_ln),
     .conv_t(conv_t), .conv_w(conv_w), .conv_lp(conv_lp), .conv_ln(conv_ln),
-    .ovr_t(ovr_t), .ovr_w(ovr_w), .ovr_l(ovr_l), .rail_t(rail_t), .rail_w(rail_w), .rail_l(rail_l));
+    .rail_t(rail_t), .rail_w(rail_w), .rail_l(rail_l));
 
   // ---- sequencer --------------------------------------------------------------------
   logic        cal, lvl_s, cal_fail, lvl_ovr, ovr_src_w, ovr_src_t, ovr, rail3;
@@ -151,7 +151,7 @@ module dxc_lane #(
     .lv_p(lv_p), .lv_n(lv_n),
     .near_t(near_t), .near_w(near_w), .near_lp(near_lp), .near_ln(near_ln),
     .conv_t(conv_t), .conv_w(conv_w), .conv_lp(conv_lp), .conv_ln(conv_ln),
-    .ovr_t(ovr_t), .ovr_w(ovr_w), .ovr_l(ovr_l), .rail_t(rail_t), .rail_w(rail_w), .rail_l(rail_l),
+    .rail_t(rail_t), .rail_w(rail_w), .rail_l(rail_l),
     .cal(cal), .trim_de(trim_de), .trim_ee(trim_ee), .trim_do(trim_do), .trim_eo(trim_eo),
     .dly(dly), .lvl(lvl), .lvl_s(lvl_s),
     .run(run), .en_lvl(en_lvl), .en_tw(en_tw), .phase(phase), .lms_clear(lms_clear),

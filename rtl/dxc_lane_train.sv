@@ -46,9 +46,6 @@ module dxc_lane_train (
   input  logic               conv_w,
   input  logic               conv_lp,
   input  logic               conv_ln,
-  input  logic               ovr_t,
-  input  logic               ovr_w,
-  input  logic               ovr_l,
   input  logic               rail_t,
   input  logic               rail_w,
   input  logic               rail_l,
@@ -108,8 +105,8 @@ module dxc_lane_train (
   localparam logic [2:0] K_CHI    = 3'd4;   // its high end, walking up
 
   state_t      st;
-  logic [19:0] tcnt, to_cur;
-  logic        tout;
+  logic [19:0] tleft, to_cur;
+  logic        tload, tout;
   logic [6:0]  wcnt;
   logic        sub;                      // step 5: 0 levels only, 1 all
   logic [2:0]  nph;                      // level phases run in step 5, levels only
@@ -118,6 +115,7 @@ module dxc_lane_train (
   logic        wup;                      // step 2 went on at the weight's rail
   logic        act_d0, act_d1;           // the rail scan has seen data decisions at 0, at 1
   logic        act_e0, act_e1;           // ... error decisions at 0, at 1 (half the start level)
+  logic        prov;                     // a provisional centring, before LMS (design review D14)
   logic        active;                   // all four: a signal, not a dead lane
 
   // ---- step 1 -----------------------------------------------------------------------
@@ -141,8 +139,8 @@ module dxc_lane_train (
   logic [7:0]  cmid, chalf, clo, chi;
   logic        step_ok3, step_ok5;
   // ---- midpoint of the levels into the data thresholds (design review R5) -----------
-  logic signed [8:0]  ldiff;
-  logic signed [17:0] lprod;
+  logic signed [17:0] mopd, macc;        // serial product: shifted operand, sum
+  logic [2:0]         mbit;
   logic signed [10:0] lmid;
   logic [5:0]         thr_de, thr_do;
 
@@ -152,9 +150,26 @@ module dxc_lane_train (
     return v[5:0];
   endfunction
 
-  assign ldiff  = $signed({1'b0, lv_p}) - $signed({1'b0, lv_n});
-  assign lprod  = ldiff * $signed({1'b0, ratio});
-  assign lmid   = 11'((lprod + 18'sd64) >>> 7);
+  // (lv_p - lv_n) x ratio / 128, one bit of ratio a cycle: the trims follow the levels
+  // within nine cycles, and no multiplier stands in a cycle's path
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mopd <= '0;
+      macc <= '0;
+      mbit <= '0;
+      lmid <= '0;
+    end else begin
+      mbit <= mbit + 3'd1;
+      if (mbit == 3'd0) begin
+        mopd <= 18'($signed({1'b0, lv_p}) - $signed({1'b0, lv_n})) <<< 1;
+        macc <= ratio[0] ? 18'($signed({1'b0, lv_p}) - $signed({1'b0, lv_n})) : 18'sd0;
+        lmid <= 11'((macc + 18'sd64) >>> 7);
+      end else begin
+        mopd <= mopd <<< 1;
+        if (ratio[mbit]) macc <= macc + mopd;
+      end
+    end
+
   assign thr_de = sat6($signed({{6{cal_de[5]}}, cal_de}) + $signed({lmid[10], lmid}));
   assign thr_do = sat6($signed({{6{cal_do[5]}}, cal_do}) + $signed({lmid[10], lmid}));
 
@@ -177,13 +192,17 @@ module dxc_lane_train (
   assign lsum_n = lsum + {4'd0, dly_step};
   assign active = act_d0 && act_d1 && act_e0 && act_e1;
 
-  // ---- time-out ---------------------------------------------------------------------
+  // ---- time-out: counts down from the step's own, loaded the cycle after its entry ----
   assign to_cur = (step == 3'd1) ? to_all[19:0]  :
                   (step == 3'd2) ? to_all[39:20] :
                   (step == 3'd3) ? to_all[59:40] :
-                  (step == 3'd4) ? to_all[79:60] :
-                  (step == 3'd5) ? to_all[99:80] : 20'hFFFFF;
-  assign tout = (step >= 3'd1 && step <= 3'd5) && (tcnt >= to_cur - 20'd1);
+                  (step == 3'd4) ? to_all[79:60] : to_all[99:80];
+  assign tout = (step >= 3'd1 && step <= 3'd5) && !tload && tleft == 20'd0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)            tleft <= '0;
+    else if (tload)        tleft <= (to_cur > 20'd1) ? to_cur - 20'd2 : 20'd0;
+    else if (tleft != '0)  tleft <= tleft - 20'd1;
 
   // ---- scan -------------------------------------------------------------------------
   assign kwid    = kc - {3'd0, ks} - krs;
@@ -212,7 +231,7 @@ module dxc_lane_train (
     if (!rst_n) begin
       st        <= S_IDLE;
       step      <= 3'd0;
-      tcnt      <= '0;
+      tload     <= 1'b0;
       wcnt      <= '0;
       sub       <= 1'b0;
       cal       <= 1'b0;
@@ -243,6 +262,7 @@ module dxc_lane_train (
       act_d1    <= 1'b0;
       act_e0    <= 1'b0;
       act_e1    <= 1'b0;
+      prov      <= 1'b0;
       cal_fail  <= 1'b0;
       lvl_ovr   <= 1'b0;
       ovr_src_w <= 1'b0;
@@ -268,7 +288,7 @@ module dxc_lane_train (
       load_lvl  <= 1'b0;
       acq       <= 1'b0;
       clr_cnt   <= 1'b0;
-      tcnt      <= tcnt + 20'd1;
+      tload     <= 1'b0;
 
       // level midpoint into the data thresholds while the levels track
       if (en_lvl && !cal) begin
@@ -276,21 +296,15 @@ module dxc_lane_train (
         trim_do <= thr_do;
       end
 
-      // overrange by the 256-update rule, any time in the final pass; step 3 runs at
-      // the lock phase, possibly an eye edge, where a rail is expected (design review R4)
-      if (step == 3'd5 && !lms_clear) begin
-        if (ovr_t || ovr_w) ovr <= 1'b1;
-        if (ovr_t) ovr_src_t <= 1'b1;
-        if (ovr_w) ovr_src_w <= 1'b1;
-        if (ovr_l) lvl_ovr   <= 1'b1;
-      end
-      if (step == 3'd3 && !lms_clear && (ovr_t || ovr_w)) rail3 <= 1'b1;
+      // step 3 runs at the lock phase, possibly an eye edge, where a rail is expected
+      // (design review R4): recorded, not flagged
+      if (step == 3'd3 && !lms_clear && (rail_t || rail_w)) rail3 <= 1'b1;
 
       if (start) begin
         // ---- step 1: cal on, tap and weight at zero, trims from the middle ----------
         st       <= S_C_SET;
         step     <= 3'd1;
-        tcnt     <= '0;
+        tload     <= 1'b1;
         to_flag  <= '0;
         ovr      <= 1'b0;
         rail3    <= 1'b0;
@@ -314,12 +328,13 @@ module dxc_lane_train (
         act_d1   <= 1'b0;
         act_e0   <= 1'b0;
         act_e1   <= 1'b0;
+        prov     <= 1'b0;
         dly      <= (mode == MODE_SHORT) ? DLY_START_SHORT : DLY_START_LONG;
       end else if (tout) begin
         to_flag[step-3'd1] <= 1'b1;
         run   <= 1'b0;
         phase <= 1'b0;
-        tcnt  <= '0;
+        tload  <= 1'b1;
         case (step)
           3'd3, 3'd5: begin
             if (step == 3'd5) begin
@@ -397,7 +412,7 @@ module dxc_lane_train (
               end else begin
                 // ---- step 2: start codes of the mode, acquire -----------------------
                 step     <= 3'd2;
-                tcnt     <= '0;
+                tload     <= 1'b1;
                 load_tw  <= 1'b1;
                 tap_ld   <= mode ? TAP_START_SHORT : TAP_START_LONG;
                 wgt_ld   <= mode ? WGT_START_SHORT : WGT_START_LONG;
@@ -417,12 +432,26 @@ module dxc_lane_train (
           end
           S_L_OBS: begin
             if (locked) begin
-              d0        <= dly;
-              step      <= 3'd3;
-              tcnt      <= '0;
-              lms_clear <= 1'b1;
-              phase     <= 1'b0;
-              st        <= S_M_WAIT;
+              // a provisional centre at the start codes first, so that LMS trains the tap
+              // and the weight near the instant where they will be used (design review
+              // D14: trained at the lock phase, an eye edge, they moved the eye in the
+              // final pass and left the instant 0.1 UI early). A lane that locked only at
+              // the weight's rail goes to LMS at once: it is an overrange case (R7), and
+              // its final pass must find the weight where the coupling pushes it.
+              d0 <= dly;
+              if (wup) begin
+                step      <= 3'd3;
+                tload     <= 1'b1;
+                lms_clear <= 1'b1;
+                phase     <= 1'b0;
+                st        <= S_M_WAIT;
+              end else begin
+                prov  <= 1'b1;
+                step  <= 3'd4;
+                tload <= 1'b1;
+                kpass <= 2'd0;
+                st    <= S_K_INIT;
+              end
             end else if (wvalid) begin
               wcnt <= wcnt + 7'd1;
               if (wup) begin
@@ -456,7 +485,7 @@ module dxc_lane_train (
             // the delay one step on, the start codes again; three times at most
             nret     <= nret + 2'd1;
             step     <= 3'd2;
-            tcnt     <= '0;
+            tload     <= 1'b1;
             run      <= 1'b0;
             phase    <= 1'b0;
             load_tw  <= 1'b1;
@@ -485,7 +514,7 @@ module dxc_lane_train (
               run   <= 1'b0;
               phase <= 1'b0;
               step  <= 3'd4;
-              tcnt  <= '0;
+              tload <= 1'b1;
               kpass <= 2'd0;
               st    <= S_K_INIT;
             end else if (step == 3'd5 && !sub && ((conv_lp && conv_ln) || nph == 3'd4)) begin
@@ -667,8 +696,9 @@ module dxc_lane_train (
                 st <= S_K_MID;
               end
             end else if (!kopen) begin
-              // closed everywhere: flag, back to the lock code
-              to_flag[3] <= 1'b1;
+              // closed everywhere: flag, back to the lock code; at the start codes of a
+              // provisional centring that is no fault, the lock code stays
+              if (!prov) to_flag[3] <= 1'b1;
               fl <= d0;
               fr <= d0;
               st <= S_K_CTR;
@@ -711,10 +741,19 @@ module dxc_lane_train (
             st   <= S_R_OBS;
           end
           S_R_OBS: begin
-            if (locked) begin
+            if (locked && prov) begin
+              // ---- step 3 at the provisional centre -----------------------------------
+              prov      <= 1'b0;
+              d0        <= dly;
+              step      <= 3'd3;
+              tload     <= 1'b1;
+              lms_clear <= 1'b1;
+              phase     <= 1'b0;
+              st        <= S_M_WAIT;
+            end else if (locked) begin
               // ---- step 5: levels first at the final code, then tap and weight ------
               step      <= 3'd5;
-              tcnt      <= '0;
+              tload     <= 1'b1;
               sub       <= 1'b0;
               nph       <= '0;
               lms_clear <= 1'b1;

@@ -48,9 +48,6 @@ module dxc_lms #(
   output logic               conv_w,
   output logic               conv_lp,
   output logic               conv_ln,
-  output logic               ovr_t,
-  output logic               ovr_w,
-  output logic               ovr_l,
   output logic               rail_t,
   output logic               rail_w,
   output logic               rail_l
@@ -139,38 +136,33 @@ module dxc_lms #(
       dwgt <= s_wgt;
     end
 
-  // ---- the codes --------------------------------------------------------------------
+  // ---- the codes: 0 tap, 1 weight, 2 level on ones, 3 level on zeros ---------------------
+  logic [3:0][8:0] codes;
+  logic [3:0]      rails;
+
+  dxc_ss_codes u_codes (
+    .clk(clk), .rst_n(rst_n),
+    .load({load_lvl, load_lvl, load_tw, load_tw}),
+    .load_val({{1'b0, lvn_ld}, {1'b0, lvp_ld}, {3'b000, wgt_ld}, {{2{tap_ld[6]}}, tap_ld}}),
+    .clear({4{clear}}),
+    .used({en_lvl && ph2, en_lvl && !ph2, en_tw && (HAS_L || HAS_R), en_tw}),
+    .en({v2 && en_lvl && ph2, v2 && en_lvl && !ph2, v2 && en_tw && (HAS_L || HAS_R), v2 && en_tw}),
+    .delta({-dlv, dlv, dwgt, dtap}), .th_tw(th_tw), .th_lvl(th_lvl),
+    .code(codes), .near({near_ln, near_lp, near_w, near_t}), .conv({conv_ln, conv_lp, conv_w, conv_t}),
+    .rail(rails));
+
   // sign bits unused: these codes never go below 0
   /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [6:0] wgt_c;
-  logic signed [8:0] lvp_c, lvn_c;
+  logic [8:0] code_t, code_w;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic              ovr_lp, ovr_ln, rail_lp, rail_ln;
-
-  dxc_ss_code #(.W(7), .MIN(-63), .MAX(63)) u_tap (
-    .clk(clk), .rst_n(rst_n), .load(load_tw), .load_val(tap_ld), .clear(clear),
-    .en(v2 && en_tw), .delta(dtap), .th(th_tw),
-    .code(tap), .near(near_t), .conv(conv_t), .ovr(ovr_t), .rail(rail_t));
-
-  dxc_ss_code #(.W(7), .MIN(0), .MAX(63)) u_wgt (
-    .clk(clk), .rst_n(rst_n), .load(load_tw), .load_val($signed({1'b0, wgt_ld})), .clear(clear),
-    .en(v2 && en_tw && (HAS_L || HAS_R)), .delta(dwgt), .th(th_tw),
-    .code(wgt_c), .near(near_w), .conv(conv_w), .ovr(ovr_w), .rail(rail_w));
-
-  dxc_ss_code #(.W(9), .MIN(0), .MAX(255)) u_lvp (
-    .clk(clk), .rst_n(rst_n), .load(load_lvl), .load_val($signed({1'b0, lvp_ld})), .clear(clear),
-    .en(v2 && en_lvl && !ph2), .delta(dlv), .th(th_lvl),
-    .code(lvp_c), .near(near_lp), .conv(conv_lp), .ovr(ovr_lp), .rail(rail_lp));
-
-  dxc_ss_code #(.W(9), .MIN(0), .MAX(255)) u_lvn (
-    .clk(clk), .rst_n(rst_n), .load(load_lvl), .load_val($signed({1'b0, lvn_ld})), .clear(clear),
-    .en(v2 && en_lvl && ph2), .delta(-dlv), .th(th_lvl),
-    .code(lvn_c), .near(near_ln), .conv(conv_ln), .ovr(ovr_ln), .rail(rail_ln));
-
-  assign wgt    = wgt_c[5:0];
-  assign lv_p   = lvp_c[7:0];
-  assign lv_n   = lvn_c[7:0];
-  assign ovr_l  = ovr_lp || ovr_ln;
-  assign rail_l = rail_lp || rail_ln;
+  assign code_t = codes[0];
+  assign code_w = codes[1];
+  assign tap    = $signed(code_t[6:0]);
+  assign wgt    = code_w[5:0];
+  assign lv_p   = codes[2][7:0];
+  assign lv_n   = codes[3][7:0];
+  assign rail_t = rails[0];
+  assign rail_w = rails[1];
+  assign rail_l = rails[2] || rails[3];
 
 endmodule

@@ -83,6 +83,25 @@ def test_stat_eye_jitter_takes_q_sigma_off_each_side():
     assert w0 - w12 == pytest.approx(2 * q * sj, abs=2 * STEP)
 
 
+def test_centre_offset_is_the_middle_of_the_open_phases_with_its_sign():
+    a, e, sn, t_l, t_r = 0.2, 0.02, 2e-3, 300.0, 450.0
+    q = budget.Q_1E12
+    k = (e + q * sn) / a
+    lo, hi = -t_l * (1 - k), t_r * (1 - k)
+    inside = TAUS[(TAUS > lo) & (TAUS < hi)]
+    y, bits = trapezoid(a, e, 0.0, t_l, t_r)
+    got = budget.centre_offset(y, bits, TAUS, 0.0, sigma_n=sn, sigma_j=0.0)
+    assert got == pytest.approx((inside.min() + inside.max()) / 2)
+    assert got > 0                                    # wider to the right: the middle is late
+    y2, bits2 = trapezoid(a, e, 0.0, t_r, t_l)
+    assert budget.centre_offset(y2, bits2, TAUS, 0.0, sigma_n=sn, sigma_j=0.0) == pytest.approx(-got)
+
+
+def test_centre_offset_of_a_shut_eye_is_none():
+    y, bits = trapezoid(a=0.01, e=0.02)
+    assert budget.centre_offset(y, bits, TAUS, 0.0) is None
+
+
 def test_stat_eye_residual_takes_the_worse_sign_in_either_order():
     a, e, t_l, t_r, r = 0.2, 0.02, 300.0, 450.0, 0.031
     y, bits = trapezoid(a, e, 0.0, t_l, t_r)

@@ -177,24 +177,24 @@ Flags clear when the lane starts training.
 | bits | field | meaning |
 |---|---|---|
 | 4:0 | TO | time-out of step s at bit s - 1; bit 3 also when step 4 found no open code or could not re-lock |
-| 8 | OVR | overrange (design review R7): in the final pass, tap or weight pushed into its rail on 192 of its last 256 updates, or sat at its rail when the step timed out; or step 2 timed out with the weight at its rail on a live lane (below) |
+| 8 | OVR | overrange (design review R7): tap or weight at its rail, with its pushes into the rail outnumbering its other updates, when the final pass timed out; or step 2 timed out with the weight at its rail on a live lane (below) |
 | 9 | OVR_W | the weight caused OVR |
 | 10 | OVR_T | the tap caused OVR (rails -63 and +63; a tap near 0 is not overrange, N3) |
 | 11 | RAIL3 | tap or weight at its rail when step 3 ended; information only, not a flag (step 3 runs at the lock phase, which may be an eye edge, R4) |
-| 12 | LVL_OVR | an error level at full code in the final pass (design review R3) |
+| 12 | LVL_OVR | an error level at full code, pushing, when the final pass timed out (design review R3) |
 | 16 | CAL_FAIL | a trim ended at either end of its range in calibration; the lane stopped (R5) |
 | 20 | LOCK | the checker is locked |
 | 21 | SWAP | line order: 1 when the odd half holds the earlier bit |
 | 22 | DONE | the lane trained to the end |
 | 23 | STOPPED | the lane stopped: calibration failure, no lock in step 2, or no re-lock in step 4 |
-| 26:24 | STEP | 0 idle, 1 - 5 training step, 6 done, 7 stopped; a lane that loses lock in step 3 goes back to step 2, three times at most |
+| 26:24 | STEP | 0 idle, 1 - 5 training step, 6 done, 7 stopped; step 4 runs twice, once after lock at the start codes and once after step 3 (see below); a lane that loses lock in step 3 goes back to step 2, three times at most |
 
 Lock in step 2 and overrange. Step 2 steps the delay code by DLY_STEP, 16 words
 at each code, with the mode's start codes. When the codes it has visited cover the whole
 delay range (128 codes) without lock, coupling beyond the weight's range may have closed
 the eye at the start weight: the weight goes to its rail, 63, and the scan goes on
 there, the error slicers at half the start level (4.2). A lane that locks there goes on
-to step 3 from the rail; one that returns from step 3 to step 2 later starts again at
+to step 3 from the rail, at its lock code; one that returns from step 3 to step 2 later starts again at
 the rail. A lane that does not lock runs into TO2: TO bit 1 and STOPPED are set, and OVR
 with OVR_W as well when the weight is at its rail and the lane is live: over the scan at
 the rail, its data decisions took both values and its error slicers both values too,
@@ -203,6 +203,14 @@ input) sees only its offsets and noise, a few tens of mV at most against half th
 level (64 and 48 level codes, long and short: about 150 and 110 mV at tt): its OVR and
 OVR_W read 0, TO bit 1 and STOPPED read 1, and its WGT reads 63, the rail at which its
 last scan ran. A lane without a neighbour (a one-lane slice) keeps its start weight.
+
+Centring twice. A lane that locks at its start codes first centres its delay code at
+those codes (step 4; an eye found closed at every code there raises no flag, the lock
+code stays), then trains tap, weight and levels there (step 3), centres again at the
+trained codes (step 4) and ends with the final pass (step 5). Training tap and weight at
+the lock phase, which may be an eye edge, moved them far in the final pass and left the
+sampling instant 0.1 UI early (design review D14); with the provisional centre the
+instant stays within 0.03 UI of the 1e-12 eye's middle (bench model, every corner).
 
 ### 4.4 ERRCNT, BITCNT and CALTRIM (0x110, 0x114, 0x118 + 0x20 i)
 The counters count while the checker is locked, outside the blanking after each code
