@@ -218,6 +218,16 @@ module dxc_lane_train (
   assign step_ok3 = (near_t || rail_t) && (near_w || rail_w || !has_nb) && near_lp && near_ln;
   assign step_ok5 = conv_t && (conv_w || !has_nb);
 
+  // ---- code loads: zero, the mode's start codes, or those with the weight at its rail ----
+  localparam logic [1:0] L_ZERO = 2'd0, L_START = 2'd1, L_RAIL = 2'd2;
+  logic [1:0] lkind;
+
+  assign tap_ld = (lkind == L_ZERO) ? 7'sd0 : (mode == MODE_SHORT) ? TAP_START_SHORT : TAP_START_LONG;
+  assign wgt_ld = (lkind == L_ZERO) ? 6'd0 : (lkind == L_RAIL) ? 6'd63
+                : (mode == MODE_SHORT) ? WGT_START_SHORT : WGT_START_LONG;
+  assign lvp_ld = (mode == MODE_SHORT) ? LVL_START_SHORT : LVL_START_LONG;
+  assign lvn_ld = lvp_ld;
+
   // ---- outputs from state -----------------------------------------------------------
   assign lvl       = cal                  ? 8'd0 :
                      (step == 3'd2 && wup) ? {1'b0, lv_p[7:1]} :   // the rail scan: half
@@ -244,11 +254,8 @@ module dxc_lane_train (
       run       <= 1'b0;
       lms_clear <= 1'b0;
       load_tw   <= 1'b0;
-      tap_ld    <= '0;
-      wgt_ld    <= '0;
+      lkind     <= L_ZERO;
       load_lvl  <= 1'b0;
-      lvp_ld    <= '0;
-      lvn_ld    <= '0;
       acq       <= 1'b0;
       clr_cnt   <= 1'b0;
       to_flag   <= '0;
@@ -317,8 +324,7 @@ module dxc_lane_train (
         run      <= 1'b0;
         sub      <= 1'b0;
         load_tw  <= 1'b1;
-        tap_ld   <= '0;
-        wgt_ld   <= '0;
+        lkind    <= L_ZERO;
         u_de <= '0; u_ee <= '0; u_do <= '0; u_eo <= '0;
         cbit     <= 3'd5;
         nret     <= '0;
@@ -414,11 +420,8 @@ module dxc_lane_train (
                 step     <= 3'd2;
                 tload     <= 1'b1;
                 load_tw  <= 1'b1;
-                tap_ld   <= mode ? TAP_START_SHORT : TAP_START_LONG;
-                wgt_ld   <= mode ? WGT_START_SHORT : WGT_START_LONG;
+                lkind    <= L_START;
                 load_lvl <= 1'b1;
-                lvp_ld   <= mode ? LVL_START_SHORT : LVL_START_LONG;
-                lvn_ld   <= mode ? LVL_START_SHORT : LVL_START_LONG;
                 acq      <= 1'b1;
                 st       <= S_L_WAIT;
               end
@@ -469,8 +472,7 @@ module dxc_lane_train (
                   if (has_nb && !wup) begin
                     wup     <= 1'b1;
                     load_tw <= 1'b1;
-                    tap_ld  <= (mode == MODE_SHORT) ? TAP_START_SHORT : TAP_START_LONG;
-                    wgt_ld  <= 6'd63;
+                    lkind   <= L_RAIL;
                   end
                 end else begin
                   lsum <= lsum_n;
@@ -489,11 +491,8 @@ module dxc_lane_train (
             run      <= 1'b0;
             phase    <= 1'b0;
             load_tw  <= 1'b1;
-            tap_ld   <= (mode == MODE_SHORT) ? TAP_START_SHORT : TAP_START_LONG;
-            wgt_ld   <= wup ? 6'd63 : (mode == MODE_SHORT) ? WGT_START_SHORT : WGT_START_LONG;
+            lkind    <= wup ? L_RAIL : L_START;
             load_lvl <= 1'b1;
-            lvp_ld   <= (mode == MODE_SHORT) ? LVL_START_SHORT : LVL_START_LONG;
-            lvn_ld   <= (mode == MODE_SHORT) ? LVL_START_SHORT : LVL_START_LONG;
             trim_de  <= cal_de;
             trim_do  <= cal_do;
             acq      <= 1'b1;
