@@ -207,6 +207,47 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   OpenSTA does not know (STA-0563): the crossings now have a plain max delay and no hold
   check. Not fixed: the lane is to be hardened once as a macro.
 
+- **The logic was 69,600 cells for eight lanes** (design review D8; Yosys with read_slang,
+  hierarchical, mapped to the typical Liberty): 8,362 a lane, of which the sequencer
+  (dxc_lane_train) 3,486 and the four sign-sign codes 2,979. Fix, in four steps each run
+  through the logic bench: the 256-update overrange counters and the 16-update push
+  history out of each code (overrange as design review R7 words it: a code at its rail,
+  its pushes outnumbering its other updates by a 4-bit count, when the final pass times
+  out), 8,362 to 7,715 a lane; the time-outs as down-counters loaded at each step's entry
+  and the level midpoint as a serial multiply (no 9x8 multiplier and no 20-bit compare
+  behind a 5:1 mux in a cycle), 7,406; the codes' windows counted relative to their
+  start in 4 bits, 7,077; one update engine that visits the lane's codes in use in turn
+  (dxc_ss_codes), 6,614. Whole logic 55,634 cells and 8,696 flip-flops against the
+  35,000 aimed at: not met. What stands in the way: the sequencer's centring (about 850
+  cells, nine 7-bit search registers), its calibration counters (about 280), the
+  checker's 32-bit error and bit counters, the 8-word FIFO and the code transfer's shadow
+  copy (kept: the level midpoint and the level phase change while a transfer is out, so
+  without it the ck200 side could load a half-changed trim). Cost in training time on
+  the model (tt / slow / slow_cold / fast, long channel): 64.6 / 68.0 / 72.3 / 57.6 us
+  against 50.6 / 47.4 / 73.0 / 51.5 in run R, with the provisional centre below; the
+  engine's visits add up to two words a code update.
+- **Tried and not kept: an engine that knew at once which code was ready** (two 11-bit
+  counters of signs to go a code): training as fast as four engines, but 2,043 cells
+  against 1,508 for the visiting engine and 2,006 for four separate ones.
+- **The trained instant sat 0.1 UI early in the eye** (design review D14; model bench,
+  long channel, tt: the 1e-12 eye's middle 0.092-0.104 UI after the instant on every
+  lane). Cause: tap and weight trained at the lock phase, an eye edge, moved far in the
+  final pass after centring. Tried first: centring again after the final pass when tap
+  or weight moved by more than 4 codes: 0.032 UI at tt but training 95 us (long) and
+  85 us (short) at tt. Fix: a provisional centre at the start codes right after lock, then
+  LMS there, centring and the final pass: 0.020 / 0.012 / 0.024 / 0.012 UI (row
+  d14_instant_offset, at most 0.05). A lane that locked only at the weight's rail keeps
+  the old order: with the provisional centre the logic bench's far-overrange edge lane
+  ended with its weight at 59 and no OVR.
+- **overrange_flag fell at slow_cold** (model bench at four corners on the lean logic):
+  at 0.9x of the weight's range lanes end at weight 63 and time out in the final pass,
+  so the row reads 0 at slow and now slow_cold (met at tt and fast). The same happened
+  with the provisional centre taken out again, so the cause is the changed update timing
+  of the lean logic at a coupling whose best weight lies near the rail: the model scales
+  the victim's own gain loss with the coupling (design review D4), which puts the 0.9x
+  case within a few codes of code 63 at the slow corners. Not mended here; on the open
+  list.
+
 ## Model and its measuring bench
 - **The model's tap term had the opposite sign to the contract's tap_v** (the summer's step
   as the opposite decision goes 0 to 1, negative at sign 0). Fix: model/lane_rx.sv and the
