@@ -214,7 +214,8 @@ The table below holds R1 to R10.
 5. Review of the drawn front end and the training
 =================================================
 
-The table below holds the findings of that review answered so far.
+The table below holds the findings of that review answered so far, in the order of the
+review's own list.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +241,21 @@ The table below holds the findings of that review answered so far.
        crosstalk 48.2 / 62.4 / 56.3 / 54.2 %), the three planted faults caught in their own
        copies, the whole ``.ci/run`` 47 minutes; each lane and xtalk bench spent 3-5 minutes
        on its own measurement and model build
+   * - D8
+     - the logic was about 8,400 cells a lane (69,600 for eight lanes, Yosys with the
+       typical Liberty); one lane did not finish detailed routing in 31 minutes
+     - high
+     - overrange as design review R7 words it (a code at its rail, pushing, when the final
+       pass times out) in place of the 256-update counters; the time-outs as down-counters
+       loaded at each step's entry; the level midpoint as a serial multiply; one update
+       engine that visits a lane's codes in use in turn; the code loads from a two-bit kind
+     - Yosys on rtl/ (hierarchical, typical Liberty), the logic bench, bench ``model`` at
+       every corner; the flow bench once the flow is in CI
+     - 55,634 cells (6,614 a lane) and 8,696 flip-flops against the 35,000 aimed at: not
+       met (doc/failures.md, "Logic", says what stands in the way). The logic bench passes
+       (every case); training on the model 64.6 / 68.0 / 72.3 / 57.6 us long and 56.0 /
+       65.0 / 57.4 / 66.4 us short (tt / slow / slow_cold / fast, run T) against 100 us.
+       The flow is not in CI yet: open
    * - D10
      - CI spent 95 to 101 minutes of its 120 before the flow was in it (run P: 713 CPU
        minutes); the cache's removal adds a measurement and a model build to every lane,
@@ -255,6 +271,16 @@ The table below holds the findings of that review answered so far.
        before or better but slicer_offset, 2.48 / 2.48 / 3.61 / 2.77 mV against 1.83 /
        2.11 / 3.89 / 2.77 on other mismatch draws, with the same spread (limit 10 mV). Met;
        the flow is not in CI yet
+   * - D14
+     - centring ran before the final pass moved tap and weight; the instant sat 0.1 UI
+       before the eye's middle
+     - medium
+     - a provisional centre at the start codes right after lock, LMS there, then centring
+       and the final pass; a lane locked only at the weight's rail keeps the old order
+     - row d14_instant_offset (bench ``model``): the trained instant against the 1e-12
+       eye's middle, worst lane of both channels, at most 0.05 UI
+     - 0.020 / 0.012 / 0.024 / 0.012 UI (tt / slow / slow_cold / fast, run T), 0.092-0.104
+       UI at tt before the fix. Met
 
 6. The runs
 ===========
@@ -320,3 +346,7 @@ The figures above come from these runs, on 2026-12-20 and 2026-12-21.
    * - R
      - ``bash .ci/run`` as run P, 2026-12-21 23:38 to 2026-12-22 00:21
      - commit db7379e
+   * - T
+     - ``bash .ci/run`` as run P, 2026-12-22 01:23-02:30, beside flow runs that took four
+       more cores (its 67 minutes are not the CI's own time)
+     - commit 0ed46c0
