@@ -11,7 +11,7 @@ BLOCKS   = txdrv term bias ctle_ac r2_headroom r2_clk summer idac dfe_loop slice
            txmux clkdiv deser dlystep
 CROSSED_CORNERS = ss_cold_high,ff_hot_low,ss_fast_rc,ff_slow_rc
 
-.PHONY: all setup gds layout lane model logic test unit signoff pending crossed r5 r8 plots clean
+.PHONY: all setup gds layout lane model logic flow test unit signoff pending crossed r5 r8 plots clean
 
 all: lane
 
@@ -37,6 +37,10 @@ model: setup layout
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# The logic through OpenROAD-flow-scripts: one lane hardened, then the whole with eight.
+flow: setup
+	signoff sim $(CONFIG) flow
 
 # ---- the tests, as CI runs them ---------------------------------------------------------
 # The unit tests, the open list, then the whole sign-off. Fails on SIGNOFF FAIL or

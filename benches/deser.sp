@@ -26,6 +26,9 @@ deser: deser4 for the even half (ck) and the odd half (ckb), loaded on ck200 fro
 * Prints: ok, setup_margin_ps, hold_margin_ps, win_lo_ps, win_hi_ps, i_avg_ua (xev
 * alone, own supply, over words r = 8 .. 20 at nominal tx), load_dly_ps (ck rise ->
 * ck200 rise at the deser pins, word r = 16), xfer_setup_ps, xfer_hold_ps.
+* q_tcq_min_ps and q_tcq_max_ps (nominal run): ck200 rise at the deser pins -> each
+* q0..q3 and qe that changes there, smallest and largest over the words r = 4 .. 20
+* of both halves; they bound the input delays of the logic's rx_q* ports.
 
 .include cells/clk_div.sp
 .include cells/deser4.sp
@@ -142,6 +145,31 @@ repeat 15
     echo "load_dly_ps = $&load_dly_ps"
     echo "xfer_setup_ps = $&xfer_setup_ps"
     echo "xfer_hold_ps = $&xfer_hold_ps"
+    let q_tcq_min_ps = 1e6
+    let q_tcq_max_ps = -1e6
+    let wq = 4
+    repeat 5
+      let tw = 1.0e-9 + wq * 1.25e-9 - 0.1e-9
+      meas tran tqk when v(ck200)=$&vh rise=1 from=$&tw
+      let tqa = tqk + 1.0e-9
+      foreach qn ev_q0 ev_q1 ev_q2 ev_q3 ev_qe od_q0 od_q1 od_q2 od_q3 od_qe
+        meas tran qold find v($qn) at=$&tqk
+        meas tran qnew find v($qn) at=$&tqa
+        if abs(qnew - qold) gt vh
+          meas tran tqc when v($qn)=$&vh cross=1 from=$&tqk
+          let tcq = (tqc - tqk) * 1e12
+          if tcq lt q_tcq_min_ps
+            let q_tcq_min_ps = tcq
+          end
+          if tcq gt q_tcq_max_ps
+            let q_tcq_max_ps = tcq
+          end
+        end
+      end
+      let wq = wq + 4
+    end
+    echo "q_tcq_min_ps = $&q_tcq_min_ps"
+    echo "q_tcq_max_ps = $&q_tcq_max_ps"
     set rmx = 20
   else
     tran 20p 18.6n

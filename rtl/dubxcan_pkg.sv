@@ -14,6 +14,10 @@ package dubxcan_pkg;
   localparam logic [2:0] BOOST_LONG  = 3'd5;
   localparam logic [2:0] BOOST_SHORT = 3'd1;
 
+  // ---- a lane's codes as dxc_code_xfer carries them, and their reset ----------------
+  localparam int            COD_W   = 51;
+  localparam logic [50:0]   COD_RST = {BOOST_LONG, 48'd0};
+
   // ---- start codes of training, per mode --------------------------------------------
   // tap: signed, -63..63 (magnitude on tap, sign on tap_s); levels: both signs
   localparam logic [5:0] WGT_START_LONG  = 6'd24;

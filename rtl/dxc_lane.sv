@@ -1,12 +1,12 @@
 // ============================================================================
 // dxc_lane -- one lane of the logic: ck200 side, checker, LMS, sequencer
 // ============================================================================
-module dxc_lane #(
-  parameter logic HAS_L = 1'b1,
-  parameter logic HAS_R = 1'b1
-) (
+module dxc_lane (
   input  logic         clk,
   input  logic         rst_n,
+  // ---- neighbours: a lane on each side, tied at the lane's place ----------------------
+  input  logic         has_l,
+  input  logic         has_r,
   // ---- configuration ----------------------------------------------------------------
   input  logic         mode,
   input  logic [3:0]   dly_step,
@@ -43,13 +43,8 @@ module dxc_lane #(
   output logic         lvl_se_q,
   output logic         lvl_so_q,
   // ---- read back --------------------------------------------------------------------
-  output logic [31:0]  rd_codes,
-  output logic [31:0]  rd_trims,
-  output logic [31:0]  rd_levels,
-  output logic [31:0]  rd_stat,
-  output logic [31:0]  rd_errcnt,
-  output logic [31:0]  rd_bitcnt,
-  output logic [31:0]  rd_caltrim,
+  input  logic [2:0]   rd_sel,        // word of the lane's register window
+  output logic [31:0]  rd_word,
   output logic         finished,
   output logic         locked,
   output logic         flag
@@ -57,13 +52,13 @@ module dxc_lane #(
 
   import dubxcan_pkg::*;
 
-  localparam int           CW      = 51;
-  localparam logic [CW-1:0] RST_COD = {BOOST_LONG, 48'd0};
+  // read window
+  logic [31:0] rd_codes, rd_trims, rd_levels, rd_stat, rd_errcnt, rd_bitcnt, rd_caltrim;
 
   // ---- ck200 side: reset, 2:1 stage, FIFO, codes ------------------------------------
   logic        rst200_n, fwen, wvalid;
   logic [19:0] fwdata, word;
-  logic [CW-1:0] cod, cod_q;
+  logic [COD_W-1:0] cod, cod_q;
   logic [6:0]  dly;
   logic        busy, xdone, match;
 
@@ -77,7 +72,7 @@ module dxc_lane #(
     .wclk(ck200), .wrst_n(rst_n), .wsrst_n(rst200_n), .wen(fwen), .wdata(fwdata),
     .rclk(clk), .rrst_n(rst_n), .rvalid(wvalid), .rdata(word));
 
-  dxc_code_xfer #(.W(CW), .RST_COD(RST_COD), .RST_DLY(DLY_RESET)) u_xfer (
+  dxc_code_xfer #(.W(COD_W), .RST_COD(COD_RST), .RST_DLY(DLY_RESET)) u_xfer (
     .clk(clk), .rst_n(rst_n), .cod(cod), .dly(dly), .busy(busy), .done(xdone), .match(match),
     .ck200(ck200), .srst_n(rst200_n), .cod_q(cod_q), .dly_q(dly_q));
 
@@ -123,8 +118,9 @@ module dxc_lane #(
   assign lvp_ld   = wr_levels ? wdata[7:0]  : t_lvp_ld;
   assign lvn_ld   = wr_levels ? wdata[15:8] : t_lvn_ld;
 
-  dxc_lms #(.HAS_L(HAS_L), .HAS_R(HAS_R)) u_lms (
-    .clk(clk), .rst_n(rst_n), .run(run), .en_lvl(en_lvl), .en_tw(en_tw), .phase(phase),
+  dxc_lms u_lms (
+    .clk(clk), .rst_n(rst_n), .has_l(has_l), .has_r(has_r),
+    .run(run), .en_lvl(en_lvl), .en_tw(en_tw), .phase(phase),
     .clear(lms_clear), .th_tw(th_tw), .th_lvl(th_lvl),
     .load_tw(load_tw), .tap_ld(tap_ld), .wgt_ld(wgt_ld),
     .load_lvl(load_lvl), .lvp_ld(lvp_ld), .lvn_ld(lvn_ld),
@@ -143,7 +139,7 @@ module dxc_lane #(
 
   dxc_lane_train u_train (
     .clk(clk), .rst_n(rst_n), .mode(mode), .dly_step(dly_step), .ratio(ratio), .ui_codes(ui_codes),
-    .to_all(to_all), .start(start), .has_nb(HAS_L || HAS_R), .wgt(wgt),
+    .to_all(to_all), .start(start), .has_nb(has_l || has_r), .wgt(wgt),
     .wr_codes(wr_codes), .wr_trims(wr_trims), .wdly(wdata[22:16]),
     .wtrims({wdata[29:24], wdata[21:16], wdata[13:8], wdata[5:0]}),
     .wvalid(wvalid), .word(word), .settled(settled), .locked(locked),
@@ -178,6 +174,19 @@ module dxc_lane #(
   assign rd_stat    = {5'd0, step, step == 3'd7, step == 3'd6, swap, locked, 3'd0, cal_fail,
                        3'd0, lvl_ovr, rail3, ovr_src_t, ovr_src_w, ovr, 3'd0, to_flag};
   assign rd_caltrim = {18'd0, cal_do, 2'd0, cal_de};
+
+  // ---- read window: the seven words in the order of their offsets ---------------------
+  always_comb
+    case (rd_sel)
+      3'd0:    rd_word = rd_codes;
+      3'd1:    rd_word = rd_trims;
+      3'd2:    rd_word = rd_levels;
+      3'd3:    rd_word = rd_stat;
+      3'd4:    rd_word = rd_errcnt;
+      3'd5:    rd_word = rd_bitcnt;
+      3'd6:    rd_word = rd_caltrim;
+      default: rd_word = '0;
+    endcase
   assign flag       = (|to_flag) || ovr || cal_fail || lvl_ovr;
 
 endmodule

@@ -10,12 +10,11 @@
 // fixed map between the lanes' PRBS7 seeds (design review R4). The lane passes
 // words (v) only while its codes stand still and the words in flight have passed,
 // so no update acts on samples taken before the previous one.
-module dxc_lms #(
-  parameter logic HAS_L = 1'b1,
-  parameter logic HAS_R = 1'b1
-) (
+module dxc_lms (
   input  logic               clk,
   input  logic               rst_n,
+  input  logic               has_l,      // a lane on each side
+  input  logic               has_r,
   // ---- control ----------------------------------------------------------------------
   input  logic               run,        // take samples
   input  logic               en_lvl,
@@ -113,8 +112,8 @@ module dxc_lms #(
   logic [16:0]       bl, br;
   logic signed [3:0] s_lv, s_tap, s_wgt;
 
-  assign bl = HAS_L ? ext17(prbs_mul(COLS_L, s1)) : '0;
-  assign br = HAS_R ? ext17(prbs_mul(COLS_R, s1)) : '0;
+  assign bl = has_l ? ext17(prbs_mul(COLS_L, s1)) : '0;
+  assign br = has_r ? ext17(prbs_mul(COLS_R, s1)) : '0;
   assign {s_lv, s_tap, s_wgt} = signs(d1, e1, ph1, bl, br);
 
   // ---- stage 2: the signs -----------------------------------------------------------
@@ -145,8 +144,8 @@ module dxc_lms #(
     .load({load_lvl, load_lvl, load_tw, load_tw}),
     .load_val({{1'b0, lvn_ld}, {1'b0, lvp_ld}, {3'b000, wgt_ld}, {{2{tap_ld[6]}}, tap_ld}}),
     .clear({4{clear}}),
-    .used({en_lvl && ph2, en_lvl && !ph2, en_tw && (HAS_L || HAS_R), en_tw}),
-    .en({v2 && en_lvl && ph2, v2 && en_lvl && !ph2, v2 && en_tw && (HAS_L || HAS_R), v2 && en_tw}),
+    .used({en_lvl && ph2, en_lvl && !ph2, en_tw && (has_l || has_r), en_tw}),
+    .en({v2 && en_lvl && ph2, v2 && en_lvl && !ph2, v2 && en_tw && (has_l || has_r), v2 && en_tw}),
     .delta({-dlv, dlv, dwgt, dtap}), .th_tw(th_tw), .th_lvl(th_lvl),
     .code(codes), .near({near_ln, near_lp, near_w, near_t}), .conv({conv_ln, conv_lp, conv_w, conv_t}),
     .rail(rails));

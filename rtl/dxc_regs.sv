@@ -34,6 +34,7 @@ module dxc_regs #(
   output logic [N-1:0]    wr_codes,
   output logic [N-1:0]    wr_trims,
   output logic [N-1:0]    wr_levels,
+  output logic [31:0]     wr_data,    // with the three above
   output logic            reg_err,
   // ---- status -----------------------------------------------------------------------
   input  logic            busy,
@@ -41,13 +42,8 @@ module dxc_regs #(
   input  logic [N-1:0]    lane_fin,
   input  logic [N-1:0]    lane_lock,
   input  logic [N-1:0]    lane_flag,
-  input  logic [N*32-1:0] rd_codes,
-  input  logic [N*32-1:0] rd_trims,
-  input  logic [N*32-1:0] rd_levels,
-  input  logic [N*32-1:0] rd_stat,
-  input  logic [N*32-1:0] rd_errcnt,
-  input  logic [N*32-1:0] rd_bitcnt,
-  input  logic [N*32-1:0] rd_caltrim
+  output logic [2:0]      rd_sel,     // each lane's word to read: paddr[4:2], held
+  input  logic [N*32-1:0] rd_lane     // each lane's word at rd_sel
 );
 
   import dubxcan_pkg::*;
@@ -72,7 +68,7 @@ module dxc_regs #(
   logic        z31_1, z31_2, z31_4, z31_7, z31_8, z31_16, z31_20;
   logic        nz3_0, nz6_0, nz7_0, nz15_8, nz19_0;
   logic        ok_codes, ok_trims, ok_status, ok_en;
-  logic [31:0] rd_c, rd_t, rd_l, rd_s, rd_e, rd_b, rd_k;
+  logic [31:0] rd_w;
   logic [19:0] to1, to2, to3, to4, to5;
 
   assign z31_1     = pwdata[31:1]  == '0;
@@ -92,13 +88,20 @@ module dxc_regs #(
   assign ok_status = (pwdata & ~32'h0000_0006) == '0;
   assign ok_en     = (pwdata >> N) == '0;
   assign {to5, to4, to3, to2, to1} = to_all;
-  assign rd_c = rd_codes[32*li +: 32];
-  assign rd_t = rd_trims[32*li +: 32];
-  assign rd_l = rd_levels[32*li +: 32];
-  assign rd_s = rd_stat[32*li +: 32];
-  assign rd_e = rd_errcnt[32*li +: 32];
-  assign rd_b = rd_bitcnt[32*li +: 32];
-  assign rd_k = rd_caltrim[32*li +: 32];
+  // The address is held from the setup phase, so that a read's way through the lanes
+  // starts at a flop, not at paddr's pin.
+  logic [2:0] li_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      li_q   <= '0;
+      rd_sel <= '0;
+    end else if (psel && !penable) begin
+      li_q   <= li;
+      rd_sel <= lo[4:2];
+    end
+
+  assign rd_w = rd_lane[32*li_q +: 32];
 
   always_comb begin
     known = 1'b1;
@@ -106,13 +109,13 @@ module dxc_regs #(
     rd    = '0;
     if (is_lane) begin
       case (lo)
-        L_CODES:   begin rd = rd_c; wr_ok = ok_codes; end
-        L_TRIMS:   begin rd = rd_t; wr_ok = ok_trims; end
-        L_LEVELS:  begin rd = rd_l; wr_ok = z31_16;   end
-        L_STAT:    rd = rd_s;
-        L_ERRCNT:  rd = rd_e;
-        L_BITCNT:  rd = rd_b;
-        L_CALTRIM: rd = rd_k;
+        L_CODES:   begin rd = rd_w; wr_ok = ok_codes; end
+        L_TRIMS:   begin rd = rd_w; wr_ok = ok_trims; end
+        L_LEVELS:  begin rd = rd_w; wr_ok = z31_16;   end
+        L_STAT:    rd = rd_w;
+        L_ERRCNT:  rd = rd_w;
+        L_BITCNT:  rd = rd_w;
+        L_CALTRIM: rd = rd_w;
         default:   known = 1'b0;
       endcase
     end else begin
@@ -186,16 +189,24 @@ module dxc_regs #(
       end
     end
 
-  // ---- lane writes, one cycle, data with them ---------------------------------------
-  always_comb begin
-    wr_codes  = '0;
-    wr_trims  = '0;
-    wr_levels = '0;
-    if (do_w && is_lane) begin
-      wr_codes[li]  = lo == L_CODES;
-      wr_trims[li]  = lo == L_TRIMS;
-      wr_levels[li] = lo == L_LEVELS;
+  // ---- lane writes: strobe and data a cycle after the access ------------------------
+  // Registered, so that the wires to the farthest lane have a whole period.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      wr_codes  <= '0;
+      wr_trims  <= '0;
+      wr_levels <= '0;
+      wr_data   <= '0;
+    end else begin
+      wr_codes  <= '0;
+      wr_trims  <= '0;
+      wr_levels <= '0;
+      if (do_w && is_lane) begin
+        wr_codes[li]  <= lo == L_CODES;
+        wr_trims[li]  <= lo == L_TRIMS;
+        wr_levels[li] <= lo == L_LEVELS;
+        wr_data       <= pwdata;
+      end
     end
-  end
 
 endmodule

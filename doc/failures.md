@@ -205,7 +205,7 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   1.78 mm2 of cells), and the floorplan's repair ran on into minutes with a 1.4 ns setup miss
   before placement; stopped. Its SDC first used `set_max_delay -datapath_only`, which
   OpenSTA does not know (STA-0563): the crossings now have a plain max delay and no hold
-  check. Not fixed: the lane is to be hardened once as a macro.
+  check. Fix: the lane hardened once (the entries below).
 
 - **The logic was 69,600 cells for eight lanes** (design review D8; Yosys with read_slang,
   hierarchical, mapped to the typical Liberty): 8,362 a lane, of which the sequencer
@@ -247,6 +247,38 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   the victim's own gain loss with the coupling (design review D4), which puts the 0.9x
   case within a few codes of code 63 at the slow corners. Not mended here; on the open
   list.
+
+- **The whole logic flat did not route in CI's time** (flow bench, eight lanes flat, the
+  wire-load-free synthesis, 2026-12-22): 65,505 cells placed; detailed routing's first two
+  passes took 45 and 39 CPU minutes at eight threads and left 27,116 and then 10,545
+  violations, mostly Metal2 shorts and spacing (two lanes alone: 4,421 and 1,073); stopped.
+  Fix: the lane hardened once (flow/lane.mk: 552 um square, its register pins on one edge and
+  its analog pins on the other, its supply on TopMetal1 stripes) and placed eight times
+  (flow/place_lanes.tcl); the neighbour flags became pins (has_l, has_r) in place of
+  parameters, and the lane's seven read words one window chosen by rd_sel (32 wires a lane
+  to the registers, not 224). The lane routes in about 6 minutes, the whole logic in about 7.
+- **The lanes' black boxes carried their constants as parameters:** yosys-slang kept
+  dxc_lane's localparams CW and RST_COD on the blackboxed lanes and the whole logic's
+  synthesis stopped ("does not have a parameter named 'RST_COD'"). Fix: both constants in
+  dubxcan_pkg (COD_W, COD_RST).
+- **Both of the lane's timing models were one library:** write_timing_model names each
+  dxc_lane, and OpenSTA warned that the fast one already existed (STA-1140). Fix: copies
+  named after their corner (flow/config.mk).
+- **A read and a lane write missed setup by 0.6 to 1.7 ns across the lanes:** the lane's
+  read window took paddr from the pin (the lane alone: rd_word -0.585 ns at slow), the
+  write strobes were decoded from APB's pins in the same cycle and ran 2 mm to the farthest
+  lane (-1.66 ns at placement), and a read crossed paddr's pin, a lane and the registers'
+  multiplexer in one period (prdata -0.220 ns routed). Fix: the strobes and their data
+  registered in dxc_regs (a lane write lands a cycle after its access), the read window's
+  address held from the setup phase (APB keeps paddr through the access), and the lane's
+  register pins budgeted 3 ns in and 4 ns out (flow/dxc_lane.sdc). The logic bench passes.
+- **The GDS the DRC saw had no metal fill, and no Activ:** ORFS's drc target merged
+  6_final.gds again over the filled file, and with filler cells without decaps the Activ
+  density fell under 35 %: every density rule of the deck failed (82 markers). The kit's
+  own filler script ran 9.7 minutes on the whole logic and wrote the layout back unfilled.
+  Fix: the platform's filler with its decaps, OpenROAD's fill of Metal1 and TopMetal1 in the
+  lane, the Metal2-5 fill written to 6_filled.gds and checked by the project's own target
+  (filled_drc) with the platform's deck.
 
 ## Model and its measuring bench
 - **The model's tap term had the opposite sign to the contract's tap_v** (the summer's step
