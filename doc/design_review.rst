@@ -250,12 +250,34 @@ review's own list.
        loaded at each step's entry; the level midpoint as a serial multiply; one update
        engine that visits a lane's codes in use in turn; the code loads from a two-bit kind
      - Yosys on rtl/ (hierarchical, typical Liberty), the logic bench, bench ``model`` at
-       every corner; the flow bench once the flow is in CI
-     - 55,634 cells (6,614 a lane) and 8,696 flip-flops against the 35,000 aimed at: not
-       met (doc/failures.md, "Logic", says what stands in the way). The logic bench passes
-       (every case); training on the model 64.6 / 68.0 / 72.3 / 57.6 us long and 56.0 /
-       65.0 / 57.4 / 66.4 us short (tt / slow / slow_cold / fast, run T) against 100 us.
-       The flow is not in CI yet: open
+       every corner; bench ``flow`` (the lane hardened once and placed eight times) with
+       its rows and row d8_logic_cells, runs U and V
+     - 55,634 cells (6,614 a lane) and 8,696 flip-flops by Yosys against the 35,000 aimed
+       at; 61,964 cells (7,567 a lane) and 8,662 flip-flops after the flow's own synthesis
+       (run U): not met, on the open list (doc/failures.md, "Logic", says what stands in
+       the way). The logic bench passes (every case); training on the model 64.6 / 68.0 /
+       72.3 / 57.6 us long and 56.0 / 65.0 / 57.4 / 66.4 us short (tt / slow / slow_cold /
+       fast, run T) against 100 us. The flow in CI: the lane routes in about 6 minutes,
+       the whole flow about 23 (run U); routed, every path closes (setup +0.108 ns, hold
+       +0.071 ns over slow and fast, no DRC marker); before routing the lane's worst
+       setup slack is 0.32 ns against the 1 ns asked: open
+   * - D9
+     - the deserialiser's words reached the logic with one 1.5 ns input delay for min and
+       max, while deser4 changes them just after the ck200 edge that the logic's flops see
+       about 1 ns later through their tree: a hold race the SDC hid
+     - high
+     - the words' input delays from deser4's measured clock-to-output, -max 0.380 ns
+       (slow) and -min 0.169 ns (fast), counted from the ck200 pin where deser4 takes its
+       edge, so the flow's hold repair sees the race; the other ports budgeted from the
+       registers' mean clock arrival; the crossings bounded by ``set_max_delay
+       -ignore_clock_latency`` with no hold check; a driving cell and a load on every port
+       (flow/dxc_lane.sdc, flow/dubxcan_logic.sdc)
+     - rows flow_hold_slack and flow_setup_slack (bench ``flow``); rows deser_tcq_max and
+       deser_tcq_min (bench ``deser``) hold the measured clock-to-output to the SDC's
+       numbers at every corner; runs U and V
+     - worst hold slack +0.071 ns over slow and fast (the lanes' own +0.092 ns; run U);
+       deser4's clock-to-output 325-366 ps at slow_cold (bench ``deser``, one corner, while
+       the rows were added). Met
    * - D10
      - CI spent 95 to 101 minutes of its 120 before the flow was in it (run P: 713 CPU
        minutes); the cache's removal adds a measurement and a model build to every lane,
@@ -285,7 +307,7 @@ review's own list.
 6. The runs
 ===========
 
-The figures above come from these runs, on 2026-12-20 and 2026-12-21.
+The figures above come from these runs, on 2026-12-20 to 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +372,10 @@ The figures above come from these runs, on 2026-12-20 and 2026-12-21.
      - ``bash .ci/run`` as run P, 2026-12-22 01:23-02:30, beside flow runs that took four
        more cores (its 67 minutes are not the CI's own time)
      - commit 0ed46c0
+   * - U
+     - ``python3 benches/flow.py`` alone, NUM_CORES=4, 2026-12-22 05:54-06:17 (the flow
+       bench as CI runs it, outside the sign-off tool)
+     - the tree committed as bb478e1, its flow/run.sh before the TMPDIR line
+   * - V
+     - ``bash .ci/run`` as run P, 2026-12-22 from 06:19
+     - commit bb478e1

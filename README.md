@@ -133,8 +133,9 @@ noise, 2 ps rms jitter), both from the same lane bench (`make plots RUN=...`).
 
 ## Set-up and the two commands
 
-The project needs ngspice (45), Verilator (5), Icarus Verilog (13), the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off tool
+The project needs ngspice (45), Verilator (5), Icarus Verilog (13), OpenROAD, Yosys (with
+read_slang) and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off tool
 **`signoff`** on PATH. `signoff` is the project's sign-off: `signoff run
 signoff/dubxcan.toml` runs every check and row, and only a last line of **SIGNOFF PASS** is
 signed off (SIGNOFF OPEN means that all that failed is on the open list, `signoff/pending`).
@@ -159,7 +160,13 @@ fixed threshold), `energy_pj`, `model_error_pct` and the trained codes. Longer r
 CI: `make crossed` (the block benches at the crossed corners of `signoff/crossed.toml`;
 results in `doc/crossed_corners.md`), `make r5` (the lane at slow with the TX supply 60 mV
 below the RX's) and `make r8` (the lane 16 delay codes each side of the trained one, model
-against transistors); their results are in `doc/design_review.rst`.
+against transistors); their results are in `doc/design_review.rst`. `make flow` runs the
+logic's flow alone (bench `flow`, in CI too): `dxc_lane` hardened once on ihp-sg13g2 at the
+slow and fast Liberty with a 5 % derate, then `dubxcan_logic` with the lane placed eight
+times, Metal2 to Metal5 filled over the whole GDS and checked by the platform's KLayout deck
+(`sg13g2_minimal.lydrc`: widths, spaces and densities; not the kit's full deck); it prints
+the worst setup and hold slack over both corners and both flows, the DRC markers, the
+cells, area and power, and its own minutes.
 
 ## Layout of the repository
 | path | what |
@@ -169,7 +176,8 @@ against transistors); their results are in `doc/design_review.rst`.
 | `channel/` | `fit.py` and the two channels it generates (five coupled RLGC conductors and a clock conductor) |
 | `rtl/` | the logic: one module a file, `dubxcan_logic` on top; constants and the modes' boost codes in `dubxcan_pkg.sv` |
 | `model/` | the real-number model of eight lanes, its harness and runner, the link budget (`budget.py`) |
-| `benches/` | plain ngspice decks for the blocks; `measure.py`, `model.py`, `lane.py`, `xtalk.py`, `logic.py`, `dlystep.py`, `channel.py` |
+| `benches/` | plain ngspice decks for the blocks; `measure.py`, `model.py`, `lane.py`, `xtalk.py`, `logic.py`, `flow.py`, `dlystep.py`, `channel.py` |
+| `flow/` | the logic through OpenROAD-flow-scripts on ihp-sg13g2: `run.sh`; the lane hardened once (`lane.mk`, `dxc_lane.sdc`, its grid and pins), then the whole logic with the lane placed eight times (`config.mk`, `dubxcan_logic.sdc`, `place_lanes.tcl`, `logic_pdn.tcl`); metal fill (`metal_fill.py`) |
 | `layout/` | `rx_frontend.py`, the front end's layout script (KLayout, the kit's PCells); `merge_extracted.py`, which merges the extracted netlist's fingers and folded resistors; `plot_layout.py` |
 | `signoff/` | the configuration (`dubxcan.toml`, `blocks.toml`), the drawn front end's own (`frontend.toml`), the locked limits (an unchanged copy), `crossed.toml` and `sweeps.toml` for runs outside CI, and `pending`, the open list |
 | `tests/` | unit tests of the benches' and the model's code; `tests/cases/` the project's own inputs; `tests/faults/` the planted faults |

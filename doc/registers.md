@@ -6,6 +6,13 @@ The register block sits on an APB port in the logic's `clk` domain (100 MHz): 12
 byte address, 32-bit data, word-aligned registers, no wait states (`pready` is always
 high). Constants for every address and reset value are in `rtl/dubxcan_pkg.sv`.
 
+Every transfer needs its setup phase (`psel` high, `penable` low), as APB has it: a read
+of a lane register takes the lane and the word from the address held at the end of the
+setup phase, so that the way through the lanes starts at a flop. A write to a lane
+register reaches the lane one cycle after its access phase (strobe and data registered on
+their way to the eight lanes); a read that follows it, setup phase first, returns the
+new value.
+
 A write is refused when it is out of range: a bit set outside a field, a value outside
 a field's range (listed with each field), an unknown or misaligned address, or a
 read-only register. A refused write raises `pslverr` in its access phase, sets the
