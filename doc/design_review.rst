@@ -275,9 +275,10 @@ review's own list.
      - rows flow_hold_slack and flow_setup_slack (bench ``flow``); rows deser_tcq_max and
        deser_tcq_min (bench ``deser``) hold the measured clock-to-output to the SDC's
        numbers at every corner; runs U and V
-     - worst hold slack +0.071 ns over slow and fast (the lanes' own +0.092 ns; run U);
-       deser4's clock-to-output 325-366 ps at slow_cold (bench ``deser``, one corner, while
-       the rows were added). Met
+     - worst hold slack +0.071 ns over slow and fast (the lanes' own +0.092 ns), the same
+       in runs U and V; deser4's clock-to-output 235.9-268.7 / 334.3-379.7 / 325.4-365.6 /
+       169.4-194.9 ps (tt / slow / slow_cold / fast, run V) inside the SDC's 169-380 ps, the
+       fast minimum by 0.4 ps. Met
    * - D10
      - CI spent 95 to 101 minutes of its 120 before the flow was in it (run P: 713 CPU
        minutes); the cache's removal adds a measurement and a model build to every lane,
@@ -291,8 +292,8 @@ review's own list.
        OPEN with every failing row on the open list; thr_trim took the offset bench from 54
        to 40 CPU minutes and the lane from 3.7-4.2 to 3.4-3.8 CPU s a bit, every row as
        before or better but slicer_offset, 2.48 / 2.48 / 3.61 / 2.77 mV against 1.83 /
-       2.11 / 3.89 / 2.77 on other mismatch draws, with the same spread (limit 10 mV). Met;
-       the flow is not in CI yet
+       2.11 / 3.89 / 2.77 on other mismatch draws, with the same spread (limit 10 mV). Met.
+       With the flow in it (run V) the whole ``.ci/run`` took 58 minutes
    * - D14
      - centring ran before the final pass moved tap and weight; the instant sat 0.1 UI
        before the eye's middle
@@ -377,5 +378,5 @@ The figures above come from these runs, on 2026-12-20 to 2026-12-22.
        bench as CI runs it, outside the sign-off tool)
      - the tree committed as bb478e1, its flow/run.sh before the TMPDIR line
    * - V
-     - ``bash .ci/run`` as run P, 2026-12-22 from 06:19
-     - commit bb478e1
+     - ``bash .ci/run`` as run P, 2026-12-22 06:20-07:18
+     - commit 8acfd61 (its flow variables those of run U's, by ORFS's ``make vars``)

@@ -40,24 +40,24 @@ schematic cells. The column "from" says which, row by row.
 | prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | transistors, front end extracted | <= 0 bits | 0 | 0 | 0 | 0 | met |
 | prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | transistors, front end extracted | <= 0 bits | 0 |  |  |  | met |
 | prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | transistors, front end extracted | >= 254 bits | 272 | 272 | 272 | 272 | met |
-| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 364.8 | 439.1 |  | met |
-| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.71 | 0.742 |  | met |
-| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.34 |  |  |  | met |
-| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 17.38 | 23.48 | 9.01 | 22.56 | pending: unmet at slow (23.5 %) and fast (22.6 %) on the extracted front end, met at tt (17.4 %) and slow_cold (9.0 %) (local CI run R of db7379e, 2026-12-21 23:38 to 2026-12-22 00:21; run P of 2f50884 gave 23.6 and 23.0 %); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 48.23 | 62.37 | 56.32 | 54.22 | pending: unmet at every corner on the extracted front end: 48.2 / 62.4 / 56.3 / 54.2 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run P of 2f50884, 2026-12-21 13:08-14:50, and the same in run R of db7379e); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
+| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 352.2 | 446.7 |  | met |
+| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.701 | 0.736 |  | met |
+| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.23 |  |  |  | met |
+| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 19.59 | 20.68 | 5.79 | 22.72 | pending: unmet at slow (20.7 %) and fast (22.7 %) on the extracted front end, met at tt (19.6 %) and slow_cold (5.8 %) (local CI run V of 8acfd61, 2026-12-22 06:20-07:18, on the lean logic; run R of db7379e gave 23.5 and 22.6 %, run P of 2f50884 23.6 and 23.0 %); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 53.06 | 62.37 | 58.25 | 52.62 | pending: unmet at every corner on the extracted front end: 53.1 / 62.4 / 58.3 / 52.6 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run V of 8acfd61, 2026-12-22 06:20-07:18, on the lean logic; run P of 2f50884 and run R of db7379e gave 48.2 / 62.4 / 56.3 / 54.2 %); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
 | slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 2.484 (worst of 30 mismatch samples) | 2.484 (worst of 30 mismatch samples) | 3.609 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
 | delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
 | delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
-| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 524.1 | 484.6 | 516.8 | 507.1 | met |
-| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 1 | 1 | pending: unmet at slow on the extracted front end (0; met at tt, slow_cold and fast in local CI run P of 2f50884, 2026-12-21 13:08-14:50, as in runs N and R): the lanes train the weight to 12 at coupling 1 at slow, so the weight's range is 2.1x that coupling, and at 0.9x of it every lane ends at weight 63 flagged overrange and timed out (LSTAT 0x110). Before the layout it failed at slow_cold alone (the final pass stopped the weight at 30-51). Attempt 1 of 3 (analysis); the weight law's top codes and the final pass's settling test are the suspects |
-| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.776 | 0.736 | 0.768 | 0.768 | met (stretch) |
-| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 50.55 | 47.35 | 72.95 | 53.27 | met (stretch) |
-| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 47.35 | 49.27 | 39.35 | 58.71 | met (stretch) |
+| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 520.4 | 470.6 | 516.8 | 502.5 | met |
+| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 0 | 1 | pending: unmet at slow and slow_cold on the lean logic (model bench at four corners, local CI run V of 8acfd61, 2026-12-22: 0 at slow and slow_cold, 1 at tt and fast): at 0.9x of the weight's range lanes end at weight 63 and time out in the final pass (LSTAT 0x110). Before the logic was made lean it failed at slow alone (run R: the same at slow; slow_cold met). With the provisional centre taken out again slow_cold still failed, so the cause is the lean logic's update timing at a coupling whose best weight lies a few codes from the rail: the model scales the victim's own gain loss with the coupling (design review D4). Attempts: 1 (analysis, before the layout), 2 (the lean logic's rail rule, doc/failures.md) |
+| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.768 | 0.736 | 0.76 | 0.776 | met (stretch) |
+| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 64.63 | 67.99 | 72.31 | 57.59 | met (stretch) |
+| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 55.99 | 64.95 | 57.43 | 66.39 | met (stretch) |
 | logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
 | logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
-| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
-| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
-| flow_drc | DRC markers on the routed logic's GDS | logic, routed | <= 0 markers |  |  |  |  | pending: not built: the logic's OpenROAD flow (flow/ holds a first cut that nothing in CI runs) |
+| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.108 |  |  |  | met |
+| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.071 |  |  |  | met |
+| flow_drc | DRC markers on the routed logic's GDS | logic, routed | <= 0 markers | 0 |  |  |  | met |
 | chan_long_s21 (project) | long channel through \|S21\| at 800 MHz | channel model | >= -7.2 and <= -6.8 dB | -6.999 |  |  |  | met |
 | chan_short_s21 (project) | short channel through \|S21\| at 800 MHz | channel model | >= -2.2 and <= -1.8 dB | -2 |  |  |  | met |
 | chan_long_fext1 (project) | long channel adjacent far-end crosstalk over through, 800 MHz | channel model | >= 0.19 and <= 0.21 ratio | 0.2005 |  |  |  | met |
@@ -67,10 +67,14 @@ schematic cells. The column "from" says which, row by row.
 | chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | channel model | <= 2 % | 0.002 |  |  |  | met |
 | r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
 | r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.917 | 2.107 | 2.056 | 1.711 | met |
+| d14_instant_offset (project) | trained sampling instant against the middle of the 1e-12 eye (2 mV rms noise, 2 ps rms jitter), largest over the lanes of both channels (design review D14) | model (blocks measured on the extracted front end) | <= 0.05 UI | 0.02 | 0.012 | 0.024 | 0.012 | met |
+| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.932 | 2.125 | 2.024 | 1.735 | met |
+| d8_logic_cells (project) | the logic's cells after the flow's synthesis, eight lanes, before placement adds its buffers (design review D8) | logic, routed | <= 35000 cells | 6.196e+04 |  |  |  | pending: unmet: 61,964 cells after the flow's synthesis (eight lanes of 7,567 and the registers; 8,662 flip-flops) against the 35,000 aimed at (bench flow, local CI run V of 8acfd61, 2026-12-22; one lane hardened and placed eight times). Three steps recorded in doc/failures.md (Logic): the overrange counters and push history out, 8,362 to 7,715 cells a lane by Yosys; time-outs as loaded down-counters and a serial midpoint multiply, 7,406; one update engine visiting the codes, 6,614. What stands in the way is listed there |
 | deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
 | deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
+| deser_tcq_max (project) | ck200 to q and qe at deser4's pins, latest: the logic flow's maximum input delay | schematic | <= 380 ps | 268.7 | 379.7 | 365.6 | 194.9 | met |
+| deser_tcq_min (project) | ck200 to q and qe at deser4's pins, earliest: the logic flow's minimum input delay | schematic | >= 169 ps | 235.9 | 334.3 | 325.4 | 169.4 | met |
 | clkdiv_function (project) | clk_div divides by 2, 4, 8 after reset from both start states | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | slicer_tcq (project) | slicer clock to q, 10 mV input | schematic | <= 250 ps | 174.1 | 247.2 | 271.1 | 124.5 | pending: unmet at slow_cold: 271 ps against 250 ps (slow 247 ps met); the latch regenerates slowly at 1.14 V and -40 C; the DFE loop meets its 520 ps at every corner |
@@ -108,19 +112,22 @@ schematic cells. The column "from" says which, row by row.
 | fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109 | 111.2 | 125.6 | 106 | pending: unmet at every corner: 109.0 / 111.2 / 125.6 / 106.0 ps (tt / slow / slow_cold / fast; local CI run P of 2f50884, 2026-12-21 13:08-14:50, and the same in run R of db7379e) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
 <!-- end of results -->
 
-Run R: `bash .ci/run` on commit db7379e, 2026-12-21 23:38 to 2026-12-22 00:21, in a fresh
-clone beside a copy of the shared folder with an empty HOME and CI=true, took 42 minutes
-(293 CPU minutes) on 8 cores, with no result shared between benches: unit tests passed;
-the drawn front end's own run (`signoff/frontend.toml`) SIGNOFF OPEN (DRC clean, LVS
-matched, its planted layout fault caught, fe_summer_tau open); `signoff/dubxcan.toml`
-SIGNOFF OPEN: every row met or on the open list, the three planted faults caught. With the
-front end extracted, the transistor lane carried 272 compared PRBS7 bits without error at
-every corner, with an eye of 334 / 365 / 439 / 363 mV and 0.784 / 0.710 / 0.742 / 0.787 UI
-(tt / slow / slow_cold / fast) and 15.3 pJ/bit at tt; residual crosstalk, the model's
-agreement at slow and fast, the overrange flag at slow and the summers' output time
-constant are open (`doc/extraction.md` says what the extraction moved). The logic's flow is
-not in CI yet. The crossed corners and the design review's runs are in
-`doc/crossed_corners.md` and `doc/design_review.rst`; the datasheet is not written yet.
+Run V: `bash .ci/run` on commit 8acfd61, 2026-12-22 06:20 to 07:18, in a fresh clone
+beside a copy of the shared folder with an empty HOME and CI=true, took 58 minutes on 8
+cores, with no result shared between benches: unit tests passed; the drawn front end's own
+run (`signoff/frontend.toml`) SIGNOFF OPEN (DRC clean, LVS matched, its planted layout
+fault caught, fe_summer_tau open); `signoff/dubxcan.toml` SIGNOFF OPEN: every row met or
+on the open list, the three planted faults caught. With the front end extracted, the
+transistor lane carried 272 compared PRBS7 bits without error at every corner, with an eye
+of 352 / 447 mV and 0.701 / 0.736 UI at slow / slow_cold and 15.2 pJ/bit at tt. The logic
+went through OpenROAD-flow-scripts in the same run (bench `flow`, 21 minutes: the lane
+hardened once and placed eight times): worst setup slack +0.108 ns and hold +0.071 ns over
+the slow and fast Liberty, no DRC marker, 61,964 cells after synthesis (the 35,000 aimed at
+is not met), 1.19 mm2 of cells, 222 mW at the fast corner. Residual crosstalk, the model's
+agreement at slow and fast, the overrange flag at slow and slow_cold, the summers' output
+time constant and the logic's size are open (`doc/extraction.md` says what the extraction
+moved). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
+and `doc/design_review.rst`; the datasheet is not written yet.
 
 ![eye at tt](doc/eye_tt.png)
 

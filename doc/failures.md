@@ -441,6 +441,12 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   bit), the offset bench's 120 runs of about a minute, and the model-row fault, which
   measures and trains the model at four corners in its patched copy. Not fixed.
 
+- **The logic's flow had no room in CI** (run R: 42 minutes without it; the flat flow's
+  routing alone would have taken most of an hour). Fix: the lane hardened once and placed
+  eight times (Logic, above): the flow bench takes 21 to 23 minutes at four threads and
+  starts after the logic bench, about 30 minutes into the sign-off; run V, the whole
+  `.ci/run` with it, took 58 minutes.
+
 - **The layout script draws a different wiring on each run.** Two builds of the same
   commit (the working tree at 06:17 and the CI clone at 07:09) differ on Metal3, Via3 and
   Metal4: the spines' order among nets with equal pin counts came from iterating a Python
