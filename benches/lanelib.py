@@ -325,11 +325,12 @@ def extracted_frontend(e):
 
 
 def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="chan_long",
-                  title="dubxcan front-end search"):
+                  title="dubxcan front-end search", victim_settled=False):
     """TX, channel and the victim's front end (rx_frontend with bias_gen), no slicers or
     clock path. victim, neighbours[name]: bit lists at 1.6 Gb/s; dfe: {'o': PWL, 'e': PWL}
     for the odd and even decisions that drive the even and odd taps (their complements
-    are made here)."""
+    are made here). victim_settled: tx_mux2's latches start holding the victim's first
+    two bits, so that its pad is still from time zero (a mux that has run before)."""
     vdd = e["vdd"]
     d_e, d_o = split_pairs(victim)
     conductor = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
@@ -367,6 +368,13 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
     lines.append("xbias ibn vrx 0 bias_gen")
     lines.append("xfe rp3 rp2 rp4 dfe dfeb dfo dfob sume_p sume_n sumo_p sumo_n vmid "
                  + " ".join(nets) + " ibn vrx vrx vrx vrx vrx vrx 0 rx_frontend")
+    if victim_settled:
+        # e1, e2 hold d_e and o1 holds d_o; x* are their complements (cells/tx_mux2.sp)
+        level = {0: 0.0, 1: vdd}
+        held = {"e1": d_e[0], "e2": d_e[0], "o1": d_o[0]}
+        lines.append(".ic " + " ".join(f"v(xtx.xmux.{node})={level[bit]:.4g} "
+                                       f"v(xtx.xmux.x{node})={level[1 - bit]:.4g}"
+                                       for node, bit in held.items()))
     return "\n".join(lines) + "\n"
 
 
