@@ -234,12 +234,12 @@ review's own list.
      - tx_mux2's latches start holding the victim's first bits (``.ic`` from the front
        end's deck, benches/lanelib.py), so the pad is still from time zero; the bench
        prints the victim pad's peak-to-peak in its window (``victim_pad_p2p_mv``)
-     - bench ``xtalk`` at the four corners (``signoff sim``, 2026-12-22 07:25, commit
-       89fef15 with the change); row xtalk_residual
+     - bench ``xtalk`` at the four corners (``signoff sim``, 2026-12-22 07:25, the tree
+       committed as 40ebc20) and run W; row xtalk_residual
      - the victim's pad at 0.400 V from time zero at tt (was a fall from high at about
        2.5 ns); in the window it moves 153.6 / 142.9 / 144.5 / 162.5 mV (tt / slow /
        slow_cold / fast), the neighbours' crosstalk on it. Residual crosstalk at the trained
-       weight 42.1 / 56.4 / 48.4 / 38.4 % against 53.1 / 62.4 / 58.3 / 52.6 % in run V:
+       weight 42.1 / 56.4 / 48.4 / 38.4 % (the same in run W) against 53.1 / 62.4 / 58.3 / 52.6 % in run V:
        still open (the canceller's shape, D1 and D2)
    * - D7
      - the lane, xtalk and model benches of a corner read one pickled measurement and one
@@ -394,3 +394,6 @@ The figures above come from these runs, on 2026-12-20 to 2026-12-22.
    * - V
      - ``bash .ci/run`` as run P, 2026-12-22 06:20-07:18
      - commit 8acfd61 (its flow variables those of run U's, by ORFS's ``make vars``)
+   * - W
+     - ``bash .ci/run`` as run P, 2026-12-22 07:30-08:23
+     - commit 40ebc20

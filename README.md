@@ -44,7 +44,7 @@ schematic cells. The column "from" says which, row by row.
 | eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.701 | 0.736 |  | met |
 | energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.23 |  |  |  | met |
 | model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 19.59 | 20.68 | 5.79 | 22.72 | pending: unmet at slow (20.7 %) and fast (22.7 %) on the extracted front end, met at tt (19.6 %) and slow_cold (5.8 %) (local CI run V of 8acfd61, 2026-12-22 06:20-07:18, on the lean logic; run R of db7379e gave 23.5 and 22.6 %, run P of 2f50884 23.6 and 23.0 %); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 53.06 | 62.37 | 58.25 | 52.62 | pending: unmet at every corner on the extracted front end: 53.1 / 62.4 / 58.3 / 52.6 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (local CI run V of 8acfd61, 2026-12-22 06:20-07:18, on the lean logic; run P of 2f50884 and run R of db7379e gave 48.2 / 62.4 / 56.3 / 54.2 %); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 42.13 | 56.4 | 48.43 | 38.4 | pending: unmet at every corner on the extracted front end: 42.1 / 56.4 / 48.4 / 38.4 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (bench xtalk at the four corners, signoff sim, 2026-12-22 07:25, the victim held from time zero as design review D3 asks; run V of 8acfd61, with the victim still settling in the window, gave 53.1 / 62.4 / 58.3 / 52.6 %, runs P and R 48.2 / 62.4 / 56.3 / 54.2 %); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1, D1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
 | slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 2.484 (worst of 30 mismatch samples) | 2.484 (worst of 30 mismatch samples) | 3.609 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
 | delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
 | delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
@@ -112,9 +112,9 @@ schematic cells. The column "from" says which, row by row.
 | fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109 | 111.2 | 125.6 | 106 | pending: unmet at every corner: 109.0 / 111.2 / 125.6 / 106.0 ps (tt / slow / slow_cold / fast; local CI run P of 2f50884, 2026-12-21 13:08-14:50, and the same in run R of db7379e) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
 <!-- end of results -->
 
-Run V: `bash .ci/run` on commit 8acfd61, 2026-12-22 06:20 to 07:18, in a fresh clone
-beside a copy of the shared folder with an empty HOME and CI=true, took 58 minutes on 8
-cores, with no result shared between benches: unit tests passed; the drawn front end's own
+Run W: `bash .ci/run` on commit 40ebc20, 2026-12-22 07:30 to 08:23, in a fresh clone
+beside a copy of the shared folder with an empty HOME and CI=true, took 53 minutes on 8
+cores (run V on 8acfd61, before the xtalk bench held its victim from time zero, 58), with no result shared between benches: unit tests passed; the drawn front end's own
 run (`signoff/frontend.toml`) SIGNOFF OPEN (DRC clean, LVS matched, its planted layout
 fault caught, fe_summer_tau open); `signoff/dubxcan.toml` SIGNOFF OPEN: every row met or
 on the open list, the three planted faults caught. With the front end extracted, the
