@@ -278,7 +278,8 @@ review's own list.
    * - D9
      - the deserialiser's words reached the logic with one 1.5 ns input delay for min and
        max, while deser4 changes them just after the ck200 edge that the logic's flops see
-       about 1 ns later through their tree: a hold race the SDC hid
+       about 1 ns later through their tree (0.98 ns insertion at slow in the review's
+       one-lane run): a hold race the SDC hid
      - high
      - the words' input delays from deser4's measured clock-to-output, -max 0.380 ns
        (slow) and -min 0.169 ns (fast), counted from the ck200 pin where deser4 takes its

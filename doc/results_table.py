@@ -24,11 +24,13 @@ START, END = "<!-- results: made by doc/results_table.py -->", "<!-- end of resu
 # what a figure simulates, by its bench
 SOURCE = {"lane": "transistors, front end extracted", "xtalk": "transistors, front end extracted",
           "fe_tau": "front end extracted", "model": "model (blocks measured on the extracted front end)",
-          "logic": "logic", "channel": "channel model", "flow": "logic, routed"}
+          "logic": "logic", "channel": "channel model", "flow": "logic, routed",
+          "flow.synth_cells": "logic, synthesised"}
 
 
 def source(row):
-    return SOURCE.get(row["figure"].split(".")[0], "schematic")
+    figure = row["figure"]
+    return SOURCE.get(figure, SOURCE.get(figure.split(".")[0], "schematic"))
 
 
 def rows():
@@ -78,6 +80,8 @@ def fmt(values):
             return "no figure"
     if len(numbers) > 1:
         return f"{max(numbers, key=abs):.4g} (worst of {len(numbers)} mismatch samples)"
+    if numbers[0] == int(numbers[0]) and abs(numbers[0]) >= 1e4:
+        return f"{numbers[0]:.0f}"
     return f"{numbers[0]:.4g}"
 
 

@@ -78,6 +78,13 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   3 GHz (an active-inductor load). Rows xt_shape_err, xt_shape_delay, xtalk_residual and
   r2_headroom at slow_cold (xt_shape's stage 1 at the short channel's swing) stay open.
 
+- **The xtalk bench measured the victim's own settling** (design review D3): tx_mux2's
+  latches had no initial state, so the victim's pad started high and fell at about
+  2.5 ns, and its settling entered the window. Fix: the latches start holding the
+  victim's first bits; the residual at the trained weight fell from 53.1 / 62.4 / 58.3 /
+  52.6 % (run V) to 42.1 / 56.4 / 48.4 / 38.4 % (tt / slow / slow_cold / fast, bench xtalk
+  at the four corners). Still open.
+
 ## Summer, DACs
 - **idac LSB spread 1.36-2.82 uA over corners** with 0.2 um wide units mirrored straight from
   ibn (narrow-width threshold). Fix: units of one geometry with a local diode.
@@ -324,13 +331,6 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   Fix: the planted model-row fault is the input pair with its gates swapped (inverted data;
   tests/faults/ctle_pair_gates.patch): the model bench prints -489 mV at tt and -599 mV at
   slow_cold, while the ctle's own rows (gain magnitudes) do not see it.
-
-- **The xtalk bench measured the victim's own settling** (design review D3): tx_mux2's
-  latches had no initial state, so the victim's pad started high and fell at about
-  2.5 ns, and its settling entered the window. Fix: the latches start holding the
-  victim's first bits; the residual at the trained weight fell from 53.1 / 62.4 / 58.3 /
-  52.6 % (run V) to 42.1 / 56.4 / 48.4 / 38.4 % (tt / slow / slow_cold / fast, bench xtalk
-  at the four corners). Still open.
 
 ## Layout of the front end
 Met while drawing rx_frontend (layout/rx_frontend.py), judged by `signoff run
