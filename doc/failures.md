@@ -466,7 +466,8 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   the ctle's schematic, the model simulates the drawn front end's extraction, and the
   sign-off tool refused that extraction as no longer the patched schematic's. Fix: the
   fault rebuilds the layout from the patched cells (`build = "make layout"`), as a designer's
-  slip in the schematic is drawn; by hand in a patched copy, short_channel_eye -447 mV at tt.
+  slip in the schematic is drawn; in a patched copy the model bench at tt gave
+  short_channel_eye -447 mV.
 - **CI is still over the hour aimed at for the drawn front end** (run N: 86 minutes; run P of
   2f50884, with the lane at a 10 ps step: 101 minutes, 713 CPU minutes) with the
   extracted lane at four corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
