@@ -33,6 +33,14 @@ CHANNELS = {"long": "chan_long", "short": "chan_short"}
 NEIGHBOURS = {-2: "far_left", -1: "near_left", 1: "near_right", 2: "far_right"}
 SLOT_ORDER = [-2, 2, -1, 1, 0]            # small pulses first: no large tail runs into them
 W_BRANCH = 32
+MAIN_CODES = [0, 16, 32, 63]  # weight codes of the main path's gain runs, linear between
+MAIN_UI  = 6               # UI of the victim's pulse fitted at each of them
+KICK_TAP = 63              # tap code that puts the summer at +-tap_v/2 in the kickback runs
+KICK_NCK = 6               # clock periods of a kickback run, the first two not read
+KICK_FROM = -100e-12       # kickback window around the even sampling instant
+KICK_TO  = 800e-12         # ... past ck's falling edge, where the slicers reset
+KICK_STEP = "5p"           # the notch is about 60 ps wide
+KICK_TOGGLE = 240e-12      # odd decision before ck's input edge: where the odd slicer moves the tap
 AC_CODES = [1, 2, 4, 8, 16, 32, 48, 63]     # weight codes with an AC run
 AC_CHECK = 24
 TAP_CODE = 32              # tap code of the settling run
@@ -171,6 +179,67 @@ def cursors(pulse):
     i = int(np.argmax(p))
     j = i + int(round(UI / GRID))
     return float(p[i]), float(p[j]), i * GRID
+
+
+# ---- the main path's gain against the weight code (design review D4) ----------------------
+def main_gain_run(e, folder, channel, boost, weight):
+    """The victim's pulse at one weight code with xt_shape's inputs held at the neighbours'
+    pads' operating point, so that only the main path reaches the summer. Returns the
+    pulse on the grid from its launch edge, MAIN_UI long."""
+    vdd = e["vdd"]
+    n = PRE + MAIN_UI + 2
+    victim = [0] * n
+    victim[PRE - 1] = 1
+    launch = T0 + PRE * UI
+    quiet = {name: [0] * n for name in NEIGHBOURS.values()}
+    held = pwl([0], T0, TCK, vdd)
+    deck = frontend_deck(e, dict(BASE, b=boost, w=weight), victim, quiet, {"o": held, "e": held},
+                         n // 2 + 2, t0=T0, channel=CHANNELS[channel], title="dubxcan model main gain")
+    if "\nxfe rp3 rp2 rp4 " not in deck:
+        raise BenchError("main gain: the front end's pad pins are not rp3 rp2 rp4")
+    deck = deck.replace("\nxfe rp3 rp2 rp4 ", "\nxfe rp3 hold_l hold_r ")
+    # a 1 s memory keeps each pad's operating point; the buffer does not load the pad
+    for side, pad in (("l", "rp2"), ("r", "rp4")):
+        deck += (f"rmem_{side} {pad} mem_{side} 1meg\ncmem_{side} mem_{side} 0 1\n"
+                 f"ehold_{side} hold_{side} 0 mem_{side} 0 1\n")
+    deck += (f".ic v(xtx.xmux.o1)=0 v(xtx.xmux.xo1)={vdd} v(xtx.xmux.e1)=0 v(xtx.xmux.xe1)={vdd}"
+             f" v(xtx.xmux.e2)=0 v(xtx.xmux.xe2)={vdd}\n")
+    name = f"main_{channel}_w{weight}"
+    run_ngspice(deck + control(launch + MAIN_UI * UI + UI, PULSE_STEP[channel], ["sume_p", "sume_n"], [],
+                               f"{name}.raw"), folder, name)
+    raw = read_raw(folder / f"{name}.raw")
+    t = vec(raw, "time")
+    v = vec(raw, "v(sume_p)") - vec(raw, "v(sume_n)")
+    before = (t > T0 + UI) & (t < launch)
+    if np.ptp(v[before]) > 1e-3:
+        raise BenchError(f"main gain: all-zero level not settled at weight {weight} "
+                         f"({np.ptp(v[before]) * 1e3:.2f} mV before the pulse)")
+    grid = np.arange(int(round(MAIN_UI * UI / GRID))) * GRID
+    return np.interp(launch + grid, t, v) - float(np.mean(v[before]))
+
+
+def main_gain_law(pulses):
+    """The main path's gain at every weight code over its gain at code 0: each pulse fitted
+    as a multiple of the code-0 pulse (least squares), linear between the codes run."""
+    codes = sorted(pulses)
+    if codes != sorted(MAIN_CODES):
+        raise BenchError(f"main gain: pulses at codes {codes}, needs {MAIN_CODES}")
+    ref = np.asarray(pulses[0], dtype=float)
+    if not np.all(np.isfinite(ref)) or np.max(np.abs(ref)) <= 0:
+        raise BenchError("main gain: the code-0 pulse is empty or not a number")
+    gain, misfit = {}, {}
+    for c in codes:
+        p = np.asarray(pulses[c], dtype=float)
+        if p.shape != ref.shape or not np.all(np.isfinite(p)):
+            raise BenchError(f"main gain: the pulse at code {c} differs in length or is not a number")
+        gain[c] = float(np.dot(p, ref) / np.dot(ref, ref))
+        misfit[c] = float(np.max(np.abs(p - gain[c] * ref)) / np.max(np.abs(ref)))
+    if min(gain.values()) <= 0:
+        raise BenchError("main gain: a pulse of the wrong sign")
+    law = np.interp(np.arange(64), codes, [gain[c] for c in codes])
+    note("main path's gain over code 0: " + ", ".join(f"{gain[c]:.4f} at {c}" for c in codes)
+         + "; largest misfit of the shape " + f"{max(misfit.values()) * 100:.2f} % of the peak")
+    return law
 
 
 # ---- DC and small-signal sweeps of the front end ------------------------------------------
@@ -532,6 +601,78 @@ def tap_settle(e, run, s_delay):
     return float(np.mean(shares))
 
 
+# ---- the slicers' kickback on the even summer (design review D5) ----------------------------
+def kick_run(e, folder, channel, boost, clocked):
+    """Front end (cal = 1, tap code KICK_TAP) with the even half's data and error slicers
+    on its summer as rx_half wires them, trim and level at 0, on clk_buf's ck; the
+    reference run holds their clock pins low. The odd decision toggles each period about
+    one UI and a clock-to-q after the even instant, as in the lane, so the even slicers see
+    +-tap_v/2 in turn. Returns (time,
+    summer p - n, ck, data and error decisions)."""
+    vdd = e["vdd"]
+    zero = {name: [0] * (2 * KICK_NCK + 4) for name in NEIGHBOURS.values()}
+    codes = dict(BASE, b=boost, cal=1, h=KICK_TAP)
+    toggle = pwl([k % 2 for k in range(KICK_NCK + 2)], T0 - KICK_TOGGLE, TCK, vdd, delay=0.0)
+    deck = frontend_deck(e, codes, [0] * (2 * KICK_NCK + 4), zero, {"o": toggle, "e": "dc 0"},
+                         KICK_NCK + 2, t0=T0, channel=CHANNELS[channel], title="dubxcan model kickback")
+    deck = drop(deck, ["xtx ", "csep ", "csen "])
+    pins = "ck" if clocked else "ckoff"
+    load = int(CK_LOAD[0][:-1]) - (2 * SLICER_CK if clocked else 0)
+    lines = ["* the even half's slicers and DACs (lane/rx_half.sp), trim and level at code 0",
+             f"vcin cin 0 {clock_pwl(T0, TCK, KICK_NCK + 1, vdd)}",
+             "xcb cin ck ckb vrx 0 clk_buf",
+             f"cl_ck ck 0 {load}f", f"cl_ckb ckb 0 {CK_LOAD[1]}",
+             "vckoff ckoff 0 0",
+             "xthd 0 0 0 0 0 0 thd_p thd_n vrx 0 thr_trim",
+             f"xsld sume_p sume_n thd_p thd_n {pins} d db vrx 0 slicer",
+             "xthe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 the_p the_n vrx 0 thr_dac",
+             f"xsle sume_p sume_n the_p the_n {pins} ed edb vrx 0 slicer",
+             "cd d 0 2f", "cdb db 0 2f", "ced ed 0 2f", "cedb edb 0 2f",
+             ".nodeset v(xthe.nb)=0.2",
+             f".nodeset v(d)=0 v(db)={vdd} v(ed)=0 v(edb)={vdd}"]
+    name = f"kick_{channel}_{'clocked' if clocked else 'held'}"
+    run_ngspice(deck + "\n".join(lines) + "\n" + control(T0 + KICK_NCK * TCK, KICK_STEP,
+                                                          ["sume_p", "sume_n", "ck", "d", "ed"], [],
+                                                          f"{name}.raw"), folder, name)
+    raw = read_raw(folder / f"{name}.raw")
+    t = vec(raw, "time")
+    return (t, vec(raw, "v(sume_p)") - vec(raw, "v(sume_n)"), vec(raw, "v(ck)"), vec(raw, "v(d)"),
+            vec(raw, "v(ed)"))
+
+
+def kick_from(clocked, held, s_delay, vdd):
+    """The kickback around each even sampling instant (ck's rising edge plus the StrongARM's
+    delay) after the first two periods: the clocked run's summer less the reference's.
+    Returns (kick_c, kick_s) on the grid from KICK_FROM: kick_c both slicers' part that
+    does not follow the decisions, kick_s one slicer's part times its decision (+1 or -1)."""
+    t, v, ck, d, ed = clocked
+    t_ref, v_ref = held[0], held[1]
+    taus = KICK_FROM + np.arange(int(round((KICK_TO - KICK_FROM) / GRID)) + 1) * GRID
+    edges = crossings(t, ck, vdd / 2)
+    edges = edges[(edges > T0 + 2 * TCK - UI) & (edges + s_delay + KICK_TO < t[-1])]
+    kicks = {1: [], -1: []}
+    for edge in edges:
+        at = edge + s_delay
+        y = float(np.interp(at, t_ref, v_ref))
+        sign = 1 if y > 0 else -1
+        dd, de = (int(np.interp(edge + 0.4 * TCK, t, x) > vdd / 2) for x in (d, ed))
+        if dd != (sign > 0) or de != (sign > 0):
+            raise BenchError(f"kickback: the slicers decided {dd} / {de} on {y * 1e3:.1f} mV")
+        kicks[sign].append(np.interp(at + taus, t, v) - np.interp(at + taus, t_ref, v_ref))
+    if min(len(k) for k in kicks.values()) < 2:
+        raise BenchError(f"kickback: {len(kicks[1])} instants above zero and {len(kicks[-1])} below, "
+                         "needs two of each")
+    up, down = (np.mean(kicks[s], axis=0) for s in (1, -1))
+    spread = max(float(np.max(np.ptp(kicks[s], axis=0))) for s in (1, -1))
+    kick_c, kick_s = (up + down) / 2, (up - down) / 4
+    at0 = int(round(-KICK_FROM / GRID))
+    deep = int(np.argmax(np.abs(up - down)))
+    note(f"kickback of the two even slicers: {up[at0] * 1e3:+.1f} mV on a 1 and {down[at0] * 1e3:+.1f} mV "
+         f"on a 0 at the instant, the eye's notch {(down[deep] - up[deep]) * 1e3:.1f} mV deepest at "
+         f"{taus[deep] * 1e12:+.0f} ps; {spread * 1e3:.2f} mV between instants of one sign")
+    return kick_c, kick_s
+
+
 # ---- threshold DAC LSBs, input-referred ----------------------------------------------------
 LSB_CASES = [("lo", -32, 0), ("hi", 31, 0), ("lv", 31, LEVEL_FULL)]
 
@@ -660,6 +801,11 @@ def _measure(e, channels, folder, pool):
     first = channels[0]
     jobs["dc"] = pool.go(dc_run, e, folder, first, boost[first])
     jobs["tap"] = pool.go(tap_run, e, folder, first, boost[first])
+    for clocked in (True, False):
+        jobs[("kick", clocked)] = pool.go(kick_run, e, folder, first, boost[first], clocked)
+    # the main path's gain change is the summer's: one channel serves both
+    for w in MAIN_CODES:
+        jobs[("main", w)] = pool.go(main_gain_run, e, folder, first, boost[first], w)
     jobs["dac"] = pool.go(dac_run, e, folder)
     jobs["sample"] = pool.go(sampling_delay, e, folder)
     wave = jobs[("clock", first)].result()["wave"]
@@ -679,12 +825,16 @@ def _measure(e, channels, folder, pool):
     dc = jobs["dc"].result()
     law = weight_law(dc)
     settle = tap_settle(e, jobs["tap"].result(), s_delay)
+    kick_c, kick_s = kick_from(jobs[("kick", True)].result(), jobs[("kick", False)].result(), s_delay, e["vdd"])
+    main_gain = main_gain_law({w: jobs[("main", w)].result() for w in MAIN_CODES})
     note(f"tap step at code 63 {dc['tap_v'][63] * 1e3:.1f} mV at balance (ctle on vmid), "
          f"{dc['zero_step'] * 1e3:.1f} mV with the all-zero input; summer CM {dc['cm']:.3f} V")
     out = {}
     for ch in channels:
         runs = {w: jobs[("pulse", ch, w)].result() for w in (0, W_BRANCH)}
         pulse, branch = pulses_from(runs)
+        # the branch less the main path's own loss at that code: the canceller's share alone
+        cancel = {d: branch[d] - (main_gain[W_BRANCH] - 1) * pulse[d] for d in branch}
         clk = jobs[("clock", ch)].result()
         # TX clock -> TX pad -> RX pad -> clk, each step under one period
         tx_clk = clk["cpt"] + (clk["cpr"] - clk["cpt"]) % TCK + (clk["clk"] - clk["cpr"]) % TCK
@@ -698,9 +848,11 @@ def _measure(e, channels, folder, pool):
         h0, h1, tp = cursors(pulse)
         note(f"{ch}: victim cursor h0 {h0 * 1e3:.1f} mV at {tp * 1e12:.0f} ps from the launch edge, "
              f"h1 {h1 * 1e3:.1f} mV; branch 0 at code {W_BRANCH} peaks {np.max(np.abs(branch[0])) * 1e3:.1f} mV, "
-             f"branch -1 {np.max(np.abs(branch[-1])) * 1e3:.1f} mV")
+             f"branch -1 {np.max(np.abs(branch[-1])) * 1e3:.1f} mV; the canceller's share of them "
+             f"{np.max(np.abs(cancel[0])) * 1e3:.1f} and {np.max(np.abs(cancel[-1])) * 1e3:.1f} mV")
         out[ch] = {"corner": e["corner"], "channel": ch, "boost": boost[ch], "pulse": pulse,
-                   "branch": branch, "wlaw": law, "tap_v": dc["tap_v"], "tap_settle": settle,
+                   "branch": cancel, "wlaw": law, "main_gain": main_gain, "kick_c": kick_c,
+                   "kick_s": kick_s, "tap_v": dc["tap_v"], "tap_settle": settle,
                    "lsb_trim_v": lsb_trim, "lsb_level_v": lsb_level, "dly_ps": dly * 1e12,
                    "odd_ps": odd * 1e12, "h0": h0, "h1": h1, "s_delay": s_delay}
     return out
@@ -715,7 +867,13 @@ def write_params(p, path):
         "#   twice the NRZ cursor), weight and tap at code 0; t = 0 at the TX clock edge that launches",
         "#   the bit: the victim through tx_mux2, the neighbours from the lane bench's drivers (their",
         f"#   bit 60 ps after its edge); {SLOT} UI apart in one run, {PULSE_STEP[p['channel']]} time step",
-        f"# branch D: the pulse at weight code {W_BRANCH} minus at code 0",
+        f"# branch D: the canceller's share at weight code {W_BRANCH}: the pulse there minus main_gain",
+        f"#   there times the pulse at code 0",
+        "# main_gain: the victim's pulse with xt_shape's inputs held, at each weight code over code",
+        f"#   0 (runs at codes {' '.join(str(c) for c in MAIN_CODES)}, linear between; long channel's front end)",
+        "# kick_c, kick_s: the even data and error slicers clocked against held, ctle on vmid, the",
+        f"#   summer at +-tap_v[{KICK_TAP}]/2; tau from kick_t0_ps on the pulse grid around the even",
+        "#   sampling instant; kick_c both slicers' part, kick_s one slicer's times its decision (+-1)",
         "# wlaw, tap_v: ctle on vmid (summer at balance), long channel's front end (they do not see",
         "#   the channel or the boost); wlaw: AC at 400 MHz from a neighbour's pad at 8 codes, between",
         "#   them xt_gm's gm; tap_v: DC, negative: dp = 1 pulls outp down",
@@ -735,6 +893,11 @@ def write_params(p, path):
         for d in (-2, -1, 0, 1, 2):
             lines.append(f"{kind} {d} " + f(p[kind][d]))
     lines.append("wlaw " + f(p["wlaw"], "{:.5f}"))
+    lines.append("main_gain " + f(p["main_gain"], "{:.5f}"))
+    lines.append(f"kick_t0_ps  {KICK_FROM * 1e12:.1f}")
+    lines.append(f"kick_n      {len(p['kick_c'])}")
+    lines.append("kick_c " + f(p["kick_c"]))
+    lines.append("kick_s " + f(p["kick_s"]))
     lines.append("tap_v " + f(p["tap_v"]))
     lines.append(f"tap_settle  {p['tap_settle']:.4f}")
     lines.append(f"lsb_trim_v  {p['lsb_trim_v']:.5e}")

@@ -5,7 +5,7 @@
 # Sign-off command bench `model`, one corner: the parameters of both channels from the
 # transistor blocks (benches/measure.py) into $SIGNOFF_DIR, then the eight-lane model with
 # the logic (model/run.py) on each channel and the statistical eye (model/budget.py).
-# overrange_flag is 1 when, with the coupling at 1.3x and 2x the weight's range, every lane
+# overrange_flag is 1 when, with the coupling at 1.1x, 1.3x and 2x the weight's range, every lane
 # ends with a flag (LSTAT: a time-out or overrange, as STATUS.FLAG counts them; the
 # specification: "the sequencer times out and sets a flag"), and none at 0.9x (design
 # review R7). Which flag fired is noted.
@@ -25,7 +25,7 @@ LIMIT      = 20000          # clk cycles (200 us) before a run gives up
 OVR_BIT    = 8              # LSTAT.OVR (doc/registers.md)
 DONE_BIT   = 22             # LSTAT.DONE
 FLAG_MASK  = 0x1111F        # LSTAT's flags: TO, OVR, LVL_OVR, CAL_FAIL (STATUS.FLAG)
-R7_SCALES  = (0.9, 1.3, 2.0)
+R7_SCALES  = (0.9, 1.1, 1.3, 2.0)
 R4_CASES   = ROOT / "tests/cases/model_r4_skew.txt"       # start phases over two UI
 R5_CASES   = ROOT / "tests/cases/model_r5_offsets.txt"    # offsets at their budget edges
 
@@ -53,6 +53,21 @@ def train_time(out, what):
         note(f"{what}: lanes {late} did not train to the end within {LIMIT} cycles; no training time")
         return None
     return max(l["time_us"] for l in out["lane"] if l["enabled"])
+
+
+def weight_reach(p, w):
+    """The coupling, over today's, that weight code 63 cancels when code w cancels today's.
+    The coupled crosstalk rides on the main path, whose gain falls with the code, while
+    the canceller's share follows wlaw (design review D4)."""
+    law = p["wlaw"] / p["main_gain"]
+    return float(law[63] / law[w])
+
+
+def overrange_behaves(scale, flags):
+    """Every lane flags above 1x the weight's range and none at or below it."""
+    if not flags:
+        raise BenchError(f"overrange at {scale}x: no lanes")
+    return all(bool(f) == (scale > 1.0) for f in flags)
 
 
 def cases_with(coupling, path):
@@ -109,9 +124,9 @@ def main():
     if w <= 0:
         note("overrange: the long channel trains to weight 0, so the weight's range is not defined")
     else:
-        reach = p["wlaw"][63] / p["wlaw"][w]
-        note(f"overrange: lanes train to weight {w} at coupling 1; wlaw[63] / wlaw[{w}] = {reach:.3f} "
-             f"is the weight's range in coupling")
+        reach = weight_reach(p, w)
+        note(f"overrange: lanes train to weight {w} at coupling 1; (wlaw / main_gain)[63] over [{w}] "
+             f"= {reach:.3f} is the weight's range in coupling")
         ok = True
         for scale in R7_SCALES:
             c = scale * reach
@@ -119,8 +134,7 @@ def main():
                             cases_with(c, folder / f"cases_r7_{scale:.1f}.txt"), "long")
             flags = [bool(l["stat"] & FLAG_MASK) for l in out["lane"]]
             ovr = [i for i, l in enumerate(out["lane"]) if l["stat"] >> OVR_BIT & 1]
-            want = scale > 1.0
-            behaves = all(f == want for f in flags)
+            behaves = overrange_behaves(scale, flags)
             ok &= behaves
             note(f"overrange at {scale}x the range (coupling {c:.3f}): flagged lanes "
                  f"{[i for i, f in enumerate(flags) if f]}, OVR on {ovr}, LSTAT flags "

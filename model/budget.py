@@ -253,9 +253,9 @@ def read_pulses(path):
             pulses[(f[0], int(f[1]))] = np.array([float(v) for v in f[2:]])
         elif f[0] in ("grid_ps", "ui_ps", "lsb_trim_v", "lsb_level_v", "tap_settle"):
             scal[f[0]] = float(f[1])
-        elif f[0] in ("wlaw", "tap_v", "dly_ps"):
+        elif f[0] in ("wlaw", "main_gain", "tap_v", "dly_ps"):
             scal[f[0]] = np.array([float(v) for v in f[1:]])
-    for k in ("grid_ps", "ui_ps", "wlaw", "tap_v", "dly_ps"):
+    for k in ("grid_ps", "ui_ps", "wlaw", "main_gain", "tap_v", "dly_ps"):
         if k not in scal:
             raise BudgetError(f"parameter file '{path}' lacks {k}")
     if len(pulses) != 10:
@@ -276,8 +276,9 @@ def link_budget(e):
         ts = np.arange(t % ui, (v.size - 1) * g, ui)
         return np.interp(ts / g, np.arange(v.size), v)
 
-    def xtalk_pp(wl):
-        return max(sum(np.abs(cursors(pulses[("pulse", d)] + wl * pulses[("branch", d)], ph)).sum()
+    def xtalk_pp(w):
+        wl, mg = p["wlaw"][w], p["main_gain"][w]
+        return max(sum(np.abs(cursors(mg * pulses[("pulse", d)] + wl * pulses[("branch", d)], ph)).sum()
                        for d in (-2, -1, 1, 2)) for ph in np.arange(0.0, ui, g))
 
     c0 = cursors(main, e["t_ps"])
@@ -285,8 +286,8 @@ def link_budget(e):
     return dict(main_cursor_v=float(main.max()), cursor_v=float(c0[k]),
                 h1_v=float(c0[k + 1]) if k + 1 < c0.size else 0.0,
                 h_minus1_v=float(c0[k - 1]) if k > 0 else 0.0,
-                xtalk_pp_zero_weight_v=xtalk_pp(0.0),
-                xtalk_pp_trained_v=xtalk_pp(float(p["wlaw"][e["codes"]["wgt"]])),
+                xtalk_pp_zero_weight_v=xtalk_pp(0),
+                xtalk_pp_trained_v=xtalk_pp(e["codes"]["wgt"]),
                 tap_step_v=float(p["tap_v"][e["codes"]["tap"]]))
 
 

@@ -4,21 +4,25 @@
 // At each sampling instant t_s of lane I (even: the pair's launch + dly_ps[dly] +
 // skew; odd: odd_ps later), with x in {0,1} the bits sent on conductor I+D:
 //
-//   y(t_s) = sum_D sum_n (x_{I+D}[n] - 1/2) * ( c_D pulse_D(t_s - n UI)
+//   y(t_s) = sum_D sum_n (x_{I+D}[n] - 1/2) * ( c_D g[wgt] pulse_D(t_s - n UI)
 //                                              + wlaw[wgt] b_D branch_D(t_s - n UI) )
 //            + sgn * tap_v[tap] * tap_settle * (d[k-1] - 1/2)
-//            + frontend + pad + noise
+//            + frontend + pad + noise + kick
 //
 // The pulses are measured against all-zero and the summer is symmetric, so the
 // all-zero level is minus half the all-ones level: hence x - 1/2. Conductors past
-// the slice's edge (I+D < 0 or > 7) send nothing. Coupling scale c (cases):
+// the slice's edge (I+D < 0 or > 7) send nothing. g = main_gain, the main path's own
+// gain change with the weight code, rides on each pulse and so scales with it; branch is
+// the canceller's share alone (design review D4). Coupling scale c (cases):
 // c_{+-1} = c, c_{+-2} = c^2 (the next-but-one term arises through the adjacent
 // chain), b_0 = b_{+-2} = c (one coupling to a neighbour's pad), b_{+-1} = 1 (the
 // neighbour's own signal). sgn = +1 at tap_s = 0, -1 at tap_s = 1; d[k-1] is the
 // other half's last data decision. cal = 1: the ctle input is on vmid, y is the
 // front-end offset plus noise (no tap, no weight, no pad offset). A dead lane: no
 // signal; its tap, offsets and noise remain. Slicers: d = y > trim LSB_T + off;
-// e = y > trim LSB_T +- lvl LSB_L + off.
+// e = y > trim LSB_T +- lvl LSB_L + off. The kickback of a half's two slicers (D5)
+// is kick_c(tau) + (s_d + s_e) kick_s(tau) around its instant, s = +-1 for the
+// decisions: the decisions see kick_c(0) alone, the eye rows the whole term.
 // clk_div (cells/clk_div.sp) counts down on the even sampling edges after rst; ck200
 // = b1. At its rising edge deser4 (cells/deser4.sp) loads the four even and four odd
 // decisions taken before it, bit 3 the oldest, with the error decision of bit 0, and
@@ -70,7 +74,7 @@ module lane_rx #(parameter int I = 0) (
   // ---- the sent bits' part of y at time t (ps), weight law wl -------------------------------
   // Bit n's response is read at t - t_first - n UI, from the newest bit sent back to
   // where the pulse has died out.
-  function automatic real signal_at(real t, real wl);
+  function automatic real signal_at(real t, real wl, real mg);
     real    s, sd, tr, tr0, cp, cb, u, f, xs, tend;
     int     j, k;
     longint n0, n;
@@ -92,7 +96,7 @@ module lane_rx #(parameter int I = 0) (
           k  = $rtoi(u);
           f  = u - real'(k);
           xs = (n >= 0 && tx_bits[j][9'(n)]) ? 0.5 : -0.5;
-          sd += xs * (cp * (pulse[d + 2][k] + f * (pulse[d + 2][k + 1] - pulse[d + 2][k]))
+          sd += xs * (cp * mg * (pulse[d + 2][k] + f * (pulse[d + 2][k + 1] - pulse[d + 2][k]))
                  + wl * cb * (branch[d + 2][k] + f * (branch[d + 2][k + 1] - branch[d + 2][k])));
         end
         n--;
@@ -123,7 +127,7 @@ module lane_rx #(parameter int I = 0) (
   function automatic real summer(real t, bit dprev);
     real y, sgn;
     if (cal) return off_fe[I];
-    y   = dead[I] ? 0.0 : signal_at(t, wlaw[wgt]);
+    y   = dead[I] ? 0.0 : signal_at(t, wlaw[wgt], main_gain[wgt]);
     sgn = tap_s ? -1.0 : 1.0;
     y  += sgn * tap_v[tap] * tap_settle * (real'(dprev) - 0.5);
     return y + off_fe[I] + off_pad[I];
@@ -155,6 +159,7 @@ module lane_rx #(parameter int I = 0) (
   real         eye_t;                        // the instant waiting for its row
   longint      eye_nl;                       // index of the bit launched at its edge
   bit          eye_dprev, eye_have;
+  real         eye_sd, eye_se;             // the instant's decisions as +-1
   logic [41:0] eye_codes;
 
   function automatic logic [41:0] code_word();
@@ -164,12 +169,12 @@ module lane_rx #(parameter int I = 0) (
   task automatic eye_row();
     $fwrite(eye_fd, "sample %0d %0d", cursor_bit(eye_t), eye_nl);
     for (int k = -125; k <= 125; k++)
-      $fwrite(eye_fd, " %.6f", summer(eye_t + 5.0 * real'(k), eye_dprev));
+      $fwrite(eye_fd, " %.6f", summer(eye_t + 5.0 * real'(k), eye_dprev) + kick(5.0 * real'(k), eye_sd, eye_se));
     $fwrite(eye_fd, "\n");
     eye_rows++;
   endtask
 
-  task automatic eye_step(real t_s, bit dprev, longint nl);
+  task automatic eye_step(real t_s, bit dprev, longint nl, bit d, bit e);
     if (eye_state == 0 && eye_req) begin
       eye_fd = $fopen($sformatf("%s_lane%0d.txt", eye_prefix, I), "w");
       if (eye_fd == 0) $fatal(1, "model: cannot write the eye file %s_lane%0d.txt", eye_prefix, I);
@@ -204,6 +209,8 @@ module lane_rx #(parameter int I = 0) (
       eye_t     = t_s;
       eye_nl    = nl;
       eye_dprev = dprev;
+      eye_sd    = d ? 1.0 : -1.0;
+      eye_se    = e ? 1.0 : -1.0;
       eye_have  = 1;
       if (eye_rows >= eye_n) begin
         $fclose(eye_fd);
@@ -265,16 +272,16 @@ module lane_rx #(parameter int I = 0) (
       end
       ck200 = div[1];
       n_e = (noise_v[I] > 0.0) ? noise_v[I] * gauss() : 0.0;
-      y   = summer(t_s, do_[0]) + n_e;
-      if (eye_req && eye_state != 2) eye_step(t_s, do_[0], 2 * m);
+      y   = summer(t_s, do_[0]) + n_e + kick(0.0, 0.0, 0.0);
       de  = {de[2:0], y > threshold(trim_de, off_de[I])};
       ee  = y > threshold(trim_ee, off_ee[I]) + level(lvl_se);
+      if (eye_req && eye_state != 2) eye_step(t_s, do_[0], 2 * m, de[0], ee);
       if (boost != 3'(link_pkg::boost) && !cal && dly_seen) boost_wrong[I]++;
 
       // ---- odd edge ----
       wait_edge(t_launch, odd_ps, t_s);
       n_e = (noise_v[I] > 0.0) ? noise_v[I] * gauss() : 0.0;
-      y   = summer(t_s, de[0]) + n_e;
+      y   = summer(t_s, de[0]) + n_e + kick(0.0, 0.0, 0.0);
       do_ = {do_[2:0], y > threshold(trim_do, off_do[I])};
       eo  = y > threshold(trim_eo, off_eo[I]) + level(lvl_so);
       n_samples[I] += 2;

@@ -17,6 +17,7 @@ package link_pkg;
   localparam int  NLANE = 8;
   localparam int  NPMAX = 8192;           // points of a pulse, at most
   localparam int  NHIST = 512;            // sent bits kept a lane (9-bit index)
+  localparam int  NKMAX = 1024;           // points of the kickback, at most
   localparam real UI_PS = 625.0;          // clk period / 16 bits
 
   // ---- parameter file ---------------------------------------------------------------
@@ -28,8 +29,13 @@ package link_pkg;
   real   inv_grid;
   int    npts;
   real   pulse      [5][NPMAX];          // [D+2][k] V at the even summer, t = k*grid_ps
-  real   branch     [5][NPMAX];          // change of the pulse, weight code 0 -> 32
+  real   branch     [5][NPMAX];          // the canceller's share at weight code 32
   real   wlaw       [64];
+  real   main_gain  [64];                 // the main path's gain over code 0 (D4)
+  real   kick_t0_ps;                      // the slicers' kickback around the instant (D5)
+  int    kick_n;
+  real   kick_c     [NKMAX];              // both slicers, not following the decisions
+  real   kick_s     [NKMAX];              // one slicer, times its decision (+-1)
   real   tap_v      [64];
   real   tap_settle;
   real   lsb_trim_v;
@@ -101,6 +107,20 @@ package link_pkg;
     end
     kl = f.get("wlaw", 64);
     for (int k = 0; k < 64; k++) wlaw[k] = f.num_at(kl, k);
+    kl = f.get("main_gain", 64);
+    for (int k = 0; k < 64; k++) begin
+      main_gain[k] = f.num_at(kl, k);
+      if (main_gain[k] <= 0.0 || main_gain[k] > 2.0)
+        $fatal(1, "model: parameter file '%s': main_gain[%0d] = %g outside (0, 2]", path, k, main_gain[k]);
+    end
+    kick_t0_ps = f.num("kick_t0_ps");
+    kick_n     = f.whole("kick_n", 2, NKMAX);
+    if (kick_t0_ps > 0.0 || kick_t0_ps + real'(kick_n - 1) * grid_ps < 0.0)
+      $fatal(1, "model: parameter file '%s': the kickback window does not hold the instant", path);
+    kl = f.get("kick_c", kick_n);
+    for (int k = 0; k < kick_n; k++) kick_c[k] = f.num_at(kl, k);
+    kl = f.get("kick_s", kick_n);
+    for (int k = 0; k < kick_n; k++) kick_s[k] = f.num_at(kl, k);
     kl = f.get("tap_v", 64);
     for (int k = 0; k < 64; k++) tap_v[k] = f.num_at(kl, k);
     kl = f.get("dly_ps", 128);
@@ -156,6 +176,17 @@ package link_pkg;
         $fatal(1, "model: cases file '%s': skew of lane %0d is %g ps, outside one UI", path, i, skew_ps[i]);
     end
     f.check_all_used();
+  endfunction
+
+  // ---- the kickback at tau (ps from the sampling instant), decisions sd, se of +-1 ------------
+  function automatic real kick(real tau, real sd, real se);
+    real u, f;
+    int  k;
+    u = (tau - kick_t0_ps) / grid_ps;
+    if (u < 0.0 || u >= real'(kick_n - 1)) return 0.0;
+    k = $rtoi(u);
+    f = u - real'(k);
+    return kick_c[k] + f * (kick_c[k + 1] - kick_c[k]) + (sd + se) * (kick_s[k] + f * (kick_s[k + 1] - kick_s[k]));
   endfunction
 
   // ---- linear interpolation of a pulse at t (ps from the launch edge) ------------------------

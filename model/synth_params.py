@@ -88,7 +88,9 @@ def responses(channel):
     return out
 
 
-def write(channel, path):
+def write(channel, path, main_gain=None, kick=None):
+    """The file for `channel`; main_gain (64 values, default 1) and kick ((t0_ps, kick_c,
+    kick_s), default none) for the model's own tests."""
     if channel not in CHANNEL:
         raise SystemExit(f"synth_params: channel '{channel}', needs long or short")
     r = responses(channel)
@@ -110,6 +112,13 @@ def write(channel, path):
         for d in (-2, -1, 0, 1, 2):
             lines.append(f"{kind} {d} " + " ".join(f"{x:.6e}" for x in r[(kind, d)]))
     lines.append("wlaw " + " ".join(f"{wlaw(k):.5f}" for k in range(64)))
+    gains = np.ones(64) if main_gain is None else np.asarray(main_gain, dtype=float)
+    lines.append("main_gain " + " ".join(f"{g:.5f}" for g in gains))
+    t0, kick_c, kick_s = (-GRID_PS, [0.0] * 3, [0.0] * 3) if kick is None else kick
+    lines.append(f"kick_t0_ps  {t0}")
+    lines.append(f"kick_n      {len(kick_c)}")
+    lines.append("kick_c " + " ".join(f"{x:.6e}" for x in kick_c))
+    lines.append("kick_s " + " ".join(f"{x:.6e}" for x in kick_s))
     # the summer's step (p - n) as the opposite decision goes 0 -> 1: dp = 1 pulls outp down
     lines.append("tap_v " + " ".join(f"{-TAP_LSB_V * k + 0.0:.6e}" for k in range(64)))
     lines.append(f"tap_settle  {TAP_SETTLE}")
