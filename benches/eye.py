@@ -38,6 +38,8 @@ def opening(t, v, times, truth):
     """min(v | bit 1) - max(v | bit 0) at the given instants (V; negative when closed)."""
     t, v = _wave(t, v)
     times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise BenchError("eye: the sampling instants are empty, not a list or not numbers")
     ones = _bits(truth, times.size)
     if times.min() < t[0] or times.max() > t[-1]:
         raise BenchError("eye: a sampling instant lies outside the waveform")
@@ -87,6 +89,33 @@ def p2p(v):
     return float(v.max() - v.min())
 
 
+def residual_pct(zero, left):
+    """Residual crosstalk: the peak-to-peak left at the trained weight over that at weight
+    0, per cent."""
+    base = p2p(zero)
+    if base <= 0:
+        raise BenchError("no crosstalk at zero weight: the neighbours did not reach the summer")
+    return p2p(left) / base * 100.0
+
+
+# ---- the even decisions against the sent stream ---------------------------------------
+
+def even_truth(dec, period):
+    """The alignment of the even data decisions with the periodic stream: the even half
+    decides every second bit, so decision k is period[(2k + offset) % n]. Returns
+    (mismatches, the stream's bits at the decisions, offset) at the best offset."""
+    dec = np.asarray(dec)
+    n = len(period)
+    if n == 0 or dec.size == 0 or not np.all((dec == 0) | (dec == 1)):
+        raise BenchError("alignment: no decisions, no stream, or a decision that is not 0 or 1")
+    best = None
+    for offset in range(n):
+        truth = np.array([period[(2 * k + offset) % n] for k in range(dec.size)])
+        mism = int(np.sum(truth != dec))
+        if best is None or mism < best[0]:
+            best = (mism, truth, offset)
+    return best
+
 # ---- error slicers against their level ---------------------------------------------
 
 def error_slicer_misses(y, err, thr, band_v):
@@ -115,6 +144,30 @@ def signed_code(code):
 
 # ---- model against transistors -----------------------------------------------------
 
+def delay_shift_ps(dly_ps, trained, code):
+    """How far the model's sampling instant moves from the trained delay code to `code`
+    (ps, positive when later), by its delay table."""
+    if not (0 <= trained < len(dly_ps) and 0 <= code < len(dly_ps)):
+        raise BenchError(f"delay code {code} or {trained} outside 0..{len(dly_ps) - 1}")
+    return float(dly_ps[code] - dly_ps[trained])
+
+
+def model_opening(taus_ps, y, bits, shift_ps=0.0):
+    """The model eye's opening min(y | 1) - max(y | 0) in the column of phase shift_ps
+    (the instant itself at 0). Returns (V, the column's phase in ps)."""
+    taus_ps = np.asarray(taus_ps, dtype=float)
+    y = np.asarray(y, dtype=float)
+    bits = np.asarray(bits)
+    if y.ndim != 2 or y.shape[1] != taus_ps.size or bits.shape != (y.shape[0],):
+        raise BenchError("model eye: rows, phases and bits differ in size")
+    col = int(np.argmin(np.abs(taus_ps - shift_ps)))
+    step = np.min(np.diff(taus_ps)) if taus_ps.size > 1 and shift_ps != 0 else 0.0
+    if abs(taus_ps[col] - shift_ps) > step / 2 + 1e-6:
+        raise BenchError(f"model eye: no phase within half a step of {shift_ps:+.1f} ps")
+    ones = _bits(bits, y.shape[0])
+    return float(y[ones, col].min() - y[~ones, col].max()), float(taus_ps[col])
+
+
 def model_error_pct(model_v, lane_v):
     """|model - transistors| over the transistors' figure, per cent."""
     if not (np.isfinite(model_v) and np.isfinite(lane_v)):
@@ -138,6 +191,9 @@ def energy_per_bit(t, currents, vdd, lo, hi, bits, shared=()):
     for name, i in currents.items():
         _, i = _wave(t, i)
         joules = vdd * np.trapezoid(i[sel], t[sel])
+        # a block returns no energy to its supply: a negative part is an ammeter turned round
+        if joules < 0:
+            raise BenchError(f"energy: {name} gives {joules * 1e12:.3f} pJ back to its supply")
         if name in shared:
             joules /= 8
         parts[name] = joules / bits

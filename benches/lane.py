@@ -104,22 +104,17 @@ def main():
     codes = training.lane_codes(out, "long")
     lsb_t = params["lsb_trim_v"]
     model_eye = budget.read_eye(out["eye_files"][training.VICTIM])
-    at0 = int(np.argmin(np.abs(model_eye["taus_ps"])))
-    if abs(model_eye["taus_ps"][at0]) > 1e-6:
-        raise BenchError("model eye file: no phase at the sampling instant")
+    shift = 0.0
     if dly_step:
         trained = codes["c"]
         codes = dict(codes, c=trained + dly_step)
-        if not 0 <= codes["c"] <= 127:
-            raise BenchError(f"delay code {trained} {dly_step:+d} is outside 0..127")
         # the model's sampling instant moves with the code by its delay table
-        shift = params["dly_ps"][codes["c"]] - params["dly_ps"][trained]
-        at0 = int(np.argmin(np.abs(model_eye["taus_ps"] - shift)))
+        shift = eye.delay_shift_ps(params["dly_ps"], trained, codes["c"])
+    model_v, read_at = eye.model_opening(model_eye["taus_ps"], model_eye["y"], model_eye["bits"], shift)
+    model_mv = model_v * 1e3
+    if dly_step:
         note(f"delay code {codes['c']} ({dly_step:+d} from the trained {trained}): the model's "
-             f"instant {shift:+.1f} ps, read at its eye's {model_eye['taus_ps'][at0]:+.0f} ps")
-    ones = model_eye["bits"] == 1
-    y0 = model_eye["y"][:, at0]
-    model_mv = (y0[ones].min() - y0[~ones].max()) * 1e3
+             f"instant {shift:+.1f} ps, read at its eye's {read_at:+.0f} ps")
 
     # ---- the transistor lane on those codes, in segments ----------------------------------
     seg_bits = COMPARE_BITS // SEGMENTS
@@ -213,13 +208,7 @@ def segment(e, codes, start, seg_bits, tx_drop, params):
     ckb_edges = crossings(t, vec(raw, "v(xrx.ckb)"), vdd / 2)
     edges = ck_edges[(ck_edges > win_lo) & (ck_edges < win_lo + seg_bits * UI)]
     dec = (sample(t, vec(raw, "v(xrx.d_e)"), edges + 0.55 * TCK) > vdd / 2).astype(int)
-    best = None
-    for offset_e in range(127):
-        truth = [period[(2 * k + offset_e) % 127] for k in range(edges.size)]
-        mism = int(np.sum(np.array(truth) != dec))
-        if best is None or mism < best[0]:
-            best = (mism, truth, offset_e)
-    slicer_errors, truth, _ = best
+    slicer_errors, truth, _ = eye.even_truth(dec, period)
     note(f"segment {tag}: even data slicer, {slicer_errors} of {edges.size} decisions differ from the PRBS")
     if start == 0:
         predicted = (t0 + params["dly_ps"][codes["c"]] * 1e-12 - edges[0] - s_delay) % TCK

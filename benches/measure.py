@@ -33,7 +33,7 @@ CHANNELS = {"long": "chan_long", "short": "chan_short"}
 NEIGHBOURS = {-2: "far_left", -1: "near_left", 1: "near_right", 2: "far_right"}
 SLOT_ORDER = [-2, 2, -1, 1, 0]            # small pulses first: no large tail runs into them
 W_BRANCH = 32
-MAIN_CODES = [0, 16, 32, 63]  # weight codes of the main path's gain runs, linear between
+MAIN_CODES = [0, 8, 32, 63]   # weight codes of the main path's gain runs
 MAIN_UI  = 6               # UI of the victim's pulse fitted at each of them
 KICK_TAP = 63              # tap code that puts the summer at +-tap_v/2 in the kickback runs
 KICK_NCK = 6               # clock periods of a kickback run, the first two not read
@@ -218,9 +218,11 @@ def main_gain_run(e, folder, channel, boost, weight):
     return np.interp(launch + grid, t, v) - float(np.mean(v[before]))
 
 
-def main_gain_law(pulses):
+def main_gain_law(pulses, wlaw):
     """The main path's gain at every weight code over its gain at code 0: each pulse fitted
-    as a multiple of the code-0 pulse (least squares), linear between the codes run."""
+    as a multiple of the code-0 pulse (least squares). The loss follows the canceller's own
+    law within a few per cent (both are the xt_gm pairs' current), so loss over wlaw is taken
+    linearly between the codes run and times wlaw at every code."""
     codes = sorted(pulses)
     if codes != sorted(MAIN_CODES):
         raise BenchError(f"main gain: pulses at codes {codes}, needs {MAIN_CODES}")
@@ -236,9 +238,15 @@ def main_gain_law(pulses):
         misfit[c] = float(np.max(np.abs(p - gain[c] * ref)) / np.max(np.abs(ref)))
     if min(gain.values()) <= 0:
         raise BenchError("main gain: a pulse of the wrong sign")
-    law = np.interp(np.arange(64), codes, [gain[c] for c in codes])
+    wlaw = np.asarray(wlaw, dtype=float)
+    if wlaw.shape != (64,) or wlaw[0] != 0 or np.any(wlaw[1:] <= 0):
+        raise BenchError("main gain: the weight law is not 64 codes rising from 0")
+    run = codes[1:]
+    share = [(1 - gain[c]) / wlaw[c] for c in run]
+    law = 1 - np.interp(np.arange(64), run, share) * wlaw
     note("main path's gain over code 0: " + ", ".join(f"{gain[c]:.4f} at {c}" for c in codes)
-         + "; largest misfit of the shape " + f"{max(misfit.values()) * 100:.2f} % of the peak")
+         + "; loss over wlaw " + " / ".join(f"{x:.3f}" for x in share)
+         + f"; largest misfit of the shape {max(misfit.values()) * 100:.2f} % of the peak")
     return law
 
 
@@ -826,7 +834,7 @@ def _measure(e, channels, folder, pool):
     law = weight_law(dc)
     settle = tap_settle(e, jobs["tap"].result(), s_delay)
     kick_c, kick_s = kick_from(jobs[("kick", True)].result(), jobs[("kick", False)].result(), s_delay, e["vdd"])
-    main_gain = main_gain_law({w: jobs[("main", w)].result() for w in MAIN_CODES})
+    main_gain = main_gain_law({w: jobs[("main", w)].result() for w in MAIN_CODES}, law)
     note(f"tap step at code 63 {dc['tap_v'][63] * 1e3:.1f} mV at balance (ctle on vmid), "
          f"{dc['zero_step'] * 1e3:.1f} mV with the all-zero input; summer CM {dc['cm']:.3f} V")
     out = {}
@@ -870,7 +878,8 @@ def write_params(p, path):
         f"# branch D: the canceller's share at weight code {W_BRANCH}: the pulse there minus main_gain",
         f"#   there times the pulse at code 0",
         "# main_gain: the victim's pulse with xt_shape's inputs held, at each weight code over code",
-        f"#   0 (runs at codes {' '.join(str(c) for c in MAIN_CODES)}, linear between; long channel's front end)",
+        f"#   0 (runs at codes {' '.join(str(c) for c in MAIN_CODES)}, the loss as wlaw between; long channel's",
+        "#   front end)",
         "# kick_c, kick_s: the even data and error slicers clocked against held, ctle on vmid, the",
         f"#   summer at +-tap_v[{KICK_TAP}]/2; tau from kick_t0_ps on the pulse grid around the even",
         "#   sampling instant; kick_c both slicers' part, kick_s one slicer's times its decision (+-1)",

@@ -63,11 +63,54 @@ def weight_reach(p, w):
     return float(law[63] / law[w])
 
 
+def inner_weight(out):
+    """The median weight of the lanes with two neighbours."""
+    inner = sorted(l["wgt"] for l in out["lane"][1:-1])
+    if not inner:
+        raise BenchError("overrange: no inner lanes")
+    return inner[len(inner) // 2]
+
+
+def coupling_range(p, w1, c2, w2):
+    """The coupling at which the weight reaches code 63: wlaw / main_gain taken as a straight
+    line in the coupling through weight w1 at coupling 1 and w2 at c2."""
+    law = p["wlaw"] / p["main_gain"]
+    if not (0 < w1 < w2 <= 63) or c2 <= 1:
+        raise BenchError(f"overrange: weights {w1} at coupling 1 and {w2} at {c2:.3f} do not rise "
+                         "inside the range, so the range is not defined")
+    if w2 == 63:
+        raise BenchError(f"overrange: the weight is at code 63 already at coupling {c2:.3f}")
+    slope = (law[w2] - law[w1]) / (c2 - 1)
+    return float(1 + (law[63] - law[w1]) / slope)
+
+
 def overrange_behaves(scale, flags):
     """Every lane flags above 1x the weight's range and none at or below it."""
     if not flags:
         raise BenchError(f"overrange at {scale}x: no lanes")
     return all(bool(f) == (scale > 1.0) for f in flags)
+
+
+def worst_figures(figs):
+    """Over the lanes: the short channel's least eye height, the least width at 1e-12 on
+    either channel, and the largest offset of an instant from its eye's middle (None when
+    an eye is shut there)."""
+    if not figs.get("short") or not figs.get("long"):
+        raise BenchError("model figures: a channel has no lanes")
+    short_eye = min(f["height_v"] for f in figs["short"])
+    width = min(f["width_1e12_ui"] for ch in figs for f in figs[ch])
+    offsets = [f["centre_offset_ui"] for ch in figs for f in figs[ch]]
+    instant = None if None in offsets else max(abs(o) for o in offsets)
+    return short_eye, width, instant
+
+
+def overrange_figure(flags_by_scale):
+    """overrange_flag: 1 when the runs at every scale of R7_SCALES behave, 0 when one does
+    not; a scale that was not run fails the bench."""
+    missing = [scale for scale in R7_SCALES if scale not in flags_by_scale]
+    if missing:
+        raise BenchError(f"overrange: no run at {missing}x the weight's range")
+    return int(all(overrange_behaves(scale, flags_by_scale[scale]) for scale in R7_SCALES))
 
 
 def cases_with(coupling, path):
@@ -118,16 +161,23 @@ def main():
 
     # ---- overrange (R7): the coupling against the weight's range on the long channel ----
     p = params["long"]
-    inner = sorted(l["wgt"] for l in runs["long"]["lane"][1:-1])
-    w = inner[len(inner) // 2]
+    w = inner_weight(runs["long"])
     overrange = None
     if w <= 0:
         note("overrange: the long channel trains to weight 0, so the weight's range is not defined")
     else:
-        reach = weight_reach(p, w)
-        note(f"overrange: lanes train to weight {w} at coupling 1; (wlaw / main_gain)[63] over [{w}] "
-             f"= {reach:.3f} is the weight's range in coupling")
-        ok = True
+        first = weight_reach(p, w)
+        # the weight's law in coupling has an offset (the trained phase and the far
+        # neighbours move with it): a second coupling inside the range fixes it
+        c2 = 1 + (first - 1) / 2
+        out = model_run(folder / "model", binary, files["long"],
+                        cases_with(c2, folder / "cases_r7_second.txt"), "long")
+        w2 = inner_weight(out)
+        reach = coupling_range(p, w, c2, w2)
+        note(f"overrange: lanes train to weight {w} at coupling 1 and {w2} at {c2:.3f} (weights "
+             f"{[l['wgt'] for l in out['lane']]}); wlaw / main_gain through them reaches code 63 at "
+             f"coupling {reach:.3f}, the weight's range (from code {w} alone {first:.3f})")
+        flagged = {}
         for scale in R7_SCALES:
             c = scale * reach
             out = model_run(folder / "model", binary, files["long"],
@@ -135,12 +185,12 @@ def main():
             flags = [bool(l["stat"] & FLAG_MASK) for l in out["lane"]]
             ovr = [i for i, l in enumerate(out["lane"]) if l["stat"] >> OVR_BIT & 1]
             behaves = overrange_behaves(scale, flags)
-            ok &= behaves
+            flagged[scale] = flags
             note(f"overrange at {scale}x the range (coupling {c:.3f}): flagged lanes "
                  f"{[i for i, f in enumerate(flags) if f]}, OVR on {ovr}, LSTAT flags "
                  f"{sorted({hex(l['stat'] & FLAG_MASK) for l in out['lane']})}, weights "
                  f"{[l['wgt'] for l in out['lane']]} -> {'as it should' if behaves else 'NOT as it should'}")
-        overrange = int(ok)
+        overrange = overrange_figure(flagged)
 
     # ---- design review R4 and R5: every lane trains from any start phase, and with its
     # offsets at their budget edges, on both channels ----
@@ -166,10 +216,8 @@ def main():
     offsets = [f["centre_offset_ui"] for ch in figs for f in figs[ch]]
     note("instant against the 1e-12 eye's middle (UI), long then short: " + ", ".join(
         "shut" if o is None else f"{o:+.3f}" for o in offsets))
-    instant = None if None in offsets else max(abs(o) for o in offsets)
 
-    short_eye = min(f["height_v"] for f in figs["short"])
-    width = min(f["width_1e12_ui"] for ch in figs for f in figs[ch])
+    short_eye, width, instant = worst_figures(figs)
     say("short_eye_mv", short_eye * 1e3, "{:.2f}")
     if overrange is not None:
         say("overrange_flag", overrange, "{:d}")

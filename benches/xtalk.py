@@ -47,15 +47,13 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         (v0, pad0), (vw, padw) = pool.map(lambda w: summer_wave(e, folder, w), (0, weight))
     zero, left = eye.p2p(v0), eye.p2p(vw)
-    if zero <= 0:
-        raise BenchError("no crosstalk at zero weight: the neighbours did not reach the summer")
     note(f"weight code {weight} trained by the logic on the model of this corner (model lane "
          f"{training.VICTIM}); victim held low from time zero, four neighbours on their seeded PRBS7")
     say("boost_code", mode_boost("long"), "{:d}")
     say("weight_code", weight, "{:d}")
     say("p2p_zero_mv", zero * 1e3, "{:.2f}")
     say("p2p_mv", left * 1e3, "{:.2f}")
-    say("residual_pct", left / zero * 100, "{:.2f}")
+    say("residual_pct", eye.residual_pct(v0, vw), "{:.2f}")
     # what the victim's own pad did in the window: its share of the crosstalk it receives
     say("victim_pad_p2p_mv", max(eye.p2p(pad0), eye.p2p(padw)) * 1e3, "{:.2f}")
 

@@ -136,3 +136,96 @@ def test_energy_per_bit_with_a_shared_clock_lane():
     assert total == pytest.approx(parts["lane"] * 9 / 8)
     with pytest.raises(lanelib.BenchError):
         eye.energy_per_bit(t, {"lane": one_ma}, 1.2, 5e-9, 25e-9, 16)
+
+
+# ---- garbled inputs of the opening, a negative energy part -----------------------------------
+
+@pytest.mark.parametrize("bad", ["nan_time", "no_instants", "two_d", "short_truth", "nan_wave"])
+def test_opening_refuses_garbled_inputs(bad):
+    t, v, centres = nrz(BITS)
+    times, truth = centres[SEL], BITS[SEL]
+    if bad == "nan_time":
+        times = times.copy()
+        times[5] = np.nan
+    elif bad == "no_instants":
+        times, truth = times[:0], truth[:0]
+    elif bad == "two_d":
+        times = np.vstack([times, times])
+    elif bad == "short_truth":
+        truth = truth[:-1]
+    elif bad == "nan_wave":
+        v = v.copy()
+        v[500] = np.nan
+    with pytest.raises(lanelib.BenchError):
+        eye.opening(t, v, times, truth)
+
+
+def test_a_negative_energy_part_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(lanelib.BenchError, match="back to its supply"):
+        eye.energy_per_bit(t, {"lane": np.full(t.size, 1e-3), "ctle": np.full(t.size, -1e-4)},
+                           1.2, 5e-9, 15e-9, 16)
+
+
+# ---- residual crosstalk: left over zero ------------------------------------------------------
+
+def test_residual_is_left_over_zero():
+    zero = 0.2 * np.sin(np.linspace(0, 20, 400))           # 0.4 V peak-to-peak
+    left = 0.05 * np.sin(np.linspace(0, 20, 400))          # 0.1 V
+    assert eye.residual_pct(zero, left) == pytest.approx(25.0, rel=1e-3)   # inverted: 400
+    assert eye.residual_pct(left, zero) == pytest.approx(400.0, rel=1e-3)
+    with pytest.raises(lanelib.BenchError):
+        eye.residual_pct(np.zeros(10), left)
+    with pytest.raises(lanelib.BenchError):
+        eye.residual_pct(zero, [])
+
+
+# ---- the agreement's inputs: alignment, the model's column, the delay shift ------------------
+
+def test_even_truth_finds_the_offset():
+    period = lanelib.prbs7(127, 127)
+    dec = np.array([period[(2 * k + 37) % 127] for k in range(70)])
+    mism, truth, offset = eye.even_truth(dec, period)
+    assert (mism, offset) == (0, 37) and np.array_equal(truth, dec)
+    dec[9] ^= 1
+    mism, _, offset = eye.even_truth(dec, period)
+    assert (mism, offset) == (1, 37)
+    with pytest.raises(lanelib.BenchError):
+        eye.even_truth([], period)
+    with pytest.raises(lanelib.BenchError):
+        eye.even_truth([0, 1, 2], period)
+
+
+def model_rows():
+    """A model eye: ones at +0.2 V and zeros at -0.1 V at tau = 0, the eye closing linearly
+    to 0.1 V less at +-100 ps on the late side only."""
+    taus = 5.0 * np.arange(-125, 126)
+    bits = np.array([1, 0] * 20)
+    late = np.clip(taus / 100.0, 0, None) * 0.05
+    y = np.where(bits[:, None] == 1, 0.2 - late, -0.1 + late)
+    return taus, y, bits
+
+
+def test_model_opening_reads_its_column():
+    taus, y, bits = model_rows()
+    assert eye.model_opening(taus, y, bits) == pytest.approx((0.3, 0.0))
+    # a later instant: the late side, 0.3 - 2 x 0.05 x 0.5 at +50 ps; the early side is open
+    assert eye.model_opening(taus, y, bits, 50.0) == pytest.approx((0.25, 50.0))
+    assert eye.model_opening(taus, y, bits, -50.0) == pytest.approx((0.3, -50.0))
+    assert eye.model_opening(taus, y, bits, 52.0)[1] == 50.0
+    with pytest.raises(lanelib.BenchError):
+        eye.model_opening(taus + 2.5, y, bits)              # no phase at the instant
+    with pytest.raises(lanelib.BenchError):
+        eye.model_opening(taus, y, bits, 700.0)              # beyond the rows
+    with pytest.raises(lanelib.BenchError):
+        eye.model_opening(taus[:-1], y, bits)
+    with pytest.raises(lanelib.BenchError):
+        eye.model_opening(taus, y, bits[:-1])
+
+
+def test_delay_shift_sign():
+    dly = 2600.0 + 11.1 * np.arange(128)
+    assert eye.delay_shift_ps(dly, 80, 96) == pytest.approx(+177.6)     # a later code, later
+    assert eye.delay_shift_ps(dly, 80, 64) == pytest.approx(-177.6)
+    with pytest.raises(lanelib.BenchError):
+        eye.delay_shift_ps(dly, 120, 130)
