@@ -300,6 +300,23 @@ def read_params(path):
     return d
 
 
+def kick_rows(p, taus, y0, bits, level):
+    """The kickback the eye rows carry: both slicers' common part, and each slicer's part
+    times its decision (data: the cursor bit of an error-free lane; error: y at the instant
+    with the common part against the level)."""
+    n = int(p["kick_n"])
+    at = int(np.argmin(np.abs(taus)))
+
+    def along(v, tau):
+        u = (tau - p["kick_t0_ps"]) / p["grid_ps"]
+        return np.where((u >= 0) & (u < n - 1), np.interp(u, np.arange(n), v), 0.0)
+
+    kc, ks = along(p["kick_c"], taus), along(p["kick_s"], taus)
+    sd = np.where(bits == 1, 1.0, -1.0)
+    se = np.where(y0[:, at] + kc[at] > level, 1.0, -1.0)
+    return kc[None, :] + (sd + se)[:, None] * ks[None, :]
+
+
 def reference_rows(e, p, lane, coupling=1.0, offset=0.0):
     """The summer written out again in numpy, from the victim's own cursor bits (PRBS7,
     period 127) and the lanes' fixed PRBS offsets, for an error-free lane."""
@@ -316,6 +333,7 @@ def reference_rows(e, p, lane, coupling=1.0, offset=0.0):
 
     c = e["codes"]
     wl = p["wlaw"][c["wgt"]]
+    mg = p["main_gain"][c["wgt"]]
     tap = (-1 if c["tap_s"] else 1) * p["tap_v"][c["tap"]] * p["tap_settle"]
     taus = e["taus_ps"]
     out = np.zeros_like(e["y"])
@@ -327,7 +345,7 @@ def reference_rows(e, p, lane, coupling=1.0, offset=0.0):
                 continue
             cp = 1.0 if d == 0 else coupling if abs(d) == 1 else coupling ** 2
             cb = 1.0 if abs(d) == 1 else coupling
-            v = cp * p[("pulse", d)] + wl * cb * p[("branch", d)]
+            v = cp * mg * p[("pulse", d)] + wl * cb * p[("branch", d)]
             for k in range(-3, 16):
                 tr = e["t_ps"] + taus + k * ui
                 live = (tr >= 0) & (tr < (v.size - 1) * g)
@@ -347,6 +365,32 @@ def test_model_matches_numpy_summer_and_is_error_free(model):
         assert (ln["dly"], ln["wgt"], ln["tap"]) == (30, 40, 6)
     assert all(m["dly_jumps"] == 0 and m["eye_moved"] == 0 for m in out["model"])
     assert out["cpu_s"] < 20
+
+
+def test_model_main_gain_and_kickback(model):
+    gains = 1 - 0.3 * np.sqrt(np.arange(64) / 63)
+    taus = -50.0 + 5.0 * np.arange(41)
+    kc = -2e-3 * np.exp(-((taus - 10) / 20) ** 2)
+    ks = -6e-3 * np.exp(-((taus - 10) / 15) ** 2)
+    path = model["base"] / "synth_kick.txt"
+    synth_params.write("long", path, main_gain=gains, kick=(-50.0, kc, ks))
+    codes = dict(CODES, sdone=400)
+    out = model_run.run(model["folder"] / "kick", path, cases_file(model["base"] / "kick.txt"), limit=500,
+                        logic="standin", trace_lane=3, plus=[f"{k}={v}" for k, v in codes.items()],
+                        binary=model["binary"])
+    p = read_params(path)
+    assert p["main_gain"][CODES["swgt"]] == pytest.approx(gains[CODES["swgt"]], abs=1e-5)
+    for lane in (0, 3):
+        e = budget.read_eye(out["eye_files"][lane])
+        y0 = reference_rows(e, p, lane)
+        kick = kick_rows(p, e["taus_ps"], y0, e["bits"], CODES["slvl"] * p["lsb_level_v"])
+        assert np.abs(y0 + kick - e["y"]).max() < 2e-6, lane
+        # the notch is there, at the instant only
+        assert np.abs(kick).max() > 5e-3 and np.abs(kick[:, np.abs(e["taus_ps"]) > 200]).max() == 0
+    # the main gain rides on the pulses: the file without it is another eye
+    plain = read_params(model["params"])
+    assert np.abs(reference_rows(e, plain, 3) - e["y"]).max() > 0.02
+    assert all(ln["errors"] == 0 for ln in out["lane"])
 
 
 def test_model_offsets_coupling_and_dead_lane(model):
