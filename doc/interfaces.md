@@ -128,8 +128,13 @@ model at time 0 (`+params=FILE`); `#` starts a comment; a line is a key and its 
 | `grid_ps`        | step                  | time step of every pulse below                   |
 | `npts`           | n                     | points in each pulse                             |
 | `pulse D`        | n values, V           | even summer output (p - n) for a one-bit 1 on conductor offset D (-2..2; 0 the victim) against all-zero, weight and tap at code 0; t = 0 at the bit's launch edge of the TX clock |
-| `branch D`       | n values, V           | the change of that pulse from weight code 0 to weight code 32 |
+| `branch D`       | n values, V           | the canceller's share at weight code 32: that pulse at code 32 less `main_gain` at 32 times the pulse at code 0 |
 | `wlaw`           | 64 values             | the branch's gain at each weight code over its gain at code 32 |
+| `main_gain`      | 64 values             | the main path's gain at each weight code over code 0 (the victim's pulse with xt_shape's inputs held); it scales every pulse, so a scaled coupling scales only the canceller's share |
+| `kick_t0_ps`     | ps                    | first point of the kickback, from the even sampling instant |
+| `kick_n`         | n                     | points of the kickback, on the pulses' grid       |
+| `kick_c`         | n values, V           | the even data and error slicers' kickback at the summer output that does not follow their decisions (clocked less held) |
+| `kick_s`         | n values, V           | one slicer's kickback times its decision (+1 or -1) |
 | `tap_v`          | 64 values, V          | summer step (p - n) when the opposite decision goes 0 to 1, at each tap code, settled, tap_s = 0 |
 | `tap_settle`     | fraction              | share of the settled tap step reached at the sampling instant |
 | `lsb_trim_v`     | V                     | trim LSB, input-referred                         |
