@@ -198,7 +198,7 @@ def main_gain_run(e, folder, channel, boost, weight):
     if "\nxfe rp3 rp2 rp4 " not in deck:
         raise BenchError("main gain: the front end's pad pins are not rp3 rp2 rp4")
     deck = deck.replace("\nxfe rp3 rp2 rp4 ", "\nxfe rp3 hold_l hold_r ")
-    # a 1 s memory keeps each pad's operating point; the buffer does not load the pad
+    # A 1 s memory holds each pad's operating point, and its buffer does not load the pad.
     for side, pad in (("l", "rp2"), ("r", "rp4")):
         deck += (f"rmem_{side} {pad} mem_{side} 1meg\ncmem_{side} mem_{side} 0 1\n"
                  f"ehold_{side} hold_{side} 0 mem_{side} 0 1\n")
