@@ -13,13 +13,17 @@ r2_headroom: saturation margin of every pad-facing pair (design review R2)
 * value vdss, read as @n.<instance path>.nsg13_lv_nmos[vdss] (schematic
 * netlists; an extracted netlist renames devices).
 * Devices: ctle xm1 xm2 (inputs) xmt1 xmt2 (tails); xt_shape's first stage
-* (the pad-facing pair) xm1 xm2 xmt1 xmt2. xt_shape's second pair and
-* its tails (fed by stage 1, not by the pad) are reported apart as
-* xt_stage2_min_mv. clk_rx has its own bench (r2_clk).
+* (the pad-facing pair) xm1 xm2 xmt1 xmt2. xt_shape's second stage (common
+* gate xmg1 xmg2, cascoded tails xmt5 xmt3 and xmt6 xmt4, fed through the
+* series cap) is reported apart as xt_stage2_min_mv. clk_rx has its own bench
+* (r2_clk). Each of xt_shape's stage-2 tails is read as a cascode, from the PSP
+* operating point: rout = ro3 + ro5 + (gm5 + gmb5) ro5 ro3.
 * Prints:
 *   worst_vds_minus_vdsat_mv  the least margin over those devices and levels
 *   ctle_min_mv, xt_min_mv    the same per cell
 *   xt_stage2_min_mv          xt_shape's second stage
+*   xt_tail_rout_kohm         least output resistance of xt_shape's two stage-2
+*                             tails over both pad levels (design review D1)
 *   excursion_v               E at this corner
 * and names the worst device in an echo line without '='.
 .include cells/ctle.sp
@@ -55,6 +59,7 @@ set worst = 1000
 set wc = 1000
 set wx = 1000
 set w2 = 1000
+set wr = 1e9
 set wname = none
 foreach lev 1 2
   if $lev = 1
@@ -137,13 +142,23 @@ foreach lev 1 2
     set worst = "$&mg"
     set wname = "xx.xmt2 pad $lname"
   end
-  let mg = (@n.xx.xm3.nsg13_lv_nmos[vds] - @n.xx.xm3.nsg13_lv_nmos[vdss]) * 1000
-  echo "  pad $lname xx.xm3: margin_mv $&mg"
+  let mg = (@n.xx.xmg1.nsg13_lv_nmos[vds] - @n.xx.xmg1.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmg1: margin_mv $&mg"
   if mg < $w2
     set w2 = "$&mg"
   end
-  let mg = (@n.xx.xm4.nsg13_lv_nmos[vds] - @n.xx.xm4.nsg13_lv_nmos[vdss]) * 1000
-  echo "  pad $lname xx.xm4: margin_mv $&mg"
+  let mg = (@n.xx.xmg2.nsg13_lv_nmos[vds] - @n.xx.xmg2.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmg2: margin_mv $&mg"
+  if mg < $w2
+    set w2 = "$&mg"
+  end
+  let mg = (@n.xx.xmt5.nsg13_lv_nmos[vds] - @n.xx.xmt5.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmt5: margin_mv $&mg"
+  if mg < $w2
+    set w2 = "$&mg"
+  end
+  let mg = (@n.xx.xmt6.nsg13_lv_nmos[vds] - @n.xx.xmt6.nsg13_lv_nmos[vdss]) * 1000
+  echo "  pad $lname xx.xmt6: margin_mv $&mg"
   if mg < $w2
     set w2 = "$&mg"
   end
@@ -157,11 +172,26 @@ foreach lev 1 2
   if mg < $w2
     set w2 = "$&mg"
   end
+  let roc = 1 / @n.xx.xmt5.nsg13_lv_nmos[gds]
+  let rot = 1 / @n.xx.xmt3.nsg13_lv_nmos[gds]
+  let rk = (rot + roc + (@n.xx.xmt5.nsg13_lv_nmos[gm] + @n.xx.xmt5.nsg13_lv_nmos[gmb]) * roc * rot) / 1000
+  echo "  pad $lname xx.xmt5/xmt3: rout_kohm $&rk"
+  if rk < $wr
+    set wr = "$&rk"
+  end
+  let roc = 1 / @n.xx.xmt6.nsg13_lv_nmos[gds]
+  let rot = 1 / @n.xx.xmt4.nsg13_lv_nmos[gds]
+  let rk = (rot + roc + (@n.xx.xmt6.nsg13_lv_nmos[gm] + @n.xx.xmt6.nsg13_lv_nmos[gmb]) * roc * rot) / 1000
+  echo "  pad $lname xx.xmt6/xmt4: rout_kohm $&rk"
+  if rk < $wr
+    set wr = "$&rk"
+  end
 end
 echo "worst device: $wname"
 echo "worst_vds_minus_vdsat_mv = $worst"
 echo "ctle_min_mv = $wc"
 echo "xt_min_mv = $wx"
 echo "xt_stage2_min_mv = $w2"
+echo "xt_tail_rout_kohm = $wr"
 .endc
 .end
