@@ -114,10 +114,10 @@ xmct  ct  ibn vss vss sg13_lv_nmos w=2u     l=0.5u  ng=1  m=1
 xccm  vdd hp  cap_cmim w=15u  l=15u                              $ dominant pole of the CM loop
 
 * ---- stage 2 bias -------------------------------------------------------------
-* common-gate reference: a 1/12.5 replica over 20 uA x 15 k, sources near 0.45 V
+* common-gate reference: a 1/12.5 replica over 20 uA x 17 k, sources near 0.45 V
 xmb4  cg   pb  vdd vdd sg13_lv_pmos w=40u    l=0.5u  ng=8  m=1
 xmb5  cg   cg  cr  vss sg13_lv_nmos w=1.6u   l=0.13u ng=1  m=1
-xrcb  cr   vss vss rppd w=0.5u l=56u
+xrcb  cr   vss vss rppd w=0.5u l=64u
 * tail reference: the cascode's gate 20 uA x 9 k above the diode
 xmb6  nc   pb  vdd vdd sg13_lv_pmos w=40u    l=0.5u  ng=8  m=1
 xrcc  nc   nt  vss rppd w=0.5u l=34u
@@ -126,26 +126,28 @@ xmb7  nt   nt  vss vss sg13_lv_nmos w=12.8u  l=1u    ng=1  m=1
 * ---- differentiator ---------------------------------------------------------------
 * The cap's current i = sC v(dp) flows into a low-impedance source (1/gm ~ 0.3 k),
 * so the tails' finite resistance scales the gain and leaves the zero at DC.
-* Pole: C against stage 1's load (1 k) and 1/gm, about 1.1 GHz at tt.
+* Pole: C against stage 1's 1 k load and the common gate's 1/gm.
 xcdp  dp  sp2 cap_cmim w=9.5u  l=9.5u                            $ C 135 fF: gain and pole
 xcdn  dn  sn2 cap_cmim w=9.5u  l=9.5u
 
 * ---- common gate and tails ----------------------------------------------------------
 xmg1  outp cg  sp2 vss sg13_lv_nmos w=20u    l=0.13u ng=4  m=1
 xmg2  outn cg  sn2 vss sg13_lv_nmos w=20u    l=0.13u ng=4  m=1
-* cascoded 250 uA tails, > 100 kohm; the narrow cascode keeps the source node light
+* Cascoded 250 uA tails. The narrow cascode and the 1 um bottom device keep the
+* source node light: the tail's impedance at 800 MHz, not at DC, is what costs
+* shape here (a 1.5 um bottom device reaches 116 kohm at slow for +1.4 % of error).
 xmt5  sp2 nc  tp2 vss  sg13_lv_nmos w=24u    l=0.5u  ng=4  m=1
 xmt6  sn2 nc  tn2 vss  sg13_lv_nmos w=24u    l=0.5u  ng=4  m=1
 xmt3  tp2 nt  vss vss  sg13_lv_nmos w=160u   l=1u    ng=16 m=1   $ 12.5 x the reference
 xmt4  tn2 nt  vss vss  sg13_lv_nmos w=160u   l=1u    ng=16 m=1
 
 * ---- stage 2 loads and CM loop ----------------------------------------------------
-* 3 k to vdd carries 0.1-0.15 mA, the PMOS helpers the rest of the tail; 0.9 k
+* 2 k to vdd carries 0.14-0.21 mA, the PMOS helpers the rest of the tail; 1.1 k
 * from each output to the CM sense sets 0.7 k differential (gain and output pole)
-xrl3  vdd outp vss rppd w=1u l=11.4u
-xrl4  vdd outn vss rppd w=1u l=11.4u
-xrd3  outp cm2 vss rppd w=1u l=3.4u
-xrd4  outn cm2 vss rppd w=1u l=3.4u
+xrl3  vdd outp vss rppd w=1u l=7.5u
+xrl4  vdd outn vss rppd w=1u l=7.5u
+xrd3  outp cm2 vss rppd w=1u l=4u
+xrd4  outn cm2 vss rppd w=1u l=4u
 xmh3  outp hp2 vdd vdd sg13_lv_pmos w=8u     l=0.26u ng=2  m=1
 xmh4  outn hp2 vdd vdd sg13_lv_pmos w=8u     l=0.26u ng=2  m=1
 * the ctle's 5T OTA against the same vref
