@@ -26,9 +26,9 @@ ctle_ac: ctle and xt_shape small-signal response over the boost code
 *   xt_shape_err_short_pct the same on the short channel at the short mode's code
 *   xt_delay_err_ps        group delay of r over 400-800 MHz, long mode's code
 *   ctle_gd_ps, xt_gd_ps   group delays of ctle and xt_shape alone, 400-800 MHz
-*   xt_gain_ratio          least |r| over 50-800 MHz, long mode's code: the weight at
-*                          full scale over the one that cancels is xt_gm's code-63
-*                          weight (0.8-1.0 x the summer's gain) times this over 1
+*   xt_gain_ratio          least |r| over 50-800 MHz, long mode's code; the full-scale
+*                          weight over the cancelling one is this times xt_gm's
+*                          code-63 weight over the summer's gain (0.8-1.0)
 *   xt_rel_800             |xt_shape| / |ctle| at 800 MHz, long mode's code
 .include cells/ctle.sp
 .include cells/xt_shape.sp

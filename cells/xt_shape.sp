@@ -114,11 +114,12 @@ xmct  ct  ibn vss vss sg13_lv_nmos w=2u     l=0.5u  ng=1  m=1
 xccm  vdd hp  cap_cmim w=15u  l=15u                              $ dominant pole of the CM loop
 
 * ---- stage 2 bias -------------------------------------------------------------
-* common-gate reference: a 1/12.5 replica over 20 uA x 17 k, sources near 0.45 V
+* common-gate reference: a replica over 20 uA x 33 k puts the sources at 0.48-0.53 V.
+* At slow the PMOS source sits 60 mV from vdd, so a larger R gains no more headroom.
 xmb4  cg   pb  vdd vdd sg13_lv_pmos w=40u    l=0.5u  ng=8  m=1
 xmb5  cg   cg  cr  vss sg13_lv_nmos w=1.6u   l=0.13u ng=1  m=1
 xrcb  cr   vss vss rppd w=0.5u l=64u
-* tail reference: the cascode's gate 20 uA x 9 k above the diode
+* tail reference: the cascode's gate 20 uA x 18 k above the diode
 xmb6  nc   pb  vdd vdd sg13_lv_pmos w=40u    l=0.5u  ng=8  m=1
 xrcc  nc   nt  vss rppd w=0.5u l=34u
 xmb7  nt   nt  vss vss sg13_lv_nmos w=12.8u  l=1u    ng=1  m=1
