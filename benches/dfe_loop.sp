@@ -59,12 +59,12 @@ xtoe vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss thpe thne vdd v
 * ---- even summer with its branches -------------------------------------------
 vie_p inp_e 0 0.85
 vie_n inn_e 0 0.85
-xse  inp_e inn_e outp outn ibn vdd vss summer
+xse  inp_e inn_e outp outn xtp xtn ibn vdd vss summer
 xtap dodd doddb s outp outn ttail vdd vss dfe_tap
 xit  vdd vdd vdd vdd vdd vdd ibn ttail vdd vss idac
 vxc  xc 0 0.85
-xgl  xc xc outp outn tl vdd vss xt_gm
-xgr  xc xc outp outn tr vdd vss xt_gm
+xgl  xc xc xtp xtn tl vdd vss xt_gm
+xgr  xc xc xtp xtn tr vdd vss xt_gm
 xil  vdd vss vss vss vss vss ibn tl vdd vss idac k=4
 xir  vdd vss vss vss vss vss ibn tr vdd vss idac k=4
 * ---- even data and error slicers: their input load and kickback ---------------

@@ -1,6 +1,6 @@
 summer with its branches: output CM over codes, tau_out, gain, main cursor, tap range, weight
-* One summer with what the lane hangs on it: one dfe_tap and two xt_gm, each tail from an
-* idac. ibn as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
+* One summer with what the lane hangs on it: one dfe_tap on its outputs and two xt_gm on
+* its crosstalk nodes, each tail from an idac. ibn as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
 * diode. The ctle and xt_shape outputs are ideal sources at CM 0.85 V. Each summer output
 * carries two slicer inputs (10 fF each, estimate) and 10 fF of route (estimate; the cell
 * carries no wiring, the drawn front end's is in its extracted netlist, bench fe_tau).
@@ -16,6 +16,15 @@ summer with its branches: output CM over codes, tau_out, gain, main cursor, tap 
 *   gm_lsb_us          xt_gain_63 / rout / 63; xt_lin_pct the largest departure of the
 *                      gain per code from xt_gain_63/63
 *   main_mv            half the differential output step for a -0.1 -> +0.1 V input step
+*   main_mv_63, main_gain_change_pct  the same step with both weights at code 63 (xt_gm
+*                      inputs at their CM, tap at code 0) and its change from code 0
+*                      (design review D4); gain_63, gain_change_ss_pct small signal
+*   xt_tail_ua_63      one xt_gm's tail current at code 63 (its pair's two drains)
+*   xt_delay_ps        group delay from an xt_gm input less the main input's, 400 MHz
+*                      to 800 MHz, code 32
+*   xt_pair_margin_mv, cascode_margin_mv  Vds - Vdsat of the xt_gm pair and of the
+*                      summer's cascode, worst over codes 0 and 63 and the tap's codes
+*   cascode_ua_min     the cascodes' least standing current over those codes
 *   lin_compression_pct, lin_edge_slope_drop_pct  large-signal gain over +-0.25 V in and
 *                      slope between 0.2 and 0.25 V, against the small-signal gain
 *   cm_step_dev_mv, cm_overshoot_mv, cm_settle_ns  output CM after a 31 -> 32 weight step
@@ -61,10 +70,10 @@ bw2 w2 0 v = {vdd}*(floor((v(wc)+0.5)/4) - 2*floor((v(wc)+0.5)/8))
 bw1 w1 0 v = {vdd}*(floor((v(wc)+0.5)/2) - 2*floor((v(wc)+0.5)/4))
 bw0 w0 0 v = {vdd}*(floor((v(wc)+0.5)/1) - 2*floor((v(wc)+0.5)/2))
 * the cells
-xs inp inn outp outn ibn vdds 0 summer
+xs inp inn outp outn xtp xtn ibn vdds 0 summer
 xtap dp dn 0 outp outn ttail vdd 0 dfe_tap
-xgl xp xn outp outn tl vdd 0 xt_gm
-xgr xc xc outp outn tr vdd 0 xt_gm
+xgl xp xn xtp xtn tl vdd 0 xt_gm
+xgr xc xc xtp xtn tr vdd 0 xt_gm
 xit t5 t4 t3 t2 t1 t0 ibn ttail vdd 0 idac
 xil w5 w4 w3 w2 w1 w0 ibn tl vdd 0 idac k=4
 xir w5 w4 w3 w2 w1 w0 ibn tr vdd 0 idac k=4
@@ -80,6 +89,9 @@ set num_threads=1
 * ---- 1. operating points: output CM and differential output over codes and decisions ----
 * codes (tap, weight) = (0,0) (63,0) (0,63) (63,63), decision dp = 0 and 1
 set cms = ""
+set pms = ""
+set cmgs = ""
+set icass = ""
 foreach tcode 0 63
   foreach wcode 0 63
     foreach dval 0 1
@@ -92,12 +104,29 @@ foreach tcode 0 63
       set cms = ( $cms "$&cm" )
       set vd_{$tcode}_{$wcode}_{$dval} = "$&vd"
       set cm_{$tcode}_{$wcode}_{$dval} = "$&cm"
+      let pm = 1000*(min(v(xtp), v(xtn)) - v(tl) - @n.xgl.xm1.nsg13_lv_nmos[vdss])
+      let cmg = 1000*(min(v(outp) - v(xtp) - @n.xs.xcp.nsg13_lv_nmos[vdss], v(outn) - v(xtn) - @n.xs.xcn.nsg13_lv_nmos[vdss]))
+      let icas = 1e6*min(@n.xs.xcp.nsg13_lv_nmos[ids], @n.xs.xcn.nsg13_lv_nmos[ids])
+      if $wcode = 63
+        set pms = ( $pms "$&pm" )
+      end
+      set cmgs = ( $cmgs "$&cmg" )
+      set icass = ( $icass "$&icas" )
       let isup = -1000*vdds#branch
       set is_{$tcode}_{$wcode} = "$&isup"
     end
   end
 end
 compose cmv values $cms
+compose pmv values $pms
+compose cmgv values $cmgs
+compose icasv values $icass
+let xt_pair_margin_mv = vecmin(pmv)
+let cascode_margin_mv = vecmin(cmgv)
+let cascode_ua_min = vecmin(icasv)
+echo "xt_pair_margin_mv = $&xt_pair_margin_mv"
+echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "cascode_ua_min = $&cascode_ua_min"
 let out_cm_v_min = vecmin(cmv)
 let out_cm_v_max = vecmax(cmv)
 * tap range: half the differential step between the two decisions at tap 63, weight 0
@@ -127,6 +156,17 @@ let bw_ghz = f3_gain/1e9
 echo "gain = $&gain"
 set gainv = "$&gain"
 echo "gain_bw_ghz = $&bw_ghz"
+* the same at weight code 63: both xt_gm tails at full code, their inputs at the CM
+alter vwc dc = 63
+ac lin 1 1e6 1e6
+let gain_63 = abs(v(outp) - v(outn))
+let gain_change_ss_pct = 100*abs(gain_63 - $gainv)/$gainv
+echo "gain_63 = $&gain_63"
+echo "gain_change_ss_pct = $&gain_change_ss_pct"
+op
+let xt_tail_ua_63 = 1e6*(@n.xgl.xm1.nsg13_lv_nmos[ids] + @n.xgl.xm2.nsg13_lv_nmos[ids])
+echo "xt_tail_ua_63 = $&xt_tail_ua_63"
+alter vwc dc = 0
 * ---- 3. output time constant from the differential output impedance ----
 alter vdin ac = 0
 alter iop ac = 0.5
@@ -169,7 +209,21 @@ echo "xt_gain_16 = $&xt_gain_16"
 echo "xt_gain_32 = $&xt_gain_32"
 echo "gm_lsb_us = $&gm_lsb_us"
 echo "xt_lin_pct = $&xt_lin_pct"
+* delay of the weight path against the main path, code 32
+alter vwc dc = 32
+ac lin 3 1e6 800e6
+let hx = v(outp) - v(outn)
+set xplot = $curplot
 alter vxd ac = 0
+alter vdin ac = 1
+ac lin 3 1e6 800e6
+let hm = v(outp) - v(outn)
+let phr = cph({$xplot}.hx/hm)
+let d400 = -1e12*(phr[1] - phr[0])/(2*pi*400e6)
+let d800 = -1e12*(phr[2] - phr[0])/(2*pi*800e6)
+let xt_delay_ps = (d400 + d800)/2
+echo "xt_delay_ps = $&xt_delay_ps"
+alter vdin ac = 0
 alter vwc dc = 0
 * ---- 5. main cursor: +-0.1 V differential input step, codes 0 ----
 alter vdin dc = -0.1
@@ -183,6 +237,18 @@ meas tran t90 when vdo = v90 rise = 1
 let main_t90_ps = (t90 - 1n)*1e12
 echo "main_mv = $&main_mv"
 echo "main_t90_ps = $&main_t90_ps"
+set main0 = "$&main_mv"
+* the same step at weight code 63 (design review D4)
+alter vwc dc = 63
+tran 2p 3n
+let vdo = v(outp) - v(outn)
+meas tran v_lo63 find vdo at = 0.95n
+meas tran v_hi63 find vdo at = 2.95n
+let main_mv_63 = 1000*(v_hi63 - v_lo63)/2
+let main_gain_change_pct = 100*abs(main_mv_63 - $main0)/$main0
+echo "main_mv_63 = $&main_mv_63"
+echo "main_gain_change_pct = $&main_gain_change_pct"
+alter vwc dc = 0
 * ---- 6. linearity: large-signal gain over +-0.25 V differential input ----
 alter vdin dc = 0
 dc vdin -0.25 0.25 0.01
