@@ -1,9 +1,10 @@
 summer with its branches: output CM over codes, tau_out, gain, main cursor, tap range, weight
 * One summer with what the lane hangs on it: one dfe_tap on its outputs and two xt_gm on
-* its crosstalk nodes, each tail from an idac. ibn as doc/interfaces.md says until bias_gen exists: ideal 20 uA into a 2/0.5 um
-* diode. The ctle and xt_shape outputs are ideal sources at CM 0.85 V. Each summer output
-* carries two slicer inputs (10 fF each, estimate) and 10 fF of route (estimate; the cell
-* carries no wiring, the drawn front end's is in its extracted netlist, bench fe_tau).
+* its crosstalk nodes, each tail from an idac. ibn as doc/interfaces.md says until
+* bias_gen exists: ideal 20 uA into a 2/0.5 um diode. The ctle and xt_shape outputs are
+* ideal sources at CM 0.85 V. Each summer output carries two slicer inputs (10 fF each,
+* estimate) and 10 fF of route (estimate; the cell carries no wiring, the drawn front
+* end's is in its extracted netlist, bench fe_tau).
 * Tap idac k = 1, weight idacs k = 4 (cells/idac.sp). Prints:
 *   out_cm_v_min/max   output CM over (tap, weight) codes (0,0) (63,0) (0,63) (63,63),
 *                      both decisions (DC operating points)
