@@ -265,7 +265,7 @@ def dc_run(e, folder, channel, boost):
     # operating points
     deck = drop(deck, [f"vk_{c}{k} " for c in "hw" for k in range(6)] + ["xtx "])
     # one device of the left even-half xt_gm (drawn: its fingers, named by layout/merge_extracted.py)
-    gm = ("@n.xfe.xm_xlp_sume_p_tel.nsg13_lv_nmos[gm]" if extracted_frontend(e)
+    gm = ("@n.xfe.xm_xlp_tel_xte_p.nsg13_lv_nmos[gm]" if extracted_frontend(e)
           else "@n.xfe.xgel.xm1.nsg13_lv_nmos[gm]")
     lines = ["* code sweeps: index v(sh), v(sw); codes in Gray order",
              "vsh sh 0 0", "vsw sw 0 0"] + gray_sources("k_h", "sh", vdd) + gray_sources("k_w", "sw", vdd) + [

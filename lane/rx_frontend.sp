@@ -25,14 +25,14 @@ xxsl padl vmid xlp xln b2 b1 b0 ibn vdd_xts vss xt_shape
 xxsr padr vmid xrp xrn b2 b1 b0 ibn vdd_xts vss xt_shape
 * even half: main pair, both neighbours' branches (crossed: they subtract the far-end
 * crosstalk), the tap driven by the odd decision
-xsume ctp ctn sume_p sume_n ibn vdd_sume vss summer
-xgel xlp xln sume_n sume_p tel vdd_sume vss xt_gm
-xger xrp xrn sume_n sume_p ter vdd_sume vss xt_gm
+xsume ctp ctn sume_p sume_n xte_p xte_n ibn vdd_sume vss summer
+xgel xlp xln xte_n xte_p tel vdd_sume vss xt_gm
+xger xrp xrn xte_n xte_p ter vdd_sume vss xt_gm
 xtpe dfe_o dfe_ob hs sume_p sume_n tte vdd_sume vss dfe_tap
 * odd half
-xsumo ctp ctn sumo_p sumo_n ibn vdd_sumo vss summer
-xgol xlp xln sumo_n sumo_p tol vdd_sumo vss xt_gm
-xgor xrp xrn sumo_n sumo_p tor vdd_sumo vss xt_gm
+xsumo ctp ctn sumo_p sumo_n xto_p xto_n ibn vdd_sumo vss summer
+xgol xlp xln xto_n xto_p tol vdd_sumo vss xt_gm
+xgor xrp xrn xto_n xto_p tor vdd_sumo vss xt_gm
 xtpo dfe_e dfe_eb hs sumo_p sumo_n tto vdd_sumo vss dfe_tap
 * tails: four weight DACs (k=4 units a code: xt_shape gives about 0.28 of the ctle, so
 * the weight needs four times the tap's current, cells/idac.sp), two tap DACs (k=1)
