@@ -314,14 +314,20 @@ def fail(text):
 def frontend_include(e):
     """The front end's level: lane/rx_frontend.sp over the schematic cells, unless the
     sign-off netlist already holds rx_frontend (drawn: its extracted netlist)."""
-    if extracted_frontend(e):
-        return "* rx_frontend: the extracted netlist, from the sign-off netlist"
+    if netlist_frontend(e):
+        return "* rx_frontend: from the sign-off netlist"
     return f".include {ROOT}/lane/rx_frontend.sp"
 
 
-def extracted_frontend(e):
+def netlist_frontend(e):
     text = Path(e["netlist"]).read_text().lower()
     return re.search(r"^\s*\.subckt\s+rx_frontend\b", text, re.M) is not None
+
+
+def extracted_frontend(e):
+    # the schematic's rx_frontend holds the ctle as an instance; the extraction is flat
+    text = Path(e["netlist"]).read_text().lower()
+    return netlist_frontend(e) and re.search(r"^\s*xctle\s", text, re.M) is None
 
 
 def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="chan_long",

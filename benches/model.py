@@ -162,7 +162,7 @@ def main():
     # ---- overrange (R7): the coupling against the weight's range on the long channel ----
     p = params["long"]
     w = inner_weight(runs["long"])
-    overrange = None
+    overrange = weight_range = None
     if w <= 0:
         note("overrange: the long channel trains to weight 0, so the weight's range is not defined")
     else:
@@ -191,6 +191,7 @@ def main():
                  f"{sorted({hex(l['stat'] & FLAG_MASK) for l in out['lane']})}, weights "
                  f"{[l['wgt'] for l in out['lane']]} -> {'as it should' if behaves else 'NOT as it should'}")
         overrange = overrange_figure(flagged)
+        weight_range = reach
 
     # ---- design review R4 and R5: every lane trains from any start phase, and with its
     # offsets at their budget edges, on both channels ----
@@ -221,6 +222,8 @@ def main():
     say("short_eye_mv", short_eye * 1e3, "{:.2f}")
     if overrange is not None:
         say("overrange_flag", overrange, "{:d}")
+    if weight_range is not None:
+        say("weight_range", weight_range, "{:.3f}")
     if times["long"] is not None:
         say("train_long_us", times["long"], "{:.2f}")
     if times["short"] is not None:

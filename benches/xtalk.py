@@ -29,13 +29,13 @@ def summer_wave(e, folder, weight):
                          victim_settled=True)
     name = f"xtalk_w{weight}"
     tstop = T0 + N_BITS * UI
-    run_ngspice(deck + "\n".join([".save v(sume_p) v(sume_n) v(rp3)", ".control", "set num_threads=1",
+    run_ngspice(deck + "\n".join([".save v(sume_p) v(sume_n) v(tp3)", ".control", "set num_threads=1",
                                   f"tran 20p {tstop:.4e}", "set filetype=binary", f"write {name}.raw",
                                   "quit", ".endc", ".end"]) + "\n", folder, name)
     raw = read_raw(folder / f"{name}.raw")
     t, v = vec(raw, "time"), vec(raw, "v(sume_p)") - vec(raw, "v(sume_n)")
     window = t > T0 + SKIP * UI
-    return v[window], vec(raw, "v(rp3)")[window]
+    return v[window], vec(raw, "v(tp3)")[window]
 
 
 def main():
@@ -54,8 +54,8 @@ def main():
     say("p2p_zero_mv", zero * 1e3, "{:.2f}")
     say("p2p_mv", left * 1e3, "{:.2f}")
     say("residual_pct", eye.residual_pct(v0, vw), "{:.2f}")
-    # what the victim's own pad did in the window: its share of the crosstalk it receives
-    say("victim_pad_p2p_mv", max(eye.p2p(pad0), eye.p2p(padw)) * 1e3, "{:.2f}")
+    # the victim's driver pad in the window: held, it moves only by the near-end coupling
+    say("victim_tx_pad_p2p_mv", max(eye.p2p(pad0), eye.p2p(padw)) * 1e3, "{:.2f}")
 
 
 if __name__ == "__main__":
