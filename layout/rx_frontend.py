@@ -3,11 +3,12 @@
 # rx_frontend -- layout of the receiver's front end (KLayout, SG13G2 PCells)
 # ============================================================================
 # Devices are the kit's SG13_dev PCells, sized from the cells' SPICE (cells/*.sp, as
-# lane/rx_frontend.sp wires them). Placement is by hand: each sub-block's devices in the
-# order written below, in rows. Wiring: every terminal drops on Metal2 into the channel
-# beside its row, where each net has one Metal3 track; a net met in more than one channel,
-# and every port, has one Metal4 spine near its pins (ports labelled on it). Needs the
-# klayout module (requirements.txt); make gds.
+# lane/rx_frontend.sp wires them). Placement follows FLOOR: bands of rows, each band's
+# slots side by side, the signal core in the middle and the DACs on the rim. A MOS piece
+# joins its drains and its sources on bars and drops one wire for each into the channel
+# beside its row, where nets take Metal3 tracks (shared where their spans do not meet);
+# a net met in more than one half-channel, and every port, has one Metal4 spine near its
+# pins (ports labelled on it). Needs the klayout module (requirements.txt); make gds.
 import argparse
 import json
 import os
@@ -36,11 +37,11 @@ WIDE     = 1.00       # supply tracks and spines
 GAP_SAME = 1.00       # between devices of one kind
 GAP_KIND = 3.50       # between kinds, wells of other nets (NW.b1 1.8, NBL.b 1.5 on the ties)
 GAP_CAP  = 2.40       # between MIM caps (TM1.b 1.64, M5.f 0.6 on the plates)
-ROW_W    = 240.0      # a row wraps past this width
+STRAP    = 0.80       # room under a MOS piece for its source bar
 SEG_MAX  = 24.0       # rppd segment length; odd segment counts keep heads top and bottom
 PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
 CH_MARGIN = 0.5       # channel edge to the first track (short drops: NW.b1 still holds across)
-SPACED   = 0.80       # more room each side of a signal track and spine (coupling)
+SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
 
 
@@ -198,22 +199,33 @@ class Mos:
         self.ptop = max(r[3] for r in polys)
         self.gy = max(max(r[3] for r in strips), PAD) + 0.30
         self.w = bb.width() / 1000
+        self.lift += STRAP
         self.h = self.lift + self.gy + 0.32
-        self.pins = []
-        for i, r in enumerate(strips):
-            cx = (r[0] + r[2]) / 2 + self.x0
-            self.pins.append((s if i % 2 == 0 else d, cx, self.lift + PAD / 2, "bot"))
+        # one pin a net: drains joined by a Metal2 bar at the strips' feet, sources by a
+        # Metal1 bar below it, so that a piece drops one wire for each
+        cxs = [(r[0] + r[2]) / 2 + self.x0 for r in strips]
+        self.sources, self.drains = cxs[0::2], cxs[1::2]
+        mid = len(cxs) // 2
+        sx = min(self.sources, key=lambda c: abs(c - cxs[mid]))
+        dx = min(self.drains, key=lambda c: abs(c - cxs[mid]))
+        self.pins = [(s, sx, self.lift - STRAP + 0.35, "bot"), (d, dx, self.lift + PAD / 2, "bot")]
         mid = polys[len(polys) // 2]
         self.pins.append((g, (mid[0] + mid[2]) / 2 + self.x0, self.lift + self.gy + 0.16, "top"))
 
     def draw(self, blk, x, y):
         ox, oy = x + self.x0, y + self.lift
         blk.place(self.cell, ox, oy)
-        for r in self.strips:
-            cx = (r[0] + r[2]) / 2 + ox
-            blk.rect(M1, cx - 0.145, oy, cx + 0.145, oy + PAD)
-            blk.square(V1, cx, oy + PAD / 2, 0.095)
-            blk.rect(M2, cx - 0.1, oy, cx + 0.1, oy + PAD)
+        for cx in self.drains:
+            blk.rect(M1, x + cx - 0.145, oy, x + cx + 0.145, oy + PAD)
+            blk.square(V1, x + cx, oy + PAD / 2, 0.095)
+        blk.rect(M2, x + self.drains[0] - 0.1, oy, x + self.drains[-1] + 0.1, oy + PAD)
+        by = oy - STRAP + 0.2
+        for cx in self.sources:
+            blk.rect(M1, x + cx - 0.145, by, x + cx + 0.145, oy + PAD)
+        blk.rect(M1, x + self.sources[0] - 0.145, by, x + self.sources[-1] + 0.145, by + 0.3)
+        net, sx, sy, _ = self.pins[0]
+        blk.square(V1, x + sx, y + sy, 0.095)
+        blk.rect(M2, x + sx - 0.1, y + sy - 0.195, x + sx + 0.1, y + sy + 0.195)
         gy = oy + self.gy
         p0, p1 = self.polys[0], self.polys[-1]
         c0 = (p0[0] + p0[2]) / 2 + ox
@@ -326,15 +338,18 @@ PLAN = {
         ["xcm1", "xcm2"],
     ],
     "ctle": [
-        abba("xm1", "xm2", 4) + abba("xmt1", "xmt2", 4),
+        abba("xm1", "xm2", 4),
+        abba("xmt1", "xmt2", 4),
         ["xms0", "xms2", "xms4", "xmb0", "xmb3", "xmi1", "xmkq", "xmkp", "xmkn", "xmct", "xmc1", "xmc2",
          "xsw0", "xpd0p", "xpd0n", "xsw1", "xpd1p", "xpd1n", "xsw2", "xpd2p", "xpd2n",
          "xswx", "xpdxp", "xpdxn", "xg67c", "xg67d", "xg67f"],
         ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmlp", "xmlq", "xmln", "xmvr", "xmc3", "xmc4",
-         "xmhp", "xmhn", "xmi0", "xmwp", "xmwn", "xg67a", "xg67b", "xg67e"],
-        ["xrlp", "xrln", "xrs", "xr1p", "xr1n", "xr3p", "xr3n", "xr4p", "xr4n", "xrcp", "xrcn", "xrv1", "xrv2"],
-        ["xc1p", "xc1n", "xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcs2a", "xcs2b", "xcsxa", "xcsxb",
-         "xcvr", "xccm"],
+         "xmi0", "xmwp", "xmwn", "xg67a", "xg67b", "xg67e"],
+        ["xmhp", "xmhn"],
+        ["xrlp", "xrln", "xrcp", "xrcn"],
+        ["xrs", "xr1p", "xr1n", "xr3p", "xr3n", "xr4p", "xr4n", "xrv1", "xrv2"],
+        ["xc1p", "xc1n", "xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcvr", "xccm"],
+        ["xcs2a", "xcs2b", "xcsxa", "xcsxb"],
     ],
     "xt_shape": [
         abba("xm1", "xm2", 4) + abba("xmt1", "xmt2", 2),
@@ -344,19 +359,22 @@ PLAN = {
         ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmb4", "xmlp", "xmln", "xmvr", "xmc3", "xmc4",
          "xmhp", "xmhn", "xmwp", "xmwn"],
         ["xrlp", "xrln", "xrl3", "xrl4", "xrs", "xr1p", "xr1n", "xr2p", "xr2n", "xr4p", "xr4n",
-         "xrcp", "xrcn", "xrv1", "xrv2", "xrap", "xran"],
+         "xrcp", "xrcn", "xrv1", "xrv2"],
         ["xc1p", "xc1n", "xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcs2a", "xcs2b", "xchp",
-         "xcap", "xcan", "xcvr", "xcvb", "xccm"],
+         "xcvr", "xcvb", "xccm"],
+        ["xcap", "xcan"],
+        ["xrap", "xran"],
     ],
     # one half: the summer with its two xt_gm and its dfe_tap, whose drains share the
-    # summer's outputs, in as few rows as they fit (short output nets: the 90 ps budget)
+    # summer's outputs (row 0), its output loads (3, 4) and the rest
     "half": [
         abba("G1.xm1", "G1.xm2", 2) + abba("S.xm1", "S.xm2", 4) + abba("G2.xm1", "G2.xm2", 2)
         + ["T.xsbn", "T.xka", "T.xkb"] + abba("T.xa1", "T.xa2", 2) + abba("T.xb1", "T.xb2", 2),
         abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs"],
-        ["T.xsbp", "S.xpt", "S.xmpp", "S.xmpn", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd"],
-        ["S.xrlp", "S.xrln", "S.xrd", "S.xrsp", "S.xrsn", "S.xrsd", "S.xrr1", "S.xrr2", "S.xrra",
-         "S.xrrb"],
+        ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd"],
+        ["S.xmpp", "S.xmpn"],
+        ["S.xrlp", "S.xrln", "S.xrsp", "S.xrsn", "S.xrd"],
+        ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb"],
         ["S.xcc"],
     ],
     # binary units: the upper bits' pieces either side of the lower bits (idac_units)
@@ -383,21 +401,47 @@ def idac_units(devs, inst):
     return left + mid + right
 
 
-# Sub-blocks bottom to top, with the schematic instances of each (a half names its summer
-# S, its two xt_gm G1 G2 and its dfe_tap T): the ctle between the two halves that it
-# drives, each half beside the DACs of its tails, each shaper beside its nearer half.
-ORDER = [("xt_shape", {"": "xxsl"}),
-         ("idac", {"": "xdel"}), ("idac", {"": "xder"}), ("idac", {"": "xdte"}),
-         ("half", {"S": "xsume", "G1": "xgel", "G2": "xger", "T": "xtpe"}),
-         ("rx_term", {"": "xterm"}), ("ctle", {"": "xctle"}),
-         ("half", {"S": "xsumo", "G1": "xgol", "G2": "xgor", "T": "xtpo"}),
-         ("idac", {"": "xdol"}), ("idac", {"": "xdor"}), ("idac", {"": "xdto"}),
-         ("xt_shape", {"": "xxsr"})]
+# Sub-block instances: a half names its summer S, its two xt_gm G1 G2 and its dfe_tap T.
+INSTS = {
+    "term":  ("rx_term", {"": "xterm"}, "rx_term"),
+    "ctle":  ("ctle", {"": "xctle"}, "ctle"),
+    "xsl":   ("xt_shape", {"": "xxsl"}, "xt_shape left"),
+    "xsr":   ("xt_shape", {"": "xxsr"}, "xt_shape right"),
+    "even":  ("half", {"S": "xsume", "G1": "xgel", "G2": "xger", "T": "xtpe"}, "even half"),
+    "odd":   ("half", {"S": "xsumo", "G1": "xgol", "G2": "xgor", "T": "xtpo"}, "odd half"),
+    "del":   ("idac", {"": "xdel"}, "idac"),
+    "der":   ("idac", {"": "xder"}, "idac"),
+    "dol":   ("idac", {"": "xdol"}, "idac"),
+    "dor":   ("idac", {"": "xdor"}, "idac"),
+    "dte":   ("idac", {"": "xdte"}, "idac tap"),
+    "dto":   ("idac", {"": "xdto"}, "idac tap"),
+}
 
-
-LABEL = {"xterm": "rx_term", "xctle": "ctle", "xxsl": "xt_shape left", "xxsr": "xt_shape right",
-         "xsume": "even half", "xsumo": "odd half", "xdel": "idac", "xder": "idac", "xdol": "idac",
-         "xdor": "idac", "xdte": "idac tap", "xdto": "idac tap"}
+# ---- floor plan ----------------------------------------------------------------------
+# Bands bottom to top. A band holds slots side by side: (x, width, instance, groups of its
+# plan); each slot fills lines left to right within its width, and line i of every slot
+# of a band is one row. The signal core (ctle, both halves, the shapers' outputs) is in
+# the middle bands; the DACs, the big caps and the long resistors form the rim.
+FLOOR = [
+    [(2, 430, ("del", [0]), ("der", [0]), ("dte", [0]))],
+    [(2, 430, ("del", [1, 2]), ("der", [1, 2]), ("dte", [1, 2]))],
+    [(2, 430, ("del", [3]), ("der", [3]), ("dte", [3]), ("term", [0, 1]), ("even", [6, 5]),
+      ("ctle", [6]))],
+    [(2, 140, ("xsl", [0, 1, 2, 3])), (146, 140, ("even", [1, 2])), (290, 142, ("xsr", [0, 1, 2, 3]))],
+    [(2, 140, ("xsl", [4])), (146, 140, ("xsl", [6]), ("even", [4]), ("xsr", [6])),
+     (290, 142, ("xsr", [4]))],
+    [(2, 140, ("ctle", [2])), (146, 140, ("xsl", [7]), ("even", [3]), ("xsr", [7])),
+     (290, 142, ("ctle", [3]))],
+    [(146, 140, ("even", [0]))],
+    [(2, 140, ("ctle", [1])), (146, 140, ("ctle", [0, 4, 5])), (290, 142, ("odd", [1]))],
+    [(146, 140, ("odd", [0]))],
+    [(2, 140, ("odd", [2])), (146, 140, ("odd", [3, 4])), (290, 142, ("odd", [5]))],
+    [(2, 430, ("xsl", [5]), ("odd", [6]))],
+    [(2, 430, ("xsr", [5]), ("ctle", [7]))],
+    [(2, 430, ("ctle", [8]), ("dol", [3]), ("dor", [3]), ("dto", [3]))],
+    [(2, 430, ("dol", [1, 2]), ("dor", [1, 2]), ("dto", [1, 2]))],
+    [(2, 430, ("dol", [0]), ("dor", [0]), ("dto", [0]))],
+]
 
 
 def qualify(tok, insts):
@@ -414,56 +458,81 @@ def run_key(item):
     return (item.kind, item.body if item.kind == "p" else "")
 
 
+def gap_between(last, it):
+    if last is None:
+        return 0.0
+    if it.kind == "c" or last.kind == "c":
+        return GAP_CAP
+    if it.kind == "r" and last.kind == "r":
+        return 2.0
+    return GAP_SAME if run_key(it) == run_key(last) else GAP_KIND
+
+
+def slot_items(blk, devs, cell, insts, groups, placed):
+    items = []
+    for g in groups:
+        group = PLAN[cell][g]
+        if group == "units":
+            group = idac_units(devs, insts[""])
+        for tok in group:
+            if isinstance(tok, tuple):
+                name, i, n = tok
+                name = qualify(name, insts)
+                items.append(parts(blk, devs[name], n)[i])
+                placed.setdefault(name, set()).add((i, n))
+            else:
+                name = qualify(tok, insts)
+                items += parts(blk, devs[name])
+                placed.setdefault(name, set()).add((0, 1))
+    return items
+
+
 def build_rows(blk, devs):
+    """Rows of [item, x, label], bottom to top, from the floor plan."""
     rows, placed = [], {}
-    labels = []
-    for cell, insts in ORDER:
-        first = len(rows)
-        for group in PLAN[cell]:
-            if group == "units":
-                group = idac_units(devs, insts[""])
-            items = []
-            for tok in group:
-                if isinstance(tok, tuple):
-                    name, i, n = tok
-                    name = qualify(name, insts)
-                    items.append(parts(blk, devs[name], n)[i])
-                    placed.setdefault(name, set()).add((i, n))
-                else:
-                    name = qualify(tok, insts)
-                    items += parts(blk, devs[name])
-                    placed.setdefault(name, set()).add((0, 1))
-            row, x, last = [], 2.0, None
-            for it in items:
-                gap = 0 if last is None else (
-                    GAP_CAP if it.kind == "c" else GAP_SAME if run_key(it) == last else GAP_KIND)
-                if it.kind == "r" and last is not None and last[0] == "r":
-                    gap = 2.0
-                if row and x + gap + it.w > ROW_W:
-                    rows.append(row)
-                    row, x, last, gap = [], 2.0, None, 0
-                row.append([it, grid(x + gap)])
-                x = grid(x + gap) + it.w
-                last = run_key(it)
+    for band in FLOOR:
+        lines_of = []
+        for x0, width, *parts_of in band:
+            lines, line, x, last = [], [], x0, None
+            for key, groups in parts_of:
+                cell, insts, label = INSTS[key]
+                for it in slot_items(blk, devs, cell, insts, groups, placed):
+                    gap = gap_between(last, it)
+                    if line and x + gap + it.w > x0 + width:
+                        lines.append(line)
+                        line, x, last, gap = [], x0, None, 0.0
+                    line.append([it, grid(x + gap), label])
+                    x = grid(x + gap) + it.w
+                    last = it
+            lines.append(line)
+            lines_of.append(lines)
+        for k in range(max(len(lines) for lines in lines_of)):
+            row = [entry for lines in lines_of if k < len(lines) for entry in lines[k]]
+            if not row:
+                continue
+            for (a, xa, _), (b, xb, _) in zip(row, row[1:]):
+                if xb < xa + a.w + gap_between(a, b) - 1e-6:
+                    raise SystemExit(f"layout: {a.name} and {b.name} overlap in the floor plan")
             rows.append(row)
-        for row in rows[first:]:
-            labels.append(LABEL.get(insts.get("", insts.get("S")), cell))
     for name in devs:
         got = placed.get(name, set())
         counts = {n for _, n in got}
         if len(counts) != 1 or len(got) != counts.pop():
             raise SystemExit(f"layout: {name} is placed as pieces {sorted(got)}, not once whole")
-    return rows, labels
+    return rows
 
 
 def runs_of(row):
-    """Runs of one kind under one tie: [(kind, body), x0, x1]."""
-    runs = []
-    for it, x in row:
-        if it.kind in "np" and runs and runs[-1][0] == run_key(it):
+    """Runs of one kind under one tie: [(kind, body), x0, x1, height]; any other item ends
+    a run. Each tie lies just over its own run (LU.a, LU.b: 20 um in a tall row)."""
+    runs, last = [], None
+    for it, x, _ in row:
+        if it.kind in "np" and last is not None and run_key(it) == run_key(last):
             runs[-1][2] = x + it.w
+            runs[-1][3] = max(runs[-1][3], it.h)
         elif it.kind in "np":
-            runs.append([run_key(it), x, x + it.w])
+            runs.append([run_key(it), x, x + it.w, it.h])
+        last = it
     return runs
 
 
@@ -471,131 +540,163 @@ def tie_net(key):
     return "vss" if key[0] == "n" else key[1]
 
 
-def row_info(row):
-    """Nets met at the row's floor and top, and its height (ties included)."""
-    bot, top = {}, {}
-    for it, _ in row:
-        for p in it.pins:
-            side = bot if p[3] == "bot" else top
-            side[p[0]] = side.get(p[0], 0) + 1
-    runs = runs_of(row)
-    for r in runs:
-        top[tie_net(r[0])] = top.get(tie_net(r[0]), 0) + 1
-    extra = max([0.5 + (1.0 if r[0][0] == "n" else 1.24) + 0.5 for r in runs] + [0.0])
-    return bot, top, max(it.h for it, _ in row) + extra
+def row_height(row):
+    tops = [it.h for it, _, _ in row if it.kind not in "np"]
+    tops += [h + 0.5 + (1.0 if key[0] == "n" else 1.24) + 0.5 for key, _, _, h in runs_of(row)]
+    return max(tops)
 
 
-def draw_row(blk, row, y):
-    """Draws one row at floor y: its items, their ties and wells; returns the pins."""
-    h = max(it.h for it, _ in row)
-    pins = []
-    for it, x in row:
-        it.draw(blk, x, y)
-        pins += [(n, x + px, y + py, side) for n, px, py, side in it.pins]
-    ty = grid(y + h + 0.5)
-    for key, x0, x1 in runs_of(row):
-        pin, th = tap_strip(blk, key[0], tie_net(key), x0 - 1.0, x1, ty)
-        pins.append(pin)
-        if key[0] == "p":
-            blk.rect(NWELL, x0 - 1.31, y, x1 + 0.31, ty + th + 0.24)
+def row_pins(row):
+    """Pins of a row relative to its floor, ties included: (net, x, y, side)."""
+    pins = [(n, x + px, py, side) for it, x, _ in row for n, px, py, side in it.pins]
+    for key, x0, x1, h in runs_of(row):
+        pins.append((tie_net(key), x0 - 0.5, grid(h + 0.5) + (0.39 if key[0] == "n" else 0.5), "top"))
     return pins
 
 
+def draw_row(blk, row, y):
+    """Draws one row at floor y: its items, their ties and wells."""
+    for it, x, _ in row:
+        it.draw(blk, x, y)
+    for key, x0, x1, h in runs_of(row):
+        ty = y + grid(h + 0.5)
+        _, th = tap_strip(blk, key[0], tie_net(key), x0 - 1.0, x1, ty)
+        if key[0] == "p":
+            blk.rect(NWELL, x0 - 1.31, y, x1 + 0.31, ty + th + 0.24)
+
+
 # ---- channels and spines ----------------------------------------------------------------
+# Channel k lies under row k. Each net met in a channel has one Metal3 track there, in the
+# half nearer the row whose pins it takes; nets whose spans do not overlap share a track.
+# A net met in more than one half-channel, and every port, has one Metal4 spine.
 
 def wide(net):
     return net == "vss" or net.startswith("vdd")
 
 
-def tracks_for(nets, floor, near_top):
-    """y of each net's track, from floor up, and the height they take. The nets with the
-    most pins lie nearest their row (short Metal2 drops: less coupling between them)."""
+def width_of(net):
+    return WIDE if wide(net) else TRACK
+
+
+def pack(spans, floor, near_top):
+    """Track y of each net in one half-channel, and the height taken. Signal nets have
+    tracks of their own with room around them, nearest the row; the others share tracks
+    where their spans leave 0.6 um between them (left-edge packing)."""
+    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), spans[n][0], n))
+    tracks = []                                      # [width, room, right end, [nets]]
+    for n in order:
+        a, b = spans[n]
+        for t in tracks:
+            if n not in SIGNALS and not t[3][0] in SIGNALS and t[0] == width_of(n) and a > t[2] + 0.6:
+                t[2] = b
+                t[3].append(n)
+                break
+        else:
+            tracks.append([width_of(n), SPACED if n in SIGNALS else 0.0, b, [n]])
+    if near_top:
+        tracks.reverse()
     out, y = {}, floor
-    for n in sorted(nets, key=lambda n: (nets[n], n), reverse=not near_top):
-        w = WIDE if wide(n) else TRACK
-        gap = SPACED if n in SIGNALS else 0.0
-        out[n] = grid(y + gap + w / 2)
-        y += w + (PITCH - TRACK) + 2 * gap
+    for w, room, _, nets in tracks:
+        for n in nets:
+            out[n] = grid(y + room + w / 2)
+        y += w + (PITCH - TRACK) + 2 * room
     return out, y - floor
 
 
-def build():
-    blk = Block()
-    ports, devs = schematic()
-    rows, labels = build_rows(blk, devs)
-    infos = [row_info(r) for r in rows]
-    # the stack: channel 0, row 0, channel 1, ..., row n-1, channel n
-    y, chans, floors = 0.0, [], []
-    for k in range(len(rows) + 1):
-        below = infos[k - 1][1] if k > 0 else {}        # top pins of the row below
-        above = infos[k][0] if k < len(rows) else {}     # floor pins of the row above
-        lo, hl = tracks_for(below, y + CH_MARGIN, False)
-        hi, hh = tracks_for(above, y + CH_MARGIN + hl + 0.8, True)
-        chans.append((lo, hi))
-        y = grid(y + CH_MARGIN + hl + 0.8 + hh + CH_MARGIN)
-        if k < len(rows):
-            floors.append(y)
-            y = grid(y + infos[k][2] + 0.01)
-    height = y
-    right = max(x + it.w for row in rows for it, x in row) + 2.0
-    # draw rows and drop every pin onto its track
-    where = {}                                            # net -> [(x, y)] track ends
-    for k, row in enumerate(rows):
-        for net, px, py, side in draw_row(blk, row, floors[k]):
-            ty = chans[k][1][net] if side == "bot" else chans[k + 1][0][net]
-            blk.rect(M2, px - 0.1, min(py, ty) - 0.2, px + 0.1, max(py, ty) + 0.2)
-            blk.square(V2, px, ty, 0.095)
-            where.setdefault((net, ty), []).append(px)
-    # spines: nets on more than one track, and every port; each near its own pins,
-    # clear of the other spines and of the MIM caps' Metal4 landing pads
-    spine_nets = {n for n, _ in where if sum(1 for m, _ in where if m == n) > 1} | set(ports)
-    missing = [p for p in ports if not any(n == p for n, _ in where)]
-    if missing:
-        raise SystemExit(f"layout: ports with no device: {missing}")
-    pads = [(floors[k] + py, x + px) for k, row in enumerate(rows) for it, x in row
-            if it.kind == "c" for _, px, py, _ in it.pins]
-    taken = []                                            # (x, half width, y0, y1)
-    xs = {}
-    order = sorted(spine_nets, key=lambda n: (not wide(n), -len([1 for m, _ in where if m == n]), n))
+def place_spines(nets, reach, pads, pxs, right):
+    """x of each spine from the channels it joins alone (before any y is known): near the
+    median of its pins, clear of the spines that share a channel and of the MIM caps'
+    Metal4 pads in the rows that it crosses."""
+    taken, xs = [], {}
+    order = sorted(nets, key=lambda n: (not wide(n), reach[n][0] - reach[n][1], n))
     for net in order:
-        ys = [ty for n, ty in where if n == net]
-        pxs = sorted(px for (n, _), v in where.items() if n == net for px in v)
-        w = WIDE if wide(net) else TRACK
-        y0, y1 = min(ys) - 0.15, max(ys) + 0.15
-        if net in ports:
-            y1 = max(y1, y0 + 2.0)
-        want = grid(pxs[len(pxs) // 2])
-
+        k0, k1 = reach[net]
+        w = width_of(net)
         room = 0.3 + (SPACED * 2 if net in SIGNALS else 0.0)
+        want = grid(sorted(pxs[net])[len(pxs[net]) // 2])
 
         def free(x):
             for tx, th, a0, a1, troom in taken:
-                if a0 < y1 + 0.4 and y0 - 0.4 < a1 and abs(x - tx) < th + w / 2 + max(room, troom):
+                if a0 <= k1 and k0 <= a1 and abs(x - tx) < th + w / 2 + max(room, troom):
                     return False
-            for py, px in pads:
-                if y0 - 0.5 < py < y1 + 0.5 and abs(x - px) < PAD / 2 + w / 2 + 0.3:
+            for r, px in pads:
+                if k0 <= r <= k1 and abs(x - px) < PAD / 2 + w / 2 + 0.3:
                     return False
-            return x > 1.0 and x < right
-        step = 0
+            return 1.0 < x < right
+        step = 0.0
         while not free(want + step):
             step = -step if step > 0 else -step + PITCH
             if abs(step) > right:
                 raise SystemExit(f"layout: no room for the spine of {net}")
         xs[net] = grid(want + step)
-        taken.append((xs[net], w / 2, y0, y1, room))
-    width = right
-    for (net, ty), pxs in where.items():
-        w = WIDE if wide(net) else TRACK
-        xa = min(pxs + [xs.get(net, pxs[0])])
-        xb = max(pxs + [xs.get(net, pxs[0])])
-        if xb - xa < 0.3:                                 # M3.d: 0.144 um2 at least
-            xa, xb = xa - 0.15, xb + 0.15
-        blk.rect(M3, xa - 0.15, ty - w / 2, xb + 0.15, ty + w / 2)
-        if net in xs:
-            blk.square(V3, xs[net], ty, 0.095)
+        taken.append((xs[net], w / 2, k0, k1, room))
+    return xs
+
+
+def build():
+    blk = Block()
+    ports, devs = schematic()
+    rows = build_rows(blk, devs)
+    right = max(x + it.w for row in rows for it, x, _ in row) + 2.0
+    # pins by half-channel: (channel, 1) takes the floor pins of the row above it,
+    # (channel, 0) the top pins of the row below
+    halves = {}
+    pin_list = []
+    for k, row in enumerate(rows):
+        for net, px, py, side in row_pins(row):
+            half = (k, 1) if side == "bot" else (k + 1, 0)
+            halves.setdefault(half, {}).setdefault(net, []).append(px)
+            pin_list.append((k, net, px, py, half))
+    missing = [p for p in ports if not any(net in h for h in halves.values())]
+    if missing:
+        raise SystemExit(f"layout: ports with no device: {missing}")
+    seen = {}
+    for half, nets in halves.items():
+        for net in nets:
+            seen.setdefault(net, []).append(half)
+    spine_nets = {n for n, hs in seen.items() if len(hs) > 1} | set(ports)
+    reach = {n: (min(h[0] for h in seen[n]), max(h[0] for h in seen[n]) + (1 if n in ports else 0))
+             for n in spine_nets}
+    pads = [(k, x + px) for k, row in enumerate(rows) for it, x, _ in row
+            if it.kind == "c" for _, px, _, _ in it.pins]
+    pxs = {n: [x for h in seen[n] for x in halves[h][n]] for n in spine_nets}
+    xs = place_spines(spine_nets, reach, pads, pxs, right)
+    # channels and rows, bottom to top
+    y, tracks, floors = 0.0, {}, []
+    spans = {}
+    for half, nets in halves.items():
+        for net, px in nets.items():
+            ends = px + ([xs[net]] if net in xs else [])
+            a, b = min(ends) - 0.3, max(ends) + 0.3
+            if b - a < 0.9:                                  # M3.d: 0.144 um2 at least
+                a, b = (a + b) / 2 - 0.45, (a + b) / 2 + 0.45
+            spans.setdefault(half, {})[net] = (a, b)
+    for k in range(len(rows) + 1):
+        lo, hl = pack(spans.get((k, 0), {}), y + CH_MARGIN, False)
+        hi, hh = pack(spans.get((k, 1), {}), y + CH_MARGIN + hl + 0.8, True)
+        tracks[(k, 0)], tracks[(k, 1)] = lo, hi
+        y = grid(y + CH_MARGIN + hl + 0.8 + hh + CH_MARGIN)
+        if k < len(rows):
+            floors.append(y)
+            y = grid(y + row_height(rows[k]) + 0.01)
+    height = y
+    # rows, and every pin dropped onto its track
+    for k, row in enumerate(rows):
+        draw_row(blk, row, floors[k])
+    for k, net, px, py, half in pin_list:
+        py += floors[k]
+        ty = tracks[half][net]
+        blk.rect(M2, px - 0.1, min(py, ty) - 0.2, px + 0.1, max(py, ty) + 0.2)
+        blk.square(V2, px, ty, 0.095)
+    for half, nets in spans.items():
+        for net, (a, b) in nets.items():
+            ty, w = tracks[half][net], width_of(net)
+            blk.rect(M3, grid(a + 0.15), ty - w / 2, grid(b - 0.15), ty + w / 2)
+            if net in xs:
+                blk.square(V3, xs[net], ty, 0.095)
     for net, sx in xs.items():
-        ys = [ty for n, ty in where if n == net]
-        w = WIDE if wide(net) else TRACK
+        ys = [tracks[h][net] for h in seen[net]]
+        w = width_of(net)
         y0, y1 = min(ys) - 0.15, max(ys) + 0.15
         if net in ports:
             y1 = max(y1, y0 + 2.0)
@@ -604,9 +705,9 @@ def build():
             blk.rect(M4PIN, sx - w / 2, y1 - 1.0, sx + w / 2, y1)
             li = blk.ly.layer(*M4TXT)
             blk.top.shapes(li).insert(db.Text(net, db.Trans(um(sx), um(y1 - 0.5))))
-    boxes = [{"block": labels[k], "kind": it.kind, "x0": x, "y0": floors[k], "x1": x + it.w,
-              "y1": floors[k] + it.h} for k, row in enumerate(rows) for it, x in row]
-    return blk, devs, rows, width, height, boxes
+    boxes = [{"block": label, "kind": it.kind, "x0": x, "y0": floors[k], "x1": x + it.w,
+              "y1": floors[k] + it.h} for k, row in enumerate(rows) for it, x, label in row]
+    return blk, devs, rows, right, height, boxes
 
 
 def main():
