@@ -1,5 +1,5 @@
 # ============================================================================
-# test_layout -- the extracted netlist's merge: fingers, folded resistors, capacitors
+# test_layout -- extracted netlist: fingers, resistors, capacitors, signal wiring
 # ============================================================================
 import sys
 from pathlib import Path
@@ -67,3 +67,45 @@ def test_a_netlist_without_the_cell_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         sys.argv = ["merge_extracted", str(bad), str(tmp_path / "y.spice")]
         mx.main()
+
+
+# ---- the signal nets' wiring bench (benches/fe_wire.py) ------------------------------------
+
+sys.path.insert(0, str(ROOT / "benches"))
+import fe_wire  # noqa: E402
+
+WIRE_CASE = ROOT / "tests" / "cases" / "fe_wire_small.spice"
+
+
+def test_wiring_sums_ground_and_coupling_of_the_cell_alone():
+    ff = {n: c * 1e15 for n, c in fe_wire.wiring(WIRE_CASE).items()}
+    assert ff["ctp"] == pytest.approx(12.0)                  # 10 to vss, 2 to ctn; not the 100 outside
+    assert ff["ctn"] == pytest.approx(13.0)
+    assert ff["sume_p"] == pytest.approx(6.5)
+    assert ff["xrn"] == pytest.approx(4.0)
+    assert ff["sumo_n"] == pytest.approx(8.5)                # continuation line
+
+
+def test_wiring_prints_the_worst(capsys, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["fe_wire", str(WIRE_CASE)])
+    assert fe_wire.main() == 0
+    out = capsys.readouterr().out
+    assert "wire_ctn_ff = 13.00" in out
+    assert out.strip().splitlines()[-1] == "signal_wire_ff = 13.00"
+
+
+def test_a_missing_net_is_an_error_not_zero(tmp_path, capsys, monkeypatch):
+    bad = tmp_path / "x.spice"
+    bad.write_text(WIRE_CASE.read_text().replace("Cg2 xlp vss 3f\n", ""))
+    with pytest.raises(ValueError, match="xlp"):
+        fe_wire.wiring(bad)
+    monkeypatch.setattr(sys, "argv", ["fe_wire", str(bad)])
+    assert fe_wire.main() == 1
+    assert "signal_wire_ff" not in capsys.readouterr().out
+
+
+def test_a_netlist_without_the_front_end_is_an_error(tmp_path):
+    bad = tmp_path / "y.spice"
+    bad.write_text(".subckt other ctp vss\nC1 ctp vss 1f\n.ends other\n")
+    with pytest.raises(ValueError, match="rx_frontend"):
+        fe_wire.wiring(bad)
