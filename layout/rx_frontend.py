@@ -42,6 +42,7 @@ SEG_MAX  = 24.0       # rppd segment length; odd segment counts keep heads top a
 PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
 CH_MARGIN = 0.5       # channel edge to the first track (short drops: NW.b1 still holds across)
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
+SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
 
 
@@ -245,6 +246,8 @@ class Res:
     def __init__(self, blk, dev, tag):
         self.name, self.dev, self.kind = f"{dev['name']}{tag}", dev, "r"
         a, b, _ = dev["nets"]
+        if dev["name"] in TURNED:
+            a, b = b, a
         n = max(1, int(-(-dev["l"] // SEG_MAX)))
         n += 1 - n % 2
         self.cell = blk.pcell("rppd", {"w": fmt(dev["w"]), "l": fmt(round(dev["l"] / n, 2)),
@@ -338,7 +341,7 @@ PLAN = {
         ["xcm1", "xcm2"],
     ],
     "ctle": [
-        abba("xm1", "xm2", 4),
+        abba("xm1", "xm2", 2),
         abba("xmt1", "xmt2", 4),
         ["xms0", "xms2", "xms4", "xmb0", "xmb3", "xmi1", "xmkq", "xmkp", "xmkn", "xmct", "xmc1", "xmc2",
          "xsw0", "xpd0p", "xpd0n", "xsw1", "xpd1p", "xpd1n", "xsw2", "xpd2p", "xpd2n",
@@ -371,9 +374,10 @@ PLAN = {
     # one half: the summer with its two xt_gm and its dfe_tap, whose drains share the
     # summer's outputs (row 0), its output loads (3, 4) and the rest
     "half": [
-        abba("G1.xm1", "G1.xm2", 2) + abba("S.xm1", "S.xm2", 4) + abba("G2.xm1", "G2.xm2", 2)
-        + ["T.xsbn", "T.xka", "T.xkb"] + abba("T.xa1", "T.xa2", 2) + abba("T.xb1", "T.xb2", 2),
-        abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs"],
+        abba("G1.xm1", "G1.xm2", 2) + abba("S.xm1", "S.xm2", 2) + abba("G2.xm1", "G2.xm2", 2)
+        + abba("T.xa1", "T.xa2", 2) + abba("T.xb1", "T.xb2", 2),
+        abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs",
+                                      "T.xsbn", "T.xka", "T.xkb"],
         ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd"],
         ["S.xmpp", "S.xmpn"],
         ["S.xrlp", "S.xrln", "S.xrsp", "S.xrsn", "S.xrd"],
@@ -420,6 +424,10 @@ INSTS = {
     "dto":   ("idac", {"": "xdto"}, "idac tap"),
 }
 
+# Resistors drawn end for end, so that the summer or ctle output lies on the side of the
+# channel that its pair's drains reach.
+TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrsp", "xsumo.xrsn", "xctle.xrcp", "xctle.xrcn"}
+
 # ---- floor plan ----------------------------------------------------------------------
 # Bands bottom to top. A band holds slots side by side: (x, width, instance, groups of its
 # plan); each slot fills lines left to right within its width, and line i of every slot
@@ -435,7 +443,8 @@ FLOOR = [
     [(2, 130, ("xsl", [2])), (136, 146, ("even", [1, 2])), (286, 130, ("xsr", [2]))],
     [(2, 130, ("xsl", [3])), (170, 30, ("even", [4])), (286, 130, ("xsr", [3]))],
     [(160, 96, ("even", [0, 3]))],
-    [(78, 54, ("xsl", [6, 7])), (136, 136, ("ctle", [0, 4, 9, 5, 10, 11])), (276, 56, ("xsr", [7, 6]))],
+    [(20, 78, ("ctle", [9, 10, 11])), (102, 54, ("xsl", [6, 7])), (158, 64, ("ctle", [0, 4, 5])),
+     (226, 56, ("xsr", [7, 6]))],
     [(160, 96, ("odd", [0, 3]))],
     [(40, 126, ("odd", [1])), (170, 30, ("odd", [4])), (204, 100, ("odd", [2]))],
     [(2, 130, ("dol", [3]), ("dor", [3]), ("dto", [3, 1, 2])), (136, 146, ("odd", [5, 6]))],
@@ -579,15 +588,18 @@ def width_of(net):
 
 
 def pack(spans, floor, near_top):
-    """Track y of each net in one half-channel, and the height taken. Signal nets have
-    tracks of their own with room around them, nearest the row; the others share tracks
-    where their spans leave 0.6 um between them (left-edge packing)."""
+    """Track y of each net in one half-channel, and the height taken. Signal nets lie
+    nearest the row with room around their tracks, and share a track only with other
+    signal nets well apart; the others share tracks where their spans leave 0.6 um
+    between them (left-edge packing)."""
     order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), spans[n][0], n))
     tracks = []                                      # [width, room, right end, [nets]]
     for n in order:
         a, b = spans[n]
         for t in tracks:
-            if n not in SIGNALS and not t[3][0] in SIGNALS and t[0] == width_of(n) and a > t[2] + 0.6:
+            signal = n in SIGNALS
+            if signal == (t[3][0] in SIGNALS) and t[0] == width_of(n) \
+                    and a > t[2] + (SIGNAL_GAP if signal else 0.6):
                 t[2] = b
                 t[3].append(n)
                 break
