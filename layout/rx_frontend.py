@@ -207,8 +207,8 @@ class Mos:
         cxs = [(r[0] + r[2]) / 2 + self.x0 for r in strips]
         self.sources, self.drains = cxs[0::2], cxs[1::2]
         mid = len(cxs) // 2
-        sx = min(self.sources, key=lambda c: abs(c - cxs[mid]))
         dx = min(self.drains, key=lambda c: abs(c - cxs[mid]))
+        sx = max(self.sources, key=lambda c: abs(c - dx))        # the two drops well apart
         self.pins = [(s, sx, self.lift - STRAP + 0.35, "bot"), (d, dx, self.lift + PAD / 2, "bot")]
         mid = polys[len(polys) // 2]
         self.pins.append((g, (mid[0] + mid[2]) / 2 + self.x0, self.lift + self.gy + 0.16, "top"))
@@ -374,7 +374,7 @@ PLAN = {
     # one half: the summer with its two xt_gm and its dfe_tap, whose drains share the
     # summer's outputs (row 0), its output loads (3, 4) and the rest
     "half": [
-        abba("G1.xm1", "G1.xm2", 2) + abba("S.xm1", "S.xm2", 2) + abba("G2.xm1", "G2.xm2", 2)
+        abba("S.xm1", "S.xm2", 2) + abba("G1.xm1", "G1.xm2", 2) + abba("G2.xm1", "G2.xm2", 2)
         + abba("T.xa1", "T.xa2", 2) + abba("T.xb1", "T.xb2", 2),
         abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs",
                                       "T.xsbn", "T.xka", "T.xkb"],
@@ -426,7 +426,8 @@ INSTS = {
 
 # Resistors drawn end for end, so that the summer or ctle output lies on the side of the
 # channel that its pair's drains reach.
-TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrsp", "xsumo.xrsn", "xctle.xrcp", "xctle.xrcn"}
+TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
+          "xxsl.xrap", "xxsl.xran", "xxsr.xrap", "xxsr.xran"}
 
 # ---- floor plan ----------------------------------------------------------------------
 # Bands bottom to top. A band holds slots side by side: (x, width, instance, groups of its
@@ -441,12 +442,11 @@ FLOOR = [
     [(2, 130, ("xsl", [4])), (136, 146, ("ctle", [6])), (286, 130, ("xsr", [4]))],
     [(2, 100, ("xsl", [0, 1])), (106, 206, ("ctle", [1, 2, 3])), (316, 100, ("xsr", [0, 1]))],
     [(2, 130, ("xsl", [2])), (136, 146, ("even", [1, 2])), (286, 130, ("xsr", [2]))],
-    [(2, 130, ("xsl", [3])), (170, 30, ("even", [4])), (286, 130, ("xsr", [3]))],
-    [(160, 96, ("even", [0, 3]))],
-    [(20, 78, ("ctle", [9, 10, 11])), (102, 54, ("xsl", [6, 7])), (158, 64, ("ctle", [0, 4, 5])),
-     (226, 56, ("xsr", [7, 6]))],
-    [(160, 96, ("odd", [0, 3]))],
-    [(40, 126, ("odd", [1])), (170, 30, ("odd", [4])), (204, 100, ("odd", [2]))],
+    [(2, 130, ("xsl", [3])), (172, 40, ("even", [4])), (216, 40, ("odd", [4])), (286, 130, ("xsr", [3]))],
+    [(134, 78, ("even", [0, 3], "mirrored")), (216, 78, ("odd", [0, 3]))],
+    [(50, 76, ("ctle", [9, 10, 11])), (124, 58, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
+     (252, 56, ("xsr", [7, 6]))],
+    [(136, 146, ("odd", [1, 2]))],
     [(2, 130, ("dol", [3]), ("dor", [3]), ("dto", [3, 1, 2])), (136, 146, ("even", [5, 6]), ("odd", [5, 6]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
     [(2, 414, ("dol", [0]), ("dor", [0]), ("dto", [0]))],
@@ -503,9 +503,10 @@ def build_rows(blk, devs):
         lines_of = []
         for x0, width, *parts_of in band:
             lines, line, x, last = [], [], x0, None
-            for key, groups in parts_of:
+            for key, groups, *turn in parts_of:
                 cell, insts, label = INSTS[key]
-                for it in slot_items(blk, devs, cell, insts, groups, placed):
+                items = slot_items(blk, devs, cell, insts, groups, placed)
+                for it in (items[::-1] if turn == ["mirrored"] else items):
                     gap = gap_between(last, it)
                     if line and x + gap + it.w > x0 + width:
                         lines.append(line)
@@ -589,13 +590,13 @@ def width_of(net):
 
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row with room around their tracks, and share a track only with other
+    nearest the row, those with the most pins first, with room around their tracks, and share a track only with other
     signal nets well apart; the others share tracks where their spans leave 0.6 um
     between them (left-edge packing)."""
-    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), spans[n][0], n))
+    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), -spans[n][2], spans[n][0], n))
     tracks = []                                      # [width, room, right end, [nets]]
     for n in order:
-        a, b = spans[n]
+        a, b, _ = spans[n]
         for t in tracks:
             signal = n in SIGNALS
             if signal == (t[3][0] in SIGNALS) and t[0] == width_of(n) \
@@ -682,7 +683,7 @@ def build():
             a, b = min(ends) - 0.3, max(ends) + 0.3
             if b - a < 0.9:                                  # M3.d: 0.144 um2 at least
                 a, b = (a + b) / 2 - 0.45, (a + b) / 2 + 0.45
-            spans.setdefault(half, {})[net] = (a, b)
+            spans.setdefault(half, {})[net] = (a, b, len(px))
     for k in range(len(rows) + 1):
         lo, hl = pack(spans.get((k, 0), {}), y + CH_MARGIN, False)
         hi, hh = pack(spans.get((k, 1), {}), y + CH_MARGIN + hl + 0.8, True)
@@ -701,7 +702,7 @@ def build():
         blk.rect(M2, px - 0.1, min(py, ty) - 0.2, px + 0.1, max(py, ty) + 0.2)
         blk.square(V2, px, ty, 0.095)
     for half, nets in spans.items():
-        for net, (a, b) in nets.items():
+        for net, (a, b, _) in nets.items():
             ty, w = tracks[half][net], width_of(net)
             blk.rect(M3, grid(a + 0.15), ty - w / 2, grid(b - 0.15), ty + w / 2)
             if net in xs:
