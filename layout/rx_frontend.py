@@ -212,6 +212,7 @@ class Mos:
         self.pins = [(s, sx, self.lift - STRAP + 0.35, "bot"), (d, dx, self.lift + PAD / 2, "bot")]
         mid = polys[len(polys) // 2]
         self.pins.append((g, (mid[0] + mid[2]) / 2 + self.x0, self.lift + self.gy + 0.16, "top"))
+        self.gate_pad = True
 
     def draw(self, blk, x, y):
         ox, oy = x + self.x0, y + self.lift
@@ -237,9 +238,43 @@ class Mos:
             cx = (p[0] + p[2]) / 2 + ox
             blk.square(CONT, cx, gy + 0.16, 0.08)
         blk.rect(M1, c0 - 0.2, gy, c1 + 0.2, gy + 0.32)
-        net, gx, gyy, _ = self.pins[-1]
-        blk.square(V1, x + gx, y + gyy, 0.095)
-        blk.rect(M2, x + gx - 0.1, y + gyy - 0.195, x + gx + 0.1, y + gyy + 0.195)
+        if self.gate_pad:
+            net, gx, gyy, _ = self.pins[-1]
+            blk.square(V1, x + gx, y + gyy, 0.095)
+            blk.rect(M2, x + gx - 0.1, y + gyy - 0.195, x + gx + 0.1, y + gyy + 0.195)
+
+
+class Stack:
+    """Two MOS pieces of one gate net, the upper one mirrored, so that they share their gate
+    strap and one channel each (the DAC units). The gate leaves on Metal2 at the left."""
+
+    def __init__(self, blk, lo, hi):
+        self.lo, self.hi, self.kind, self.body = lo, hi, lo.kind, lo.body
+        lo.gate_pad = hi.gate_pad = False
+        self.name = f"{lo.name}+{hi.name}"
+        self.dx = 0.75
+        self.w = self.dx + max(lo.w, hi.w)
+        self.gate = lo.lift + lo.gy
+        self.h = self.gate + hi.lift + hi.gy + 0.32
+        pins = [(n, self.dx + px, py, side) for n, px, py, side in lo.pins[:2]]
+        pins += [(n, self.dx + px, self.h - py, "top") for n, px, py, _ in hi.pins[:2]]
+        self.pins = pins + [(lo.pins[2][0], 0.15, self.gate + 0.16, "bot")]
+        self.cell = None
+
+    def draw(self, blk, x, y):
+        self.lo.draw(blk, x + self.dx, y)
+        if self.cell is None:
+            self.cell = blk.ly.create_cell(f"stack_{len(blk.variants)}_{self.hi.name.replace('#', '_')}")
+            top, blk.top = blk.top, self.cell
+            self.hi.draw(blk, 0, 0)
+            blk.top = top
+        blk.top.insert(db.CellInstArray(self.cell.cell_index(),
+                                        db.Trans(db.Trans.M0, um(x + self.dx), um(y + self.h))))
+        gy = y + self.gate + 0.16
+        p0 = self.lo.polys[0]
+        blk.rect(M1, x, gy - 0.16, x + self.dx + self.lo.x0 + (p0[0] + p0[2]) / 2, gy + 0.16)
+        blk.square(V1, x + 0.15, gy, 0.095)
+        blk.rect(M2, x + 0.05, gy - 0.195, x + 0.25, gy + 0.195)
 
 
 class Res:
@@ -435,21 +470,20 @@ TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", 
 # of a band is one row. The signal core (ctle, both halves, the shapers' outputs) is in
 # the middle bands; the DACs, the big caps and the long resistors form the rim.
 FLOOR = [
-    [(2, 414, ("del", [0]), ("der", [0]), ("dte", [0]))],
+    [(2, 414, ("del", [0]), ("der", [0]), ("dte", [0]), ("dto", [0]))],
     [(2, 414, ("del", [1, 2]), ("der", [1, 2]))],
-    [(2, 414, ("ctle", [8]), ("term", [1, 0]), ("del", [3]), ("der", [3]), ("dte", [3, 1, 2]))],
+    [(2, 414, ("term", [1, 0]), ("del", [3]), ("der", [3]), ("dte", [3, 1, 2]), ("dto", [3, 1, 2]))],
     [(2, 130, ("xsl", [5])), (136, 146, ("ctle", [7])), (286, 130, ("xsr", [5]))],
-    [(2, 130, ("xsl", [4])), (136, 146, ("ctle", [6])), (286, 130, ("xsr", [4]))],
+    [(2, 156, ("xsl", [4])), (162, 90, ("ctle", [6])), (256, 158, ("xsr", [4]))],
     [(2, 100, ("xsl", [0, 1])), (106, 206, ("ctle", [1, 2, 3])), (316, 100, ("xsr", [0, 1]))],
-    [(2, 130, ("xsl", [2])), (136, 146, ("even", [1, 2])), (286, 130, ("xsr", [2]))],
+    [(2, 70, ("xsl", [2])), (76, 134, ("even", [1, 2])), (214, 134, ("odd", [1, 2])), (352, 64, ("xsr", [2]))],
     [(2, 130, ("xsl", [3])), (172, 40, ("even", [4])), (216, 40, ("odd", [4])), (286, 130, ("xsr", [3]))],
     [(134, 78, ("even", [0, 3], "mirrored")), (216, 78, ("odd", [0, 3]))],
     [(50, 76, ("ctle", [9, 10, 11])), (124, 58, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
      (252, 56, ("xsr", [7, 6]))],
-    [(136, 146, ("odd", [1, 2]))],
-    [(2, 130, ("dol", [3]), ("dor", [3]), ("dto", [3, 1, 2])), (136, 146, ("even", [5, 6]), ("odd", [5, 6]))],
+    [(2, 414, ("ctle", [8]), ("even", [5, 6]), ("odd", [5, 6]), ("dol", [3]), ("dor", [3]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
-    [(2, 414, ("dol", [0]), ("dor", [0]), ("dto", [0]))],
+    [(2, 414, ("dol", [0]), ("dor", [0]))],
 ]
 
 
@@ -481,7 +515,9 @@ def slot_items(blk, devs, cell, insts, groups, placed):
     items = []
     for g in groups:
         group = PLAN[cell][g]
-        if group == "units":
+        start = len(items)
+        units = group == "units"
+        if units:
             group = idac_units(devs, insts[""])
         for tok in group:
             if isinstance(tok, tuple):
@@ -493,6 +529,9 @@ def slot_items(blk, devs, cell, insts, groups, placed):
                 name = qualify(tok, insts)
                 items += parts(blk, devs[name])
                 placed.setdefault(name, set()).add((0, 1))
+        if units:
+            run = items[start:]
+            items[start:] = [Stack(blk, lo, hi) for lo, hi in zip(run[0::2], run[1::2])] + run[len(run) // 2 * 2:]
     return items
 
 
