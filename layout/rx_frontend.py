@@ -407,10 +407,11 @@ PLAN = {
         ["xrap", "xran"],
     ],
     # one half: the summer with its two xt_gm and its dfe_tap, whose drains share the
-    # summer's outputs (row 0), its output loads (3, 4) and the rest
+    # summer's outputs (row 0), its output loads (3, 4) and the rest. The tap's pairs are
+    # switches whose gates swing rail to rail, so each device is one piece (one drain drop).
     "half": [
         abba("S.xm1", "S.xm2", 2) + abba("G1.xm1", "G1.xm2", 2) + abba("G2.xm1", "G2.xm2", 2)
-        + abba("T.xa1", "T.xa2", 2) + abba("T.xb1", "T.xb2", 2),
+        + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
         abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs",
                                       "T.xsbn", "T.xka", "T.xkb"],
         ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd"],
