@@ -40,7 +40,7 @@ GAP_CAP  = 2.40       # between MIM caps (TM1.b 1.64, M5.f 0.6 on the plates)
 STRAP    = 0.80       # room under a MOS piece for its source bar
 SEG_MAX  = 24.0       # rppd segment length; odd segment counts keep heads top and bottom
 PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
-CH_MARGIN = 0.5       # channel edge to the first track (short drops: NW.b1 still holds across)
+CH_MARGIN = 0.2       # channel edge to the first track (short drops: NW.b1 still holds across)
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
 SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
@@ -630,10 +630,11 @@ def width_of(net):
 
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row, those with the most pins first, with room around their tracks, and share a track only with other
-    signal nets well apart; the others share tracks where their spans leave 0.6 um
-    between them (left-edge packing)."""
-    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), -spans[n][2], spans[n][0], n))
+    nearest the row, those with the most pins first, with room around their tracks, and
+    share a track only with other signal nets well apart; the others share tracks where
+    their spans leave 0.6 um between them (left-edge packing)."""
+    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), -spans[n][2],
+                                         n if n in SIGNALS else spans[n][0]))
     tracks = []                                      # [width, room, right end, [nets]]
     for n in order:
         a, b, _ = spans[n]
