@@ -367,8 +367,9 @@ def abba(a, b, n):
 
 
 # ---- the placement, by sub-block -----------------------------------------------------
-# A plan is a list of groups; each group starts a row and wraps at ROW_W. A token is a
-# device name, or (name, piece, pieces) for matched devices.
+# A plan is a list of groups, numbered from 0 for FLOOR. A token is a device name, or
+# (name, piece, pieces) for matched devices. Device lists change here; the script stops
+# unless every schematic device is placed exactly once.
 
 PLAN = {
     "rx_term": [
@@ -420,7 +421,8 @@ PLAN = {
         ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb"],
         ["S.xcc"],
     ],
-    # binary units: the upper bits' pieces either side of the lower bits (idac_units)
+    # binary units: the upper bits' pieces either side of the lower bits (idac_units),
+    # stacked two by two
     "idac": [
         "units",
         ["xmr", "xnd", "xw5", "xw4", "xw3", "xw2", "xw1", "xw0"],
