@@ -78,6 +78,13 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   3 GHz (an active-inductor load). Rows xt_shape_err, xt_shape_delay, xtalk_residual and
   r2_headroom at slow_cold (xt_shape's stage 1 at the short channel's swing) stay open.
 
+- **The xtalk bench measured the victim's own settling** (design review D3): tx_mux2's
+  latches had no initial state, so the victim's pad started high and fell at about
+  2.5 ns, and its settling entered the window. Fix: the latches start holding the
+  victim's first bits; the residual at the trained weight fell from 53.1 / 62.4 / 58.3 /
+  52.6 % (run V) to 42.1 / 56.4 / 48.4 / 38.4 % (tt / slow / slow_cold / fast, bench xtalk
+  at the four corners). Still open.
+
 ## Summer, DACs
 - **idac LSB spread 1.36-2.82 uA over corners** with 0.2 um wide units mirrored straight from
   ibn (narrow-width threshold). Fix: units of one geometry with a local diode.
@@ -325,13 +332,6 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   tests/faults/ctle_pair_gates.patch): the model bench prints -489 mV at tt and -599 mV at
   slow_cold, while the ctle's own rows (gain magnitudes) do not see it.
 
-- **The xtalk bench measured the victim's own settling** (design review D3): tx_mux2's
-  latches had no initial state, so the victim's pad started high and fell at about
-  2.5 ns, and its settling entered the window. Fix: the latches start holding the
-  victim's first bits; the residual at the trained weight fell from 53.1 / 62.4 / 58.3 /
-  52.6 % (run V) to 42.1 / 56.4 / 48.4 / 38.4 % (tt / slow / slow_cold / fast, bench xtalk
-  at the four corners). Still open.
-
 ## Layout of the front end
 Met while drawing rx_frontend (layout/rx_frontend.py), judged by `signoff run
 signoff/frontend.toml --only drc,lvs,pex` on each build.
@@ -466,7 +466,8 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   the ctle's schematic, the model simulates the drawn front end's extraction, and the
   sign-off tool refused that extraction as no longer the patched schematic's. Fix: the
   fault rebuilds the layout from the patched cells (`build = "make layout"`), as a designer's
-  slip in the schematic is drawn; by hand in a patched copy, short_channel_eye -447 mV at tt.
+  slip in the schematic is drawn; in a patched copy the model bench at tt gave
+  short_channel_eye -447 mV.
 - **CI is still over the hour aimed at for the drawn front end** (run N: 86 minutes; run P of
   2f50884, with the lane at a 10 ps step: 101 minutes, 713 CPU minutes) with the
   extracted lane at four corners (the lane bench at 6.1-8.4 CPU s a bit on the extracted front end, against 5.5-7.7
