@@ -393,32 +393,41 @@ PLAN = {
         ["xr1p", "xr1n"],
         ["xc1p", "xc1n"],
     ],
+    # the ctle's circuit (groups 0-5, 8-11 as the ctle's), then the common-gate stage:
+    # its bias and tails (1) and its output devices on xlp/xln or xrp/xrn (6, 7)
     "xt_shape": [
-        abba("xm1", "xm2", 4) + abba("xmt1", "xmt2", 2),
-        abba("xm3", "xm4", 2) + abba("xmt3", "xmt4", 2),
-        ["xms0", "xms2", "xms4", "xmb0", "xmb3", "xmb5", "xmkp", "xmkn", "xmct", "xmc1", "xmc2",
-         "xsw0", "xpd0p", "xpd0n", "xsw1", "xpd1p", "xpd1n", "xsw2", "xpd2p", "xpd2n"],
-        ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmb4", "xmlp", "xmln", "xmvr", "xmc3", "xmc4",
-         "xmhp", "xmhn", "xmwp", "xmwn"],
-        ["xrlp", "xrln", "xrl3", "xrl4", "xrs", "xr1p", "xr1n", "xr2p", "xr2n", "xr4p", "xr4n",
-         "xrcp", "xrcn", "xrv1", "xrv2"],
-        ["xc1p", "xc1n", "xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcs2a", "xcs2b", "xchp",
-         "xcvr", "xcvb", "xccm"],
-        ["xcap", "xcan"],
-        ["xrap", "xran"],
+        abba("xm1", "xm2", 2) + abba("xmt1", "xmt2", 4),
+        abba("xmt5", "xmt6", 2) + abba("xmt3", "xmt4", 2) + ["xmb5", "xmb7"],
+        ["xms0", "xms2", "xms4", "xmb0", "xmb3", "xmkq", "xmkp", "xmkn", "xmct", "xmc1", "xmc2",
+         "xsw0", "xpd0p", "xpd0n", "xsw1", "xpd1p", "xpd1n", "xsw2", "xpd2p", "xpd2n",
+         "xswx", "xpdxp", "xpdxn", "xg67c", "xg67d", "xg67f", "xmc5", "xmc6", "xmct2"],
+        ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmlq", "xmvr", "xmc3", "xmc4", "xg67a", "xg67b",
+         "xg67e", "xmb4", "xmb6", "xmc7", "xmc8", "xmhp", "xmhn"],
+        ["xrlp", "xrln", "xrcp", "xrcn", "xrs", "xr3p", "xr3n", "xr4p", "xr4n", "xrv1", "xrv2",
+         "xrcb", "xrcc"],
+        ["xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcvr", "xccm", "xccm2", "xcdp", "xcdn"],
+        abba("xmg1", "xmg2", 2) + ["xmh3", "xmh4"],
+        ["xrl3", "xrl4", "xrd3", "xrd4"],
+        ["xcs2a", "xcs2b", "xcsxa", "xcsxb"],
+        ["xmlp", "xmwp", "xmwn", "xmln"],
+        ["xr1p", "xr1n"],
+        ["xc1p", "xc1n"],
     ],
-    # one half: the summer with its two xt_gm and its dfe_tap, whose drains share the
-    # summer's outputs (row 0), its output loads (3, 4) and the rest. The tap's pairs are
-    # switches whose gates swing rail to rail, so each device is one piece (one drain drop).
+    # one half: the summer's main pair and cascodes, its two xt_gm (into the cascodes'
+    # sources) and its dfe_tap in one row (0), the output sources (3) and loads (4), the
+    # rest. The tap's pairs are switches whose gates swing rail to rail, so each device is
+    # one piece (one drain drop).
     "half": [
-        abba("S.xm1", "S.xm2", 2) + abba("G1.xm1", "G1.xm2", 2) + abba("G2.xm1", "G2.xm2", 2)
-        + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
-        abba("S.xt1", "S.xt2", 6) + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs",
-                                      "T.xsbn", "T.xka", "T.xkb"],
-        ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd"],
-        ["S.xmpp", "S.xmpn"],
+        abba("S.xm1", "S.xm2", 2) + abba("S.xcp", "S.xcn", 2) + abba("G1.xm1", "G1.xm2", 2)
+        + abba("G2.xm1", "G2.xm2", 2) + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
+        abba("S.xt1", "S.xt2", 6) + abba("S.xsp", "S.xsn", 2)
+        + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs", "S.xsd", "S.xvd", "S.xfb",
+           "T.xsbn", "T.xka", "T.xkb"],
+        ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd", "S.xsb", "S.xvc", "S.xfd",
+         "S.xmpp", "S.xmpn"],
+        ["S.xfp", "S.xfn"],
         ["S.xrlp", "S.xrln", "S.xrsp", "S.xrsn", "S.xrd"],
-        ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb"],
+        ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb", "S.xvr"],
         ["S.xcc"],
     ],
     # binary units: the upper bits' pieces either side of the lower bits (idac_units),
@@ -465,7 +474,7 @@ INSTS = {
 # Resistors drawn end for end, so that the summer or ctle output lies on the side of the
 # channel that its pair's drains reach.
 TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
-          "xxsl.xrap", "xxsl.xran", "xxsr.xrap", "xxsr.xran"}
+          "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4"}
 
 # ---- floor plan ----------------------------------------------------------------------
 # Bands bottom to top. A band holds slots side by side: (x, width, instance, groups of its
@@ -476,13 +485,17 @@ FLOOR = [
     [(2, 414, ("del", [0]), ("der", [0]), ("dte", [0]), ("dto", [0]))],
     [(2, 414, ("del", [1, 2]), ("der", [1, 2]))],
     [(2, 414, ("term", [1, 0]), ("del", [3]), ("der", [3]), ("dte", [3, 1, 2]), ("dto", [3, 1, 2]))],
-    [(2, 130, ("xsl", [5])), (136, 146, ("ctle", [7])), (286, 130, ("xsr", [5]))],
-    [(2, 156, ("xsl", [4])), (162, 90, ("ctle", [6])), (256, 158, ("xsr", [4]))],
-    [(2, 100, ("xsl", [0, 1])), (106, 206, ("ctle", [1, 2, 3])), (316, 100, ("xsr", [0, 1]))],
-    [(2, 60, ("xsl", [2])), (66, 144, ("even", [1, 2])), (214, 144, ("odd", [1, 2])), (362, 54, ("xsr", [2]))],
-    [(2, 130, ("xsl", [3])), (172, 40, ("even", [4])), (216, 40, ("odd", [4])), (286, 130, ("xsr", [3]))],
+    [(2, 414, ("xsl", [8]), ("xsr", [8]), ("xsl", [11]), ("xsr", [11]))],
+    [(2, 152, ("xsl", [5])), (160, 100, ("ctle", [7])), (262, 152, ("xsr", [5]))],
+    [(2, 152, ("xsl", [4])), (160, 100, ("ctle", [6])), (262, 152, ("xsr", [4]))],
+    [(2, 142, ("xsl", [0, 1])), (150, 116, ("ctle", [1, 2])), (272, 142, ("xsr", [0, 1]))],
+    [(2, 104, ("xsl", [2])), (110, 100, ("ctle", [3])), (214, 104, ("xsr", [2])),
+     (322, 110, ("xsl", [9, 10]), ("xsr", [9, 10]))],
+    [(50, 128, ("even", [1])), (216, 128, ("odd", [1]))],
+    [(2, 104, ("xsl", [3])), (110, 68, ("even", [2])), (180, 30, ("even", [4])), (214, 30, ("odd", [4])),
+     (248, 68, ("odd", [2])), (322, 110, ("xsr", [3]))],
     [(134, 78, ("even", [0, 3], "mirrored")), (216, 78, ("odd", [0, 3]))],
-    [(50, 76, ("ctle", [9, 10, 11])), (124, 58, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
+    [(50, 76, ("ctle", [9, 10, 11])), (130, 50, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
      (252, 56, ("xsr", [7, 6]))],
     [(2, 414, ("ctle", [8]), ("even", [5, 6]), ("odd", [5, 6]), ("dol", [3]), ("dor", [3]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
