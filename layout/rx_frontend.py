@@ -44,6 +44,7 @@ CH_MARGIN = 0.2       # channel edge to the first track (short drops: NW.b1 stil
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
 SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
+CASCODES = {"xte_p", "xte_n", "xto_p", "xto_n"}   # the xt_gm drains: long, so kept apart
 
 
 def um(v):
@@ -418,8 +419,7 @@ PLAN = {
     # rest. The tap's pairs are switches whose gates swing rail to rail, so each device is
     # one piece (one drain drop).
     "half": [
-        abba("S.xm1", "S.xm2", 2) + abba("S.xcp", "S.xcn", 2) + abba("G1.xm1", "G1.xm2", 2)
-        + abba("G2.xm1", "G2.xm2", 2) + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
+        abba("S.xm1", "S.xm2", 2) + abba("S.xcp", "S.xcn", 2) + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
         abba("S.xt1", "S.xt2", 6) + abba("S.xsp", "S.xsn", 2)
         + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs", "S.xsd", "S.xvd", "S.xfb",
            "T.xsbn", "T.xka", "T.xkb"],
@@ -429,6 +429,8 @@ PLAN = {
         ["S.xrlp", "S.xrln", "S.xrsp", "S.xrsn", "S.xrd"],
         ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb", "S.xvr"],
         ["S.xcc"],
+        abba("G1.xm1", "G1.xm2", 2),
+        abba("G2.xm1", "G2.xm2", 2),
     ],
     # binary units: the upper bits' pieces either side of the lower bits (idac_units),
     # stacked two by two
@@ -494,9 +496,10 @@ FLOOR = [
     [(50, 128, ("even", [1])), (216, 128, ("odd", [1]))],
     [(2, 104, ("xsl", [3])), (110, 68, ("even", [2])), (180, 30, ("even", [4])), (214, 30, ("odd", [4])),
      (248, 68, ("odd", [2])), (322, 110, ("xsr", [3]))],
-    [(134, 78, ("even", [0, 3], "mirrored")), (216, 78, ("odd", [0, 3]))],
-    [(60, 76, ("ctle", [9, 10, 11])), (146, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
-     (250, 36, ("xsr", [7, 6]))],
+    [(116, 32, ("even", [7]), ("odd", [7])), (150, 52, ("even", [0, 3], "mirrored")),
+     (206, 52, ("odd", [0, 3])), (262, 32, ("even", [8]), ("odd", [8]))],
+    [(30, 76, ("ctle", [9, 10, 11])), (114, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
+     (256, 36, ("xsr", [7, 6]))],
     [(2, 414, ("ctle", [8]), ("even", [5, 6]), ("odd", [5, 6]), ("dol", [3]), ("dor", [3]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
     [(2, 414, ("dol", [0]), ("dor", [0]))],
@@ -643,29 +646,37 @@ def width_of(net):
     return WIDE if wide(net) else TRACK
 
 
+def track_class(net):
+    return 0 if net in SIGNALS else 1 if net in CASCODES else 2
+
+
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row, those with the most pins first, with room around their tracks, and
-    share a track only with other signal nets well apart; the others share tracks where
-    their spans leave 0.6 um between them (left-edge packing)."""
-    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), -spans[n][2],
-                                         n if n in SIGNALS else spans[n][0]))
-    tracks = []                                      # [width, room, right end, [nets]]
+    nearest the row, those with the most pins first, then the cascodes' sources, each with
+    room around its track; a track holds nets of one class whose spans stay apart (signal
+    nets well apart, the others 0.6 um)."""
+    def name_key(n):
+        # the p net first in the upper half, so that a pair's two nets take turns
+        return n.translate(str.maketrans("pn", "np")) if near_top else n
+
+    order = sorted(spans, key=lambda n: (track_class(n), wide(n), -spans[n][2],
+                                         name_key(n) if track_class(n) < 2 else spans[n][0]))
+    tracks = []                                      # [width, room, class, [(a, b)], [nets]]
     for n in order:
         a, b, _ = spans[n]
+        cls = track_class(n)
+        gap = SIGNAL_GAP if cls == 0 else 0.6
         for t in tracks:
-            signal = n in SIGNALS
-            if signal == (t[3][0] in SIGNALS) and t[0] == width_of(n) \
-                    and a > t[2] + (SIGNAL_GAP if signal else 0.6):
-                t[2] = b
-                t[3].append(n)
+            if t[2] == cls and t[0] == width_of(n) and all(a > tb + gap or b < ta - gap for ta, tb in t[3]):
+                t[3].append((a, b))
+                t[4].append(n)
                 break
         else:
-            tracks.append([width_of(n), SPACED if n in SIGNALS else 0.0, b, [n]])
+            tracks.append([width_of(n), SPACED if cls < 2 else 0.0, cls, [(a, b)], [n]])
     if near_top:
         tracks.reverse()
     out, y = {}, floor
-    for w, room, _, nets in tracks:
+    for w, room, _, _, nets in tracks:
         for n in nets:
             out[n] = grid(y + room + w / 2)
         y += w + (PITCH - TRACK) + 2 * room
