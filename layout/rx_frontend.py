@@ -32,7 +32,7 @@ M4PIN, M4TXT = (50, 2), (50, 25)
 # ---- rules used (um), with margin ------------------------------------------------
 PAD      = 0.39       # via landing pad on M2..M4 (area and enclosure)
 TRACK    = 0.30       # Metal3 track, Metal4 spine
-PITCH    = 0.70       # track and spine pitch
+PITCH    = 0.65       # track and spine pitch
 WIDE     = 1.00       # supply tracks and spines
 GAP_SAME = 1.00       # between devices of one kind
 GAP_KIND = 3.50       # between kinds, wells of other nets (NW.b1 1.8, NBL.b 1.5 on the ties)
