@@ -647,7 +647,7 @@ def width_of(net):
 
 
 def track_class(net):
-    return 0 if net in SIGNALS else 1 if net in CASCODES else 2
+    return 0 if net in SIGNALS else 2 if net in CASCODES else 1
 
 
 def pack(spans, floor, near_top):
@@ -660,7 +660,7 @@ def pack(spans, floor, near_top):
         return n.translate(str.maketrans("pn", "np")) if near_top else n
 
     order = sorted(spans, key=lambda n: (track_class(n), wide(n), -spans[n][2],
-                                         name_key(n) if track_class(n) < 2 else spans[n][0]))
+                                         name_key(n) if track_class(n) != 1 else spans[n][0]))
     tracks = []                                      # [width, room, class, [(a, b)], [nets]]
     for n in order:
         a, b, _ = spans[n]
@@ -672,7 +672,7 @@ def pack(spans, floor, near_top):
                 t[4].append(n)
                 break
         else:
-            tracks.append([width_of(n), SPACED if cls < 2 else 0.0, cls, [(a, b)], [n]])
+            tracks.append([width_of(n), SPACED if cls != 1 else 0.0, cls, [(a, b)], [n]])
     if near_top:
         tracks.reverse()
     out, y = {}, floor
