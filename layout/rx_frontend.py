@@ -713,6 +713,30 @@ def place_spines(nets, reach, pads, pxs, right):
     return xs
 
 
+def one_track(halves, pin_list):
+    """A quiet net met on both sides of a channel takes one track, in the half with more
+    of its pins: the other side's pins drop across the channel, where no pin of the far
+    side lies within 0.6 um in x. Saves a track and a spine."""
+    moved = {}
+    channels = {h[0] for h in halves}
+    for c in sorted(channels):
+        lo, hi = halves.get((c, 0), {}), halves.get((c, 1), {})
+        long_drops = {(c, 0): [], (c, 1): []}
+        for net in sorted(set(lo) & set(hi)):
+            if track_class(net) != 1:
+                continue
+            src, dst = ((c, 0), (c, 1)) if len(lo[net]) < len(hi[net]) else ((c, 1), (c, 0))
+            xs = halves[src][net]
+            others = [x for px in halves[dst].values() for x in px] + long_drops[dst]
+            if any(abs(x - o) < 0.6 for x in xs for o in others):
+                continue
+            halves[dst][net] = halves[dst][net] + xs
+            del halves[src][net]
+            long_drops[src] += xs
+            moved[(src, net)] = dst
+    return [(k, net, px, py, moved.get((half, net), half)) for k, net, px, py, half in pin_list]
+
+
 def build():
     blk = Block()
     ports, devs = schematic()
@@ -727,6 +751,7 @@ def build():
             half = (k, 1) if side == "bot" else (k + 1, 0)
             halves.setdefault(half, {}).setdefault(net, []).append(px)
             pin_list.append((k, net, px, py, half))
+    pin_list = one_track(halves, pin_list)
     missing = [p for p in ports if not any(net in h for h in halves.values())]
     if missing:
         raise SystemExit(f"layout: ports with no device: {missing}")
