@@ -693,7 +693,13 @@ def place_spines(nets, reach, pads, pxs, right):
         k0, k1 = reach[net]
         w = width_of(net)
         room = 0.3 + (SPACED * 2 if net in SIGNALS else 0.0)
-        want = grid(sorted(pxs[net])[len(pxs[net]) // 2])
+        pins = [x for xs in pxs[net] for x in xs]
+        want = sorted(pins)[len(pins) // 2]
+        # where the halves' pin spans overlap, a spine there lengthens no track
+        lo, hi = max(min(xs) for xs in pxs[net]), min(max(xs) for xs in pxs[net])
+        if lo <= hi:
+            want = min(max(want, lo), hi)
+        want = grid(want)
 
         def free(x):
             for tx, th, a0, a1, troom in taken:
@@ -764,7 +770,7 @@ def build():
              for n in spine_nets}
     pads = [(k, x + px) for k, row in enumerate(rows) for it, x, _ in row
             if it.kind == "c" for _, px, _, _ in it.pins]
-    pxs = {n: [x for h in seen[n] for x in halves[h][n]] for n in spine_nets}
+    pxs = {n: [halves[h][n] for h in seen[n]] for n in spine_nets}
     xs = place_spines(spine_nets, reach, pads, pxs, right)
     # channels and rows, bottom to top
     y, tracks, floors = 0.0, {}, []
