@@ -40,6 +40,7 @@ GAP_CAP  = 2.40       # between MIM caps (TM1.b 1.64, M5.f 0.6 on the plates)
 STRAP    = 0.80       # room under a MOS piece for its source bar
 SEG_MAX  = 24.0       # rppd segment length; odd segment counts keep heads top and bottom
 PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
+HALF_GAP = 0.2       # between a channel's halves, over the track pitch's own gap
 CH_MARGIN = 0.2       # channel edge to the first track (short drops: NW.b1 still holds across)
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
 SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
@@ -784,9 +785,9 @@ def build():
             spans.setdefault(half, {})[net] = (a, b, len(px))
     for k in range(len(rows) + 1):
         lo, hl = pack(spans.get((k, 0), {}), y + CH_MARGIN, False)
-        hi, hh = pack(spans.get((k, 1), {}), y + CH_MARGIN + hl + 0.8, True)
+        hi, hh = pack(spans.get((k, 1), {}), y + CH_MARGIN + hl + HALF_GAP, True)
         tracks[(k, 0)], tracks[(k, 1)] = lo, hi
-        y = grid(y + CH_MARGIN + hl + 0.8 + hh + CH_MARGIN)
+        y = grid(y + CH_MARGIN + hl + HALF_GAP + hh + CH_MARGIN)
         if k < len(rows):
             floors.append(y)
             y = grid(y + row_height(rows[k]) + 0.01)
