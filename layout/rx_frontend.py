@@ -636,8 +636,9 @@ def draw_row(blk, row, y):
 
 # ---- channels and spines ----------------------------------------------------------------
 # Channel k lies under row k. Each net met in a channel has one Metal3 track there, in the
-# half nearer the row whose pins it takes; nets whose spans do not overlap share a track.
-# A net met in more than one half-channel, and every port, has one Metal4 spine.
+# half nearer the row whose pins it takes (a quiet net with pins on both sides, in the half
+# with more of them); nets whose spans do not overlap share a track. A net met in more
+# than one half-channel, and every port, has one Metal4 spine.
 
 def wide(net):
     return net == "vss" or net.startswith("vdd")
@@ -653,9 +654,9 @@ def track_class(net):
 
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row, those with the most pins first, then the cascodes' sources, each with
-    room around its track; a track holds nets of one class whose spans stay apart (signal
-    nets well apart, the others 0.6 um)."""
+    nearest the row, those with the most pins first, then the quiet nets, and the cascodes'
+    sources farthest; signal and cascode tracks have room around them. A track holds nets
+    of one class whose spans stay apart (signal nets well apart, the others 0.6 um)."""
     def name_key(n):
         # the p net first in the upper half, so that a pair's two nets take turns
         return n.translate(str.maketrans("pn", "np")) if near_top else n
