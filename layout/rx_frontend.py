@@ -427,7 +427,7 @@ PLAN = {
         ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd", "S.xsb", "S.xvc", "S.xfd",
          "S.xmpp", "S.xmpn"],
         ["S.xfp", "S.xfn"],
-        ["S.xrlp", "S.xrln", "S.xrsp", "S.xrsn", "S.xrd"],
+        ["S.xrsp", "S.xrlp", "S.xrln", "S.xrsn", "S.xrd"],
         ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb", "S.xvr"],
         ["S.xcc"],
         abba("G1.xm1", "G1.xm2", 2),
