@@ -297,9 +297,16 @@ class Res:
         self.w, self.h = bb.width() / 1000, bb.height() / 1000 + 0.4
         self.pins = [(b, (lo[0] + lo[2]) / 2 + self.x0, (lo[1] + lo[3]) / 2 + self.lift, "bot"),
                      (a, (hi[0] + hi[2]) / 2 + self.x0, (hi[1] + hi[3]) / 2 + self.lift, "top")]
+        self.flip = dev["name"] in FLIPPED
+        if self.flip:
+            self.pins = [(n, self.w - px, py, side) for n, px, py, side in self.pins]
 
     def draw(self, blk, x, y):
-        blk.place(self.cell, x + self.x0, y + self.lift)
+        if self.flip:
+            blk.top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(
+                db.Trans.M90, um(x + self.w - self.x0), um(y + self.lift))))
+        else:
+            blk.place(self.cell, x + self.x0, y + self.lift)
         for _, px, py, _ in self.pins:
             blk.square(V1, x + px, y + py, 0.095)
             blk.rect(M2, x + px - 0.1, y + py - 0.195, x + px + 0.1, y + py + 0.195)
@@ -478,6 +485,10 @@ INSTS = {
 # channel that its pair's drains reach.
 TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
           "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4"}
+
+# Resistors drawn mirrored (the top end at the left), so that the load's and the sense
+# resistor's ends on each summer output lie together.
+FLIPPED = {"xsume.xrsn", "xsumo.xrsn"}
 
 # ---- floor plan ----------------------------------------------------------------------
 # Bands bottom to top. A band holds slots side by side: (x, width, instance, groups of its
