@@ -286,9 +286,12 @@ class Res:
         if dev["name"] in TURNED:
             a, b = b, a
         n = max(1, int(-(-dev["l"] // SEG_MAX)))
-        n += 1 - n % 2
-        self.cell = blk.pcell("rppd", {"w": fmt(dev["w"]), "l": fmt(round(dev["l"] / n, 2)),
-                                       "NumberOfSegments": n})
+        n = SEGMENTS.get(dev["name"], n + 1 - n % 2)
+        params = {"w": fmt(dev["w"]), "l": fmt(round(dev["l"] / n, 2)), "NumberOfSegments": n}
+        if dev["w"] > 0.5 and n > 1:
+            # the PCell's 2 um segment pitch would merge wide segments into one
+            params["SegmentSpacing"] = fmt(dev["w"] + 1.5)
+        self.cell = blk.pcell("rppd", params)
         bb = self.cell.bbox()
         self.x0, self.lift = -bb.left / 1000, -bb.bottom / 1000 + 0.2
         heads = blk.shapes_of(self.cell, (8, 2))
@@ -485,6 +488,9 @@ INSTS = {
 # channel that its pair's drains reach.
 TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
           "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4"}
+
+# Resistors folded further than SEG_MAX asks, so that they are no taller than their row.
+SEGMENTS = {f"{inst}.{dev}": 7 for inst in ("xxsl", "xxsr") for dev in ("xr1p", "xr1n")}
 
 # Resistors drawn mirrored (the top end at the left), so that the load's and the sense
 # resistor's ends on each summer output lie together.
