@@ -425,10 +425,11 @@ PLAN = {
         ["xr1p", "xr1n"],
         ["xc1p", "xc1n"],
     ],
-    # one half: the summer's main pair and cascodes, its two xt_gm (into the cascodes'
-    # sources) and its dfe_tap in one row (0), the output sources (3) and loads (4), the
-    # rest. The tap's pairs are switches whose gates swing rail to rail, so each device is
-    # one piece (one drain drop).
+    # one half: the summer's main pair, cascodes and dfe_tap (0), the output sources (3)
+    # and loads (4), the rest, and its two xt_gm (7, 8), which drain into the cascodes'
+    # sources and sit with the other half's beside the shaper that drives them. The tap's
+    # pairs are switches whose gates swing rail to rail, so each device is one piece (one
+    # drain drop).
     "half": [
         abba("S.xm1", "S.xm2", 2) + abba("S.xcp", "S.xcn", 2) + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
         abba("S.xt1", "S.xt2", 6) + abba("S.xsp", "S.xsn", 2)
