@@ -32,7 +32,7 @@ M4PIN, M4TXT = (50, 2), (50, 25)
 # ---- rules used (um), with margin ------------------------------------------------
 PAD      = 0.39       # via landing pad on M2..M4 (area and enclosure)
 TRACK    = 0.30       # Metal3 track, Metal4 spine
-PITCH    = 0.70       # track and spine pitch
+PITCH    = 0.65       # track and spine pitch
 WIDE     = 1.00       # supply tracks and spines
 GAP_SAME = 1.00       # between devices of one kind
 GAP_KIND = 3.50       # between kinds, wells of other nets (NW.b1 1.8, NBL.b 1.5 on the ties)
@@ -40,10 +40,12 @@ GAP_CAP  = 2.40       # between MIM caps (TM1.b 1.64, M5.f 0.6 on the plates)
 STRAP    = 0.80       # room under a MOS piece for its source bar
 SEG_MAX  = 24.0       # rppd segment length; odd segment counts keep heads top and bottom
 PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
+HALF_GAP = 0.2       # between a channel's halves, over the track pitch's own gap
 CH_MARGIN = 0.2       # channel edge to the first track (short drops: NW.b1 still holds across)
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
 SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
+CASCODES = {"xte_p", "xte_n", "xto_p", "xto_n"}   # the xt_gm drains: long, so kept apart
 
 
 def um(v):
@@ -284,9 +286,12 @@ class Res:
         if dev["name"] in TURNED:
             a, b = b, a
         n = max(1, int(-(-dev["l"] // SEG_MAX)))
-        n += 1 - n % 2
-        self.cell = blk.pcell("rppd", {"w": fmt(dev["w"]), "l": fmt(round(dev["l"] / n, 2)),
-                                       "NumberOfSegments": n})
+        n = SEGMENTS.get(dev["name"], n + 1 - n % 2)
+        params = {"w": fmt(dev["w"]), "l": fmt(round(dev["l"] / n, 2)), "NumberOfSegments": n}
+        if dev["w"] > 0.5 and n > 1:
+            # the PCell's 2 um segment pitch would merge wide segments into one
+            params["SegmentSpacing"] = fmt(dev["w"] + 1.5)
+        self.cell = blk.pcell("rppd", params)
         bb = self.cell.bbox()
         self.x0, self.lift = -bb.left / 1000, -bb.bottom / 1000 + 0.2
         heads = blk.shapes_of(self.cell, (8, 2))
@@ -295,9 +300,16 @@ class Res:
         self.w, self.h = bb.width() / 1000, bb.height() / 1000 + 0.4
         self.pins = [(b, (lo[0] + lo[2]) / 2 + self.x0, (lo[1] + lo[3]) / 2 + self.lift, "bot"),
                      (a, (hi[0] + hi[2]) / 2 + self.x0, (hi[1] + hi[3]) / 2 + self.lift, "top")]
+        self.flip = dev["name"] in FLIPPED
+        if self.flip:
+            self.pins = [(n, self.w - px, py, side) for n, px, py, side in self.pins]
 
     def draw(self, blk, x, y):
-        blk.place(self.cell, x + self.x0, y + self.lift)
+        if self.flip:
+            blk.top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(
+                db.Trans.M90, um(x + self.w - self.x0), um(y + self.lift))))
+        else:
+            blk.place(self.cell, x + self.x0, y + self.lift)
         for _, px, py, _ in self.pins:
             blk.square(V1, x + px, y + py, 0.095)
             blk.rect(M2, x + px - 0.1, y + py - 0.195, x + px + 0.1, y + py + 0.195)
@@ -413,22 +425,24 @@ PLAN = {
         ["xr1p", "xr1n"],
         ["xc1p", "xc1n"],
     ],
-    # one half: the summer's main pair and cascodes, its two xt_gm (into the cascodes'
-    # sources) and its dfe_tap in one row (0), the output sources (3) and loads (4), the
-    # rest. The tap's pairs are switches whose gates swing rail to rail, so each device is
-    # one piece (one drain drop).
+    # one half: the summer's main pair, cascodes and dfe_tap (0), the output sources (3)
+    # and loads (4), the rest, and its two xt_gm (7, 8), which drain into the cascodes'
+    # sources and sit with the other half's beside the shaper that drives them. The tap's
+    # pairs are switches whose gates swing rail to rail, so each device is one piece (one
+    # drain drop).
     "half": [
-        abba("S.xm1", "S.xm2", 2) + abba("S.xcp", "S.xcn", 2) + abba("G1.xm1", "G1.xm2", 2)
-        + abba("G2.xm1", "G2.xm2", 2) + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
+        abba("S.xm1", "S.xm2", 2) + abba("S.xcp", "S.xcn", 2) + ["T.xa1", "T.xa2", "T.xb1", "T.xb2"],
         abba("S.xt1", "S.xt2", 6) + abba("S.xsp", "S.xsn", 2)
         + ["S.xnt", "S.xnb", "S.xmr", "S.xo3", "S.xo4", "S.xcs", "S.xsd", "S.xvd", "S.xfb",
            "T.xsbn", "T.xka", "T.xkb"],
         ["T.xsbp", "S.xpt", "S.xo1", "S.xo2", "S.xot", "S.xpb", "S.xpd", "S.xsb", "S.xvc", "S.xfd",
          "S.xmpp", "S.xmpn"],
         ["S.xfp", "S.xfn"],
-        ["S.xrlp", "S.xrln", "S.xrsp", "S.xrsn", "S.xrd"],
+        ["S.xrsp", "S.xrlp", "S.xrln", "S.xrsn", "S.xrd"],
         ["S.xrsd", "S.xrr1", "S.xrr2", "S.xrra", "S.xrrb", "S.xvr"],
         ["S.xcc"],
+        abba("G1.xm1", "G1.xm2", 2),
+        abba("G2.xm1", "G2.xm2", 2),
     ],
     # binary units: the upper bits' pieces either side of the lower bits (idac_units),
     # stacked two by two
@@ -476,6 +490,13 @@ INSTS = {
 TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
           "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4"}
 
+# Resistors folded further than SEG_MAX asks, so that they are no taller than their row.
+SEGMENTS = {f"{inst}.{dev}": 7 for inst in ("xxsl", "xxsr") for dev in ("xr1p", "xr1n")}
+
+# Resistors drawn mirrored (the top end at the left), so that the load's and the sense
+# resistor's ends on each summer output lie together.
+FLIPPED = {"xsume.xrsn", "xsumo.xrsn"}
+
 # ---- floor plan ----------------------------------------------------------------------
 # Bands bottom to top. A band holds slots side by side: (x, width, instance, groups of its
 # plan); each slot fills lines left to right within its width, and line i of every slot
@@ -494,9 +515,10 @@ FLOOR = [
     [(50, 128, ("even", [1])), (216, 128, ("odd", [1]))],
     [(2, 104, ("xsl", [3])), (110, 68, ("even", [2])), (180, 30, ("even", [4])), (214, 30, ("odd", [4])),
      (248, 68, ("odd", [2])), (322, 110, ("xsr", [3]))],
-    [(134, 78, ("even", [0, 3], "mirrored")), (216, 78, ("odd", [0, 3]))],
-    [(60, 76, ("ctle", [9, 10, 11])), (146, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
-     (250, 36, ("xsr", [7, 6]))],
+    [(116, 32, ("even", [7]), ("odd", [7])), (150, 52, ("even", [0, 3], "mirrored")),
+     (206, 52, ("odd", [0, 3])), (262, 32, ("even", [8]), ("odd", [8]))],
+    [(30, 76, ("ctle", [9, 10, 11])), (114, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
+     (256, 36, ("xsr", [7, 6]))],
     [(2, 414, ("ctle", [8]), ("even", [5, 6]), ("odd", [5, 6]), ("dol", [3]), ("dor", [3]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
     [(2, 414, ("dol", [0]), ("dor", [0]))],
@@ -632,8 +654,9 @@ def draw_row(blk, row, y):
 
 # ---- channels and spines ----------------------------------------------------------------
 # Channel k lies under row k. Each net met in a channel has one Metal3 track there, in the
-# half nearer the row whose pins it takes; nets whose spans do not overlap share a track.
-# A net met in more than one half-channel, and every port, has one Metal4 spine.
+# half nearer the row whose pins it takes (a quiet net with pins on both sides, in the half
+# with more of them); nets whose spans do not overlap share a track. A net met in more
+# than one half-channel, and every port, has one Metal4 spine.
 
 def wide(net):
     return net == "vss" or net.startswith("vdd")
@@ -643,29 +666,37 @@ def width_of(net):
     return WIDE if wide(net) else TRACK
 
 
+def track_class(net):
+    return 0 if net in SIGNALS else 2 if net in CASCODES else 1
+
+
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row, those with the most pins first, with room around their tracks, and
-    share a track only with other signal nets well apart; the others share tracks where
-    their spans leave 0.6 um between them (left-edge packing)."""
-    order = sorted(spans, key=lambda n: (n not in SIGNALS, wide(n), -spans[n][2],
-                                         n if n in SIGNALS else spans[n][0]))
-    tracks = []                                      # [width, room, right end, [nets]]
+    nearest the row, those with the most pins first, then the quiet nets, and the cascodes'
+    sources farthest; signal and cascode tracks have room around them. A track holds nets
+    of one class whose spans stay apart (signal nets well apart, the others 0.6 um)."""
+    def name_key(n):
+        # the p net first in the upper half, so that a pair's two nets take turns
+        return n.translate(str.maketrans("pn", "np")) if near_top else n
+
+    order = sorted(spans, key=lambda n: (track_class(n), wide(n), -spans[n][2],
+                                         name_key(n) if track_class(n) != 1 else spans[n][0]))
+    tracks = []                                      # [width, room, class, [(a, b)], [nets]]
     for n in order:
         a, b, _ = spans[n]
+        cls = track_class(n)
+        gap = SIGNAL_GAP if cls == 0 else 0.6
         for t in tracks:
-            signal = n in SIGNALS
-            if signal == (t[3][0] in SIGNALS) and t[0] == width_of(n) \
-                    and a > t[2] + (SIGNAL_GAP if signal else 0.6):
-                t[2] = b
-                t[3].append(n)
+            if t[2] == cls and t[0] == width_of(n) and all(a > tb + gap or b < ta - gap for ta, tb in t[3]):
+                t[3].append((a, b))
+                t[4].append(n)
                 break
         else:
-            tracks.append([width_of(n), SPACED if n in SIGNALS else 0.0, b, [n]])
+            tracks.append([width_of(n), SPACED if cls != 1 else 0.0, cls, [(a, b)], [n]])
     if near_top:
         tracks.reverse()
     out, y = {}, floor
-    for w, room, _, nets in tracks:
+    for w, room, _, _, nets in tracks:
         for n in nets:
             out[n] = grid(y + room + w / 2)
         y += w + (PITCH - TRACK) + 2 * room
@@ -682,7 +713,13 @@ def place_spines(nets, reach, pads, pxs, right):
         k0, k1 = reach[net]
         w = width_of(net)
         room = 0.3 + (SPACED * 2 if net in SIGNALS else 0.0)
-        want = grid(sorted(pxs[net])[len(pxs[net]) // 2])
+        pins = [x for xs in pxs[net] for x in xs]
+        want = sorted(pins)[len(pins) // 2]
+        # where the halves' pin spans overlap, a spine there lengthens no track
+        lo, hi = max(min(xs) for xs in pxs[net]), min(max(xs) for xs in pxs[net])
+        if lo <= hi:
+            want = min(max(want, lo), hi)
+        want = grid(want)
 
         def free(x):
             for tx, th, a0, a1, troom in taken:
@@ -702,6 +739,30 @@ def place_spines(nets, reach, pads, pxs, right):
     return xs
 
 
+def one_track(halves, pin_list):
+    """A quiet net met on both sides of a channel takes one track, in the half with more
+    of its pins: the other side's pins drop across the channel, where no pin of the far
+    side lies within 0.6 um in x. Saves a track and a spine."""
+    moved = {}
+    channels = {h[0] for h in halves}
+    for c in sorted(channels):
+        lo, hi = halves.get((c, 0), {}), halves.get((c, 1), {})
+        long_drops = {(c, 0): [], (c, 1): []}
+        for net in sorted(set(lo) & set(hi)):
+            if track_class(net) != 1:
+                continue
+            src, dst = ((c, 0), (c, 1)) if len(lo[net]) < len(hi[net]) else ((c, 1), (c, 0))
+            xs = halves[src][net]
+            others = [x for px in halves[dst].values() for x in px] + long_drops[dst]
+            if any(abs(x - o) < 0.6 for x in xs for o in others):
+                continue
+            halves[dst][net] = halves[dst][net] + xs
+            del halves[src][net]
+            long_drops[src] += xs
+            moved[(src, net)] = dst
+    return [(k, net, px, py, moved.get((half, net), half)) for k, net, px, py, half in pin_list]
+
+
 def build():
     blk = Block()
     ports, devs = schematic()
@@ -716,6 +777,7 @@ def build():
             half = (k, 1) if side == "bot" else (k + 1, 0)
             halves.setdefault(half, {}).setdefault(net, []).append(px)
             pin_list.append((k, net, px, py, half))
+    pin_list = one_track(halves, pin_list)
     missing = [p for p in ports if not any(net in h for h in halves.values())]
     if missing:
         raise SystemExit(f"layout: ports with no device: {missing}")
@@ -728,7 +790,7 @@ def build():
              for n in spine_nets}
     pads = [(k, x + px) for k, row in enumerate(rows) for it, x, _ in row
             if it.kind == "c" for _, px, _, _ in it.pins]
-    pxs = {n: [x for h in seen[n] for x in halves[h][n]] for n in spine_nets}
+    pxs = {n: [halves[h][n] for h in seen[n]] for n in spine_nets}
     xs = place_spines(spine_nets, reach, pads, pxs, right)
     # channels and rows, bottom to top
     y, tracks, floors = 0.0, {}, []
@@ -742,9 +804,9 @@ def build():
             spans.setdefault(half, {})[net] = (a, b, len(px))
     for k in range(len(rows) + 1):
         lo, hl = pack(spans.get((k, 0), {}), y + CH_MARGIN, False)
-        hi, hh = pack(spans.get((k, 1), {}), y + CH_MARGIN + hl + 0.8, True)
+        hi, hh = pack(spans.get((k, 1), {}), y + CH_MARGIN + hl + HALF_GAP, True)
         tracks[(k, 0)], tracks[(k, 1)] = lo, hi
-        y = grid(y + CH_MARGIN + hl + 0.8 + hh + CH_MARGIN)
+        y = grid(y + CH_MARGIN + hl + HALF_GAP + hh + CH_MARGIN)
         if k < len(rows):
             floors.append(y)
             y = grid(y + row_height(rows[k]) + 0.01)
