@@ -34,7 +34,7 @@ xsumo ctp ctn sumo_p sumo_n xto_p xto_n ibn vdd_sumo vss summer
 xgol xlp xln xto_n xto_p tol vdd_sumo vss xt_gm
 xgor xrp xrn xto_n xto_p tor vdd_sumo vss xt_gm
 xtpo dfe_e dfe_eb hs sumo_p sumo_n tto vdd_sumo vss dfe_tap
-* tails: four weight DACs (k=4 units a code: xt_shape gives about 0.28 of the ctle, so
+* tails: four weight DACs (k=4 units a code: xt_shape gives about 0.36 of the ctle, so
 * the weight needs four times the tap's current, cells/idac.sp), two tap DACs (k=1)
 xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac k=4
 xder w5 w4 w3 w2 w1 w0 ibn ter vdd_dac vss idac k=4

@@ -178,6 +178,27 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
 - **The slicer bench's hold flag read 1 when its measure had failed** (`par()` inside a
   control-block measure). Fix: the measure runs on a `let` vector.
 
+- **The slicers kicked the summer's output by 32.1 mV** from the clock's edge to 20 ps after
+  the sampling instant (bench kick at tt, an error slicer 415 mV past its level; 56 mV from
+  -20 to +40 ps), against 10 mV (design review D5). Cause: the drain nodes xp and xn part
+  by up to 0.3 V within 20 ps of the edge, and the input pair's Cgd couples that onto the
+  summer's 1.3 kohm outputs. Tries, schematic: dummy NMOS neutralisers from each input to
+  the opposite drain node, 6/0.13 um, gave 10.1 / 7.6 / 9.5 / 12.6 mV (tt / slow /
+  slow_cold / fast; 5 and 8 um: 13.7 and 10.8 mV at fast), but each slicer's load on the
+  summer rose from 8.3 to 15.6 fF a side, which the summer's time constant (90 ps, already
+  missed on the drawn block) cannot carry; MIM capacitors in their place, 3-9 fF, 8.0-14.6
+  mV with t_cq 266 ps at slow_cold; smaller input pairs with neutralisers, 9.3-10.8 mV at
+  fast with t_cq 288-301 ps; a clocked PMOS input switch, t_cq 355 ps and the hold check
+  lost; capacitors from a buffered clock 13.0 mV; neutralising from inverters 23-46 mV; no
+  precharge of xp and xn 14.2 mV. None kept; row slicer_kick open.
+- **The error slicers' wrong decisions are not the kick on the summer** (design review D13).
+  A bisection deck of one half at slow_cold, the error slicer at level code 83 (about
+  200-205 mV), finds its decision flipping at 164.5 mV with the data slicer clocked and
+  259.1 mV with it held; with the neutralisers 163.5 and 275.3 mV. The offsets did not move
+  when the kick was cut. Suspects left: the error slicer's own kick onto its threshold
+  nodes (20 kohm with 200 fF, about 4 ns, building up over cycles), and the read of the
+  error bit 350 ps after the edge near threshold. Row err_slicer_misses open.
+
 ## TX mux, divider, deserialiser
 - **tx_mux2's delay depended on the data by 11 ps** (the forwarded clock's duty error
   14-20 ps; the edge 112 ps at slow) with the clock transistors next to the output node:
@@ -472,6 +493,15 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
   block's own router, the DAC units' 0.09 mm2, and 3-4 fF of each signal net inside the
   devices and between a pair's two tracks; the summer's own output (schematic tau 74.9 ps
   at tt, 81.5 at slow_cold, with R_L 1.3 kohm) leaves about 8 fF for the wiring.
+
+- **On the compact front end the canceller keeps about 58 % of its schematic gain** and the
+  residual at tt is 66-71 % (xtalk bench at weights 0-34 on the extracted deck of 3a89058's
+  layout) against about 30 % on the schematic. Cause: the left shaper's stage-1 gate nets
+  carry far more wiring than the ctle's and the right shaper's (xxsl_gp 133 fF, of it 64 fF
+  to xxsl_gn; xxsr_gp 51 fF, xctle_gp 61 fF, merged extraction), and the level shift is a
+  capacitive divider at high frequency: an AC probe at 400 MHz reads the left shaper's
+  gate drive at 58 % of the schematic's. Open: the level-shift nodes of the ctle and both
+  shapers drawn short and alike.
 
 ## Benches and CI time
 - **The whole CI ran 100 to 122 minutes** (58 to 72 in the runs before): the offset bench's

@@ -29,7 +29,8 @@ Where a first cut changes a level below, the cell's file says so and this page i
 | xt_shape `ap`/`an` | neighbour's pad / the victim's own vmid | |
 | xt_shape `outp`/`outn` | xt_shape | as ctle out, CM 0.85 V; high-passed neighbour |
 | summer `inp`/`inn` | ctle `outp`/`outn` | |
-| summer `outp`/`outn` | summer load; xt_gm and dfe_tap add currents here | differential, CM 0.75 V; `outp` rises with the pad |
+| summer `outp`/`outn` | summer load; dfe_tap adds its current here, xt_gm through the summer's cascodes | differential, CM 0.75 V; `outp` rises with the pad |
+| summer `xtp`/`xtn` | the summer's cascode sources; both xt_gm drains of that half | held by the summer's CM loop at every weight code. The summer has two ports more than the architecture's row (design review D4): `inp inn outp outn xtp xtn ibn vdd vss` |
 | xt_gm / dfe_tap `itail` | idac `iout` sinks the tail current | |
 | dfe_tap `dp`/`dn` | opposite half's data slicer `q`/`qb` | CMOS; with `s` = 0, `dp` = 1 pulls summer `outp` down (subtracts h1 x d[k-1], h1 > 0); with `s` = 1 it pulls `outn` down (h1 < 0). dfe_tap has one port more than the architecture's row, the sign `s` after `dn` (design review N3): `dp dn s outp outn itail vdd vss` |
 | slicer `inp`/`inn` | summer `outp`/`outn` | `q` = 1 when (inp - inn) > threshold set by thr_dac |
