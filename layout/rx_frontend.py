@@ -415,7 +415,7 @@ PLAN = {
          "xswx", "xpdxp", "xpdxn", "xg67c", "xg67d", "xg67f", "xmc5", "xmc6", "xmct2"],
         ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmlq", "xmvr", "xmc3", "xmc4", "xg67a", "xg67b",
          "xg67e", "xmb4", "xmb6", "xmc7", "xmc8", "xmhp", "xmhn"],
-        ["xrlp", "xrln", "xrcp", "xrcn", "xrs", "xr3p", "xr3n", "xr4p", "xr4n", "xrv1", "xrv2",
+        ["xr3p", "xr3n", "xrlp", "xrln", "xrcp", "xrcn", "xrs", "xr4p", "xr4n", "xrv1", "xrv2",
          "xrcb", "xrcc"],
         ["xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcvr", "xccm", "xccm2", "xcdp", "xcdn"],
         abba("xmg1", "xmg2", 2) + ["xmh3", "xmh4"],
@@ -488,7 +488,8 @@ INSTS = {
 # Resistors drawn end for end, so that the summer or ctle output lies on the side of the
 # channel that its pair's drains reach.
 TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
-          "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4"}
+          "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4",
+          "xxsl.xr3p", "xxsl.xr3n", "xxsr.xr3p", "xxsr.xr3n"}
 
 # Resistors folded further than SEG_MAX asks, so that they are no taller than their row.
 SEGMENTS = {f"{inst}.{dev}": 7 for inst in ("xxsl", "xxsr") for dev in ("xr1p", "xr1n")}
@@ -508,10 +509,10 @@ FLOOR = [
     [(2, 414, ("term", [1, 0]), ("del", [3]), ("der", [3]), ("dte", [3, 1, 2]), ("dto", [3, 1, 2]))],
     [(2, 424, ("xsl", [8]), ("ctle", [7]), ("xsr", [8]))],
     [(2, 152, ("xsl", [5])), (160, 100, ("ctle", [6])), (262, 152, ("xsr", [5]))],
-    [(2, 152, ("xsl", [4])), (160, 100, ("xsl", [11]), ("xsr", [11])), (262, 152, ("xsr", [4]))],
+    [(2, 168, ("xsl", [11, 4])), (258, 168, ("xsr", [11, 4]))],
     [(2, 143, ("xsl", [0, 1])), (148, 134, ("ctle", [1, 2])), (285, 143, ("xsr", [0, 1]))],
-    [(2, 104, ("xsl", [2])), (110, 100, ("ctle", [3])), (214, 104, ("xsr", [2])),
-     (322, 110, ("xsl", [9, 10]), ("xsr", [9, 10]))],
+    [(2, 50, ("xsl", [9, 10])), (54, 104, ("xsl", [2])), (160, 100, ("ctle", [3])),
+     (270, 50, ("xsr", [9, 10])), (322, 104, ("xsr", [2]))],
     [(50, 128, ("even", [1])), (216, 128, ("odd", [1]))],
     [(2, 104, ("xsl", [3])), (110, 68, ("even", [2])), (180, 30, ("even", [4])), (214, 30, ("odd", [4])),
      (248, 68, ("odd", [2])), (322, 110, ("xsr", [3]))],
