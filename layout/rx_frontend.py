@@ -398,11 +398,11 @@ PLAN = {
          "xmi0", "xg67a", "xg67b", "xg67e"],
         ["xmhp", "xmhn"],
         ["xrlp", "xrln", "xrcp", "xrcn"],
-        ["xrs", "xr3p", "xr3n", "xr4p", "xr4n", "xrv1", "xrv2"],
+        ["xrs", "xr4p", "xr4n", "xrv1", "xrv2"],
         ["xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcvr", "xccm"],
         ["xcs2a", "xcs2b", "xcsxa", "xcsxb"],
         ["xmlp", "xmwp", "xmwn", "xmln"],
-        ["xr1p", "xr1n"],
+        ["xr1p", "xr1n", "xr3p", "xr3n"],
         ["xc1p", "xc1n"],
     ],
     # the ctle's circuit (groups 0-5, 8-11 as the ctle's), then the common-gate stage:
@@ -493,6 +493,7 @@ TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", 
 
 # Resistors folded further than SEG_MAX asks, so that they are no taller than their row.
 SEGMENTS = {f"{inst}.{dev}": 7 for inst in ("xxsl", "xxsr") for dev in ("xr1p", "xr1n")}
+SEGMENTS.update({"xctle.xr3p": 9, "xctle.xr3n": 9})
 
 # Resistors drawn mirrored (the top end at the left), so that the load's and the sense
 # resistor's ends on each summer output lie together.
@@ -518,7 +519,7 @@ FLOOR = [
      (248, 68, ("odd", [2])), (322, 110, ("xsr", [3]))],
     [(116, 32, ("even", [7]), ("odd", [7])), (150, 52, ("even", [0, 3], "mirrored")),
      (206, 52, ("odd", [0, 3])), (262, 32, ("even", [8]), ("odd", [8]))],
-    [(30, 76, ("ctle", [9, 10, 11])), (114, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
+    [(2, 108, ("ctle", [11, 9, 10])), (114, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
      (256, 36, ("xsr", [7, 6]))],
     [(2, 414, ("ctle", [8]), ("even", [5, 6]), ("odd", [5, 6]), ("dol", [3]), ("dor", [3]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
