@@ -91,7 +91,38 @@ def test_wiring_prints_the_worst(capsys, monkeypatch):
     assert fe_wire.main() == 0
     out = capsys.readouterr().out
     assert "wire_ctn_ff = 13.00" in out
-    assert out.strip().splitlines()[-1] == "signal_wire_ff = 13.00"
+    assert "signal_wire_ff = 13.00" in out.splitlines()
+
+
+def test_level_shift_nodes_are_summed_like_the_signal_nets():
+    ff = {n: c * 1e15 for n, c in fe_wire.wiring(WIRE_CASE, fe_wire.LEVEL_SHIFT).items()}
+    assert len(ff) == 18
+    assert ff["xxsl_gp"] == pytest.approx(4.0)               # 1 to vss, 3 to xxsl_gn
+    assert ff["xctle_mn"] == pytest.approx(21.0)
+    assert ff["xctle_xn"] == pytest.approx(3.5)              # padr on it
+    assert ff["xxsl_mn"] == pytest.approx(5.0)
+
+
+def test_level_shift_figures(capsys, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["fe_wire", str(WIRE_CASE)])
+    assert fe_wire.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "wire_xxsr_xn_ff = 31.00" in lines
+    assert "level_shift_wire_ff = 21.00" in lines            # gp gn mp mn only; xxsr_xn is not one
+    assert "level_shift_input_wire_ff = 31.00" in lines
+    assert "couple_xxsl_gp_gn_ff = 3.00" in lines
+    assert "couple_xctle_gp_gn_ff = 0.00" in lines
+    assert "neighbour_couple_ff = 2.50" in lines             # xxsl_mn on vmid is not counted
+
+
+def test_a_missing_level_shift_net_is_an_error(tmp_path, capsys, monkeypatch):
+    bad = tmp_path / "x.spice"
+    bad.write_text(WIRE_CASE.read_text().replace("xxsr_gn vss 1f\n", "xxsr_gp vss 1f\n"))
+    with pytest.raises(ValueError, match="xxsr_gn"):
+        fe_wire.wiring(bad, fe_wire.LEVEL_SHIFT)
+    monkeypatch.setattr(sys, "argv", ["fe_wire", str(bad)])
+    assert fe_wire.main() == 1
+    assert "level_shift_wire_ff" not in capsys.readouterr().out
 
 
 def test_a_missing_net_is_an_error_not_zero(tmp_path, capsys, monkeypatch):
