@@ -43,9 +43,12 @@ PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
 HALF_GAP = 0.2       # between a channel's halves, over the track pitch's own gap
 CH_MARGIN = 0.2       # channel edge to the first track (short drops: NW.b1 still holds across)
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
+LEVEL_ROOM = 0.50     # the same for the level shifts' gate nodes
 SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
 CASCODES = {"xte_p", "xte_n", "xto_p", "xto_n"}   # the xt_gm drains: long, so kept apart
+# the level shifts' gate nodes: in a divider against C1 at HF, so kept apart like the signal nets
+LEVEL    = {f"{inst}.{node}" for inst in ("xctle", "xxsl", "xxsr") for node in ("gp", "gn")}
 
 
 def um(v):
@@ -669,20 +672,21 @@ def width_of(net):
 
 
 def track_class(net):
-    return 0 if net in SIGNALS else 2 if net in CASCODES else 1
+    return 0 if net in SIGNALS else 1 if net in LEVEL else 3 if net in CASCODES else 2
 
 
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row, those with the most pins first, then the quiet nets, and the cascodes'
-    sources farthest; signal and cascode tracks have room around them. A track holds nets
-    of one class whose spans stay apart (signal nets well apart, the others 0.6 um)."""
+    nearest the row, those with the most pins first, then the level shifts' gate nodes, the
+    quiet nets, and the cascodes' sources farthest; all but the quiet tracks have room
+    around them. A track holds nets of one class whose spans stay apart (signal nets well
+    apart, the others 0.6 um)."""
     def name_key(n):
         # the p net first in the upper half, so that a pair's two nets take turns
         return n.translate(str.maketrans("pn", "np")) if near_top else n
 
     order = sorted(spans, key=lambda n: (track_class(n), wide(n), -spans[n][2],
-                                         name_key(n) if track_class(n) != 1 else spans[n][0]))
+                                         name_key(n) if track_class(n) != 2 else spans[n][0]))
     tracks = []                                      # [width, room, class, [(a, b)], [nets]]
     for n in order:
         a, b, _ = spans[n]
@@ -694,7 +698,8 @@ def pack(spans, floor, near_top):
                 t[4].append(n)
                 break
         else:
-            tracks.append([width_of(n), SPACED if cls != 1 else 0.0, cls, [(a, b)], [n]])
+            room = {0: SPACED, 1: LEVEL_ROOM, 2: 0.0, 3: SPACED}[cls]
+            tracks.append([width_of(n), room, cls, [(a, b)], [n]])
     if near_top:
         tracks.reverse()
     out, y = {}, floor
@@ -714,7 +719,7 @@ def place_spines(nets, reach, pads, pxs, right):
     for net in order:
         k0, k1 = reach[net]
         w = width_of(net)
-        room = 0.3 + (SPACED * 2 if net in SIGNALS else 0.0)
+        room = 0.3 + (SPACED * 2 if net in SIGNALS else LEVEL_ROOM * 2 if net in LEVEL else 0.0)
         pins = [x for xs in pxs[net] for x in xs]
         want = sorted(pins)[len(pins) // 2]
         # where the halves' pin spans overlap, a spine there lengthens no track
@@ -742,16 +747,16 @@ def place_spines(nets, reach, pads, pxs, right):
 
 
 def one_track(halves, pin_list):
-    """A quiet net met on both sides of a channel takes one track, in the half with more
-    of its pins: the other side's pins drop across the channel, where no pin of the far
-    side lies within 0.6 um in x. Saves a track and a spine."""
+    """A quiet net or level-shift gate node met on both sides of a channel takes one track,
+    in the half with more of its pins: the other side's pins drop across the channel, where
+    no pin of the far side lies within 0.6 um in x. Saves a track and a spine."""
     moved = {}
     channels = {h[0] for h in halves}
     for c in sorted(channels):
         lo, hi = halves.get((c, 0), {}), halves.get((c, 1), {})
         long_drops = {(c, 0): [], (c, 1): []}
         for net in sorted(set(lo) & set(hi)):
-            if track_class(net) != 1:
+            if track_class(net) not in (1, 2):
                 continue
             src, dst = ((c, 0), (c, 1)) if len(lo[net]) < len(hi[net]) else ((c, 1), (c, 0))
             xs = halves[src][net]
