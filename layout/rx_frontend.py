@@ -43,9 +43,12 @@ PIECE_MAX = 60.0      # longest MOS piece; ties run along every row (LU.b 20 um)
 HALF_GAP = 0.2       # between a channel's halves, over the track pitch's own gap
 CH_MARGIN = 0.2       # channel edge to the first track (short drops: NW.b1 still holds across)
 SPACED   = 0.50       # more room each side of a signal track and spine (coupling)
+LEVEL_ROOM = 0.50     # the same for the level shifts' gate nodes
 SIGNAL_GAP = 3.0      # end to end between two signal nets on one track
 SIGNALS  = {"ctp", "ctn", "sume_p", "sume_n", "sumo_p", "sumo_n", "xlp", "xln", "xrp", "xrn"}
 CASCODES = {"xte_p", "xte_n", "xto_p", "xto_n"}   # the xt_gm drains: long, so kept apart
+# the level shifts' gate nodes: in a divider against C1 at HF, so kept apart like the signal nets
+LEVEL    = {f"{inst}.{node}" for inst in ("xctle", "xxsl", "xxsr") for node in ("gp", "gn")}
 
 
 def um(v):
@@ -398,11 +401,11 @@ PLAN = {
          "xmi0", "xg67a", "xg67b", "xg67e"],
         ["xmhp", "xmhn"],
         ["xrlp", "xrln", "xrcp", "xrcn"],
-        ["xrs", "xr3p", "xr3n", "xr4p", "xr4n", "xrv1", "xrv2"],
+        ["xrs", "xr4p", "xr4n", "xrv1", "xrv2"],
         ["xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcvr", "xccm"],
         ["xcs2a", "xcs2b", "xcsxa", "xcsxb"],
         ["xmlp", "xmwp", "xmwn", "xmln"],
-        ["xr1p", "xr1n"],
+        ["xr1p", "xr1n", "xr3p", "xr3n"],
         ["xc1p", "xc1n"],
     ],
     # the ctle's circuit (groups 0-5, 8-11 as the ctle's), then the common-gate stage:
@@ -415,7 +418,7 @@ PLAN = {
          "xswx", "xpdxp", "xpdxn", "xg67c", "xg67d", "xg67f", "xmc5", "xmc6", "xmct2"],
         ["xms1", "xms3", "xms5", "xmb1", "xmb2", "xmlq", "xmvr", "xmc3", "xmc4", "xg67a", "xg67b",
          "xg67e", "xmb4", "xmb6", "xmc7", "xmc8", "xmhp", "xmhn"],
-        ["xrlp", "xrln", "xrcp", "xrcn", "xrs", "xr3p", "xr3n", "xr4p", "xr4n", "xrv1", "xrv2",
+        ["xr3p", "xr3n", "xrlp", "xrln", "xrcp", "xrcn", "xrs", "xr4p", "xr4n", "xrv1", "xrv2",
          "xrcb", "xrcc"],
         ["xcsf", "xcs0a", "xcs0b", "xcs1a", "xcs1b", "xcvr", "xccm", "xccm2", "xcdp", "xcdn"],
         abba("xmg1", "xmg2", 2) + ["xmh3", "xmh4"],
@@ -488,10 +491,12 @@ INSTS = {
 # Resistors drawn end for end, so that the summer or ctle output lies on the side of the
 # channel that its pair's drains reach.
 TURNED = {"xsume.xrlp", "xsume.xrln", "xsumo.xrlp", "xsumo.xrln", "xctle.xrcp", "xctle.xrcn",
-          "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4"}
+          "xxsl.xrd3", "xxsl.xrd4", "xxsr.xrd3", "xxsr.xrd4",
+          "xxsl.xr3p", "xxsl.xr3n", "xxsr.xr3p", "xxsr.xr3n"}
 
 # Resistors folded further than SEG_MAX asks, so that they are no taller than their row.
 SEGMENTS = {f"{inst}.{dev}": 7 for inst in ("xxsl", "xxsr") for dev in ("xr1p", "xr1n")}
+SEGMENTS.update({"xctle.xr3p": 9, "xctle.xr3n": 9})
 
 # Resistors drawn mirrored (the top end at the left), so that the load's and the sense
 # resistor's ends on each summer output lie together.
@@ -508,16 +513,16 @@ FLOOR = [
     [(2, 414, ("term", [1, 0]), ("del", [3]), ("der", [3]), ("dte", [3, 1, 2]), ("dto", [3, 1, 2]))],
     [(2, 424, ("xsl", [8]), ("ctle", [7]), ("xsr", [8]))],
     [(2, 152, ("xsl", [5])), (160, 100, ("ctle", [6])), (262, 152, ("xsr", [5]))],
-    [(2, 152, ("xsl", [4])), (160, 100, ("xsl", [11]), ("xsr", [11])), (262, 152, ("xsr", [4]))],
+    [(2, 168, ("xsl", [11, 4])), (258, 168, ("xsr", [11, 4]))],
     [(2, 143, ("xsl", [0, 1])), (148, 134, ("ctle", [1, 2])), (285, 143, ("xsr", [0, 1]))],
-    [(2, 104, ("xsl", [2])), (110, 100, ("ctle", [3])), (214, 104, ("xsr", [2])),
-     (322, 110, ("xsl", [9, 10]), ("xsr", [9, 10]))],
+    [(2, 50, ("xsl", [9, 10])), (54, 104, ("xsl", [2])), (160, 100, ("ctle", [3])),
+     (270, 50, ("xsr", [9, 10])), (322, 104, ("xsr", [2]))],
     [(50, 128, ("even", [1])), (216, 128, ("odd", [1]))],
     [(2, 104, ("xsl", [3])), (110, 68, ("even", [2])), (180, 30, ("even", [4])), (214, 30, ("odd", [4])),
      (248, 68, ("odd", [2])), (322, 110, ("xsr", [3]))],
     [(116, 32, ("even", [7]), ("odd", [7])), (150, 52, ("even", [0, 3], "mirrored")),
      (206, 52, ("odd", [0, 3])), (262, 32, ("even", [8]), ("odd", [8]))],
-    [(30, 76, ("ctle", [9, 10, 11])), (114, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
+    [(2, 108, ("ctle", [11, 9, 10])), (114, 36, ("xsl", [6, 7])), (184, 64, ("ctle", [0, 4, 5])),
      (256, 36, ("xsr", [7, 6]))],
     [(2, 414, ("ctle", [8]), ("even", [5, 6]), ("odd", [5, 6]), ("dol", [3]), ("dor", [3]))],
     [(2, 414, ("dol", [1, 2]), ("dor", [1, 2]))],
@@ -667,20 +672,21 @@ def width_of(net):
 
 
 def track_class(net):
-    return 0 if net in SIGNALS else 2 if net in CASCODES else 1
+    return 0 if net in SIGNALS else 1 if net in LEVEL else 3 if net in CASCODES else 2
 
 
 def pack(spans, floor, near_top):
     """Track y of each net in one half-channel, and the height taken. Signal nets lie
-    nearest the row, those with the most pins first, then the quiet nets, and the cascodes'
-    sources farthest; signal and cascode tracks have room around them. A track holds nets
-    of one class whose spans stay apart (signal nets well apart, the others 0.6 um)."""
+    nearest the row, those with the most pins first, then the level shifts' gate nodes, the
+    quiet nets, and the cascodes' sources farthest; all but the quiet tracks have room
+    around them. A track holds nets of one class whose spans stay apart (signal nets well
+    apart, the others 0.6 um)."""
     def name_key(n):
         # the p net first in the upper half, so that a pair's two nets take turns
         return n.translate(str.maketrans("pn", "np")) if near_top else n
 
     order = sorted(spans, key=lambda n: (track_class(n), wide(n), -spans[n][2],
-                                         name_key(n) if track_class(n) != 1 else spans[n][0]))
+                                         name_key(n) if track_class(n) != 2 else spans[n][0]))
     tracks = []                                      # [width, room, class, [(a, b)], [nets]]
     for n in order:
         a, b, _ = spans[n]
@@ -692,7 +698,8 @@ def pack(spans, floor, near_top):
                 t[4].append(n)
                 break
         else:
-            tracks.append([width_of(n), SPACED if cls != 1 else 0.0, cls, [(a, b)], [n]])
+            room = {0: SPACED, 1: LEVEL_ROOM, 2: 0.0, 3: SPACED}[cls]
+            tracks.append([width_of(n), room, cls, [(a, b)], [n]])
     if near_top:
         tracks.reverse()
     out, y = {}, floor
@@ -712,7 +719,7 @@ def place_spines(nets, reach, pads, pxs, right):
     for net in order:
         k0, k1 = reach[net]
         w = width_of(net)
-        room = 0.3 + (SPACED * 2 if net in SIGNALS else 0.0)
+        room = 0.3 + (SPACED * 2 if net in SIGNALS else LEVEL_ROOM * 2 if net in LEVEL else 0.0)
         pins = [x for xs in pxs[net] for x in xs]
         want = sorted(pins)[len(pins) // 2]
         # where the halves' pin spans overlap, a spine there lengthens no track
@@ -740,16 +747,16 @@ def place_spines(nets, reach, pads, pxs, right):
 
 
 def one_track(halves, pin_list):
-    """A quiet net met on both sides of a channel takes one track, in the half with more
-    of its pins: the other side's pins drop across the channel, where no pin of the far
-    side lies within 0.6 um in x. Saves a track and a spine."""
+    """A quiet net or level-shift gate node met on both sides of a channel takes one track,
+    in the half with more of its pins: the other side's pins drop across the channel, where
+    no pin of the far side lies within 0.6 um in x. Saves a track and a spine."""
     moved = {}
     channels = {h[0] for h in halves}
     for c in sorted(channels):
         lo, hi = halves.get((c, 0), {}), halves.get((c, 1), {})
         long_drops = {(c, 0): [], (c, 1): []}
         for net in sorted(set(lo) & set(hi)):
-            if track_class(net) != 1:
+            if track_class(net) not in (1, 2):
                 continue
             src, dst = ((c, 0), (c, 1)) if len(lo[net]) < len(hi[net]) else ((c, 1), (c, 0))
             xs = halves[src][net]
