@@ -8,7 +8,7 @@
 * Odd summer output (stand-in): -10 mV, +10 mV for one period, -10 mV, changed at ck's
 * rising edge (mid of ckb's low phase) by an ideal two-flop pattern clocked by ck, so q
 * rises at one odd edge and falls at the next at every corner's clock delay.
-* Even summer as in the lane: dfe_tap at code 63, two xt_gm (k = 4, code 32), and the
+* Even summer as in the lane: dfe_tap at code 63, two xt_gm (k = 2, code 32), and the
 * even data and error slicers on its outputs; its main input held at 0.85 V, zero
 * differential, so the tap step is all that moves it. Runs tap sign 0, then 1; a step of
 * the wrong sign, a decision or an edge not found, fails the bench.
@@ -65,8 +65,8 @@ xit  vdd vdd vdd vdd vdd vdd ibn ttail vdd vss idac
 vxc  xc 0 0.85
 xgl  xc xc xtp xtn tl vdd vss xt_gm
 xgr  xc xc xtp xtn tr vdd vss xt_gm
-xil  vdd vss vss vss vss vss ibn tl vdd vss idac k=4
-xir  vdd vss vss vss vss vss ibn tr vdd vss idac k=4
+xil  vdd vss vss vss vss vss ibn tl vdd vss idac k=2
+xir  vdd vss vss vss vss vss ibn tr vdd vss idac k=2
 * ---- even data and error slicers: their input load and kickback ---------------
 xsd  outp outn thpd thnd ck qd qdb vdd vss slicer
 xtd  vss vss vss vss vss vss thpd thnd vdd vss thr_trim

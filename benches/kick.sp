@@ -37,8 +37,8 @@ xtap 0 vdd 0 outp outn ttail vdd 0 dfe_tap
 xgl  xc xc xtn xtp tl vdd 0 xt_gm
 xgr  xc xc xtn xtp tr vdd 0 xt_gm
 xit  0 0 0 0 0 0 ibn ttail vdd 0 idac
-xil  0 0 0 0 0 0 ibn tl vdd 0 idac k=4
-xir  0 0 0 0 0 0 ibn tr vdd 0 idac k=4
+xil  0 0 0 0 0 0 ibn tl vdd 0 idac k=2
+xir  0 0 0 0 0 0 ibn tr vdd 0 idac k=2
 crp  outp 0 10f
 crn  outn 0 10f
 xthd 0 0 0 0 0 0 thd_p thd_n vdd 0 thr_trim

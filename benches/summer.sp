@@ -5,7 +5,7 @@ summer with its branches: output CM over codes, tau_out, gain, main cursor, tap 
 * ideal sources at CM 0.85 V. Each summer output carries two slicer inputs (10 fF each,
 * estimate) and 10 fF of route (estimate; the cell carries no wiring, the drawn front
 * end's is in its extracted netlist, bench fe_tau).
-* Tap idac k = 1, weight idacs k = 4 (cells/idac.sp). Prints:
+* Tap idac k = 1, weight idacs k = 2 (cells/idac.sp). Prints:
 *   out_cm_v_min/max   output CM over (tap, weight) codes (0,0) (63,0) (0,63) (63,63),
 *                      both decisions (DC operating points)
 *   tap_mv             h1: half the differential change between the two decisions, tap 63
@@ -76,8 +76,8 @@ xtap dp dn 0 outp outn ttail vdd 0 dfe_tap
 xgl xp xn xtp xtn tl vdd 0 xt_gm
 xgr xc xc xtp xtn tr vdd 0 xt_gm
 xit t5 t4 t3 t2 t1 t0 ibn ttail vdd 0 idac
-xil w5 w4 w3 w2 w1 w0 ibn tl vdd 0 idac k=4
-xir w5 w4 w3 w2 w1 w0 ibn tr vdd 0 idac k=4
+xil w5 w4 w3 w2 w1 w0 ibn tl vdd 0 idac k=2
+xir w5 w4 w3 w2 w1 w0 ibn tr vdd 0 idac k=2
 * slicer inputs: two slicers on each output, 10 fF each (estimate), and 10 fF of route
 * (the schematic cell has no wiring; the drawn block's is in its extracted netlist)
 csp outp 0 30f

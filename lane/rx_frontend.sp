@@ -34,12 +34,13 @@ xsumo ctp ctn sumo_p sumo_n xto_p xto_n ibn vdd_sumo vss summer
 xgol xlp xln xto_n xto_p tol vdd_sumo vss xt_gm
 xgor xrp xrn xto_n xto_p tor vdd_sumo vss xt_gm
 xtpo dfe_e dfe_eb hs sumo_p sumo_n tto vdd_sumo vss dfe_tap
-* tails: four weight DACs (k=4 units a code: xt_shape gives about 0.36 of the ctle, so
-* the weight needs four times the tap's current, cells/idac.sp), two tap DACs (k=1)
-xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac k=4
-xder w5 w4 w3 w2 w1 w0 ibn ter vdd_dac vss idac k=4
-xdol w5 w4 w3 w2 w1 w0 ibn tol vdd_dac vss idac k=4
-xdor w5 w4 w3 w2 w1 w0 ibn tor vdd_dac vss idac k=4
+* tails: four weight DACs (k=2 units a code: with xt_shape at about 0.36 of the ctle and the
+* summer's cascoded branches, k=4 put the long channel's weight near code 10 and the short
+* channel's at 0-1), two tap DACs (k=1)
+xdel w5 w4 w3 w2 w1 w0 ibn tel vdd_dac vss idac k=2
+xder w5 w4 w3 w2 w1 w0 ibn ter vdd_dac vss idac k=2
+xdol w5 w4 w3 w2 w1 w0 ibn tol vdd_dac vss idac k=2
+xdor w5 w4 w3 w2 w1 w0 ibn tor vdd_dac vss idac k=2
 xdte h5 h4 h3 h2 h1 h0 ibn tte vdd_dac vss idac
 xdto h5 h4 h3 h2 h1 h0 ibn tto vdd_dac vss idac
 .ends rx_frontend

@@ -163,6 +163,15 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   lags the main path by 26 / 32 / 29 / 22 ps at code 32 (was 10-13), the summers draw
   2.1-3.3 mA at tt (was 1.2-2.4) and compress 5.7-8.6 % at +-0.25 V (was 2.9-5.9 %).
 
+- **The weight's range came out three times the long channel's coupling** once the shaper
+  gained (0.36 of the ctle at 800 MHz, was 0.28) and the summer's branches stopped loading
+  its outputs (weight at code 63 1.99 V/V at tt, was 1.67): weight_range 3.01 / 3.03 /
+  3.20 / 3.17 (run X, model bench). The long channel trained to codes 7-10 and the short
+  channel's lanes to 0-1, where they sat at the rail and flagged: row r4_start_phases 0 and
+  r5_skewed_training 1 of 8 lanes at fast, 7 at slow. Fix: the weight DACs at two units a
+  code (k = 2): weight_range 2.41 at slow and 1.90 at fast, r4 and r5 8 of 8 at both
+  (model bench at slow and fast), summer rows met at every corner (bench summer).
+
 ## Slicer and threshold DAC
 - **The slicer lost every decision at +-10 mV on one side (hysteresis)** with the latch's
   output devices at the top of the NMOS stacks: the loser's load changed with the latch's
@@ -496,12 +505,23 @@ signoff/frontend.toml --only drc,lvs,pex` on each build.
 
 - **On the compact front end the canceller keeps about 58 % of its schematic gain** and the
   residual at tt is 66-71 % (xtalk bench at weights 0-34 on the extracted deck of 3a89058's
-  layout) against about 30 % on the schematic. Cause: the left shaper's stage-1 gate nets
-  carry far more wiring than the ctle's and the right shaper's (xxsl_gp 133 fF, of it 64 fF
-  to xxsl_gn; xxsr_gp 51 fF, xctle_gp 61 fF, merged extraction), and the level shift is a
-  capacitive divider at high frequency: an AC probe at 400 MHz reads the left shaper's
-  gate drive at 58 % of the schematic's. Open: the level-shift nodes of the ctle and both
-  shapers drawn short and alike.
+  layout) against about 30 % on the schematic. First cause: the left shaper's stage-1 gate
+  nets carried far more wiring than the ctle's and the right shaper's (xxsl_gp 133 fF, of
+  it 64 fF to xxsl_gn; xxsr_gp 51 fF, xctle_gp 61 fF), and the level shift is a capacitive
+  divider at high frequency: an AC probe at 400 MHz read the left shaper's gate drive at
+  58 % of the schematic's. A third layout pass (each shaper's level shift beside its own
+  pair, the gate nets on their own tracks: 20-27 fF, 3-4 fF between gp and gn) brought the
+  drive to 92 %, but the residual only to 60.4-62.9 % at the trained weight 10 and 55.4 %
+  at weight 20 (bench xtalk at tt on 29f5a2c and 14acc2d of that pass). Second cause, from
+  AC runs of the same decks (neighbour's TX pad driven, weight 32, extracted against
+  schematic): at 800 MHz the shaper's stage 1 lags 13 degrees more and gains 10 % less (the
+  wiring on its drains, which also feed the series capacitor), its stage 2 lags 7 degrees
+  more, xt_gm and the cascode 8 degrees more; the victim's ctle picks up a low-frequency
+  leak of the neighbour below 100 MHz (its output over its pad at 50 MHz reads 56 degrees
+  against 22). The canceller was tuned on the schematic. Open: the shaper's stage-1 drains
+  and common-gate nodes drawn with the ctle's outputs' care and listed in fe_wire, then
+  the shaper's capacitor and bias set on the extraction; run X ran on 3a89058's layout, the third pass
+  is in the lane since.
 
 ## Benches and CI time
 - **The whole CI ran 100 to 122 minutes** (58 to 72 in the runs before): the offset bench's
