@@ -163,8 +163,10 @@ def main():
     p = params["long"]
     w = inner_weight(runs["long"])
     overrange = weight_range = None
-    if w <= 0:
-        note("overrange: the long channel trains to weight 0, so the weight's range is not defined")
+    if w <= 0 or w >= 63:
+        # a lane trained at a rail leaves the range undefined: its rows get no figure (and
+        # fail), while the rest of the bench still prints
+        note(f"overrange: the long channel trains to weight {w}, so the weight's range is not defined")
     else:
         first = weight_reach(p, w)
         # the weight's law in coupling has an offset (the trained phase and the far
@@ -173,25 +175,30 @@ def main():
         out = model_run(folder / "model", binary, files["long"],
                         cases_with(c2, folder / "cases_r7_second.txt"), "long")
         w2 = inner_weight(out)
-        reach = coupling_range(p, w, c2, w2)
-        note(f"overrange: lanes train to weight {w} at coupling 1 and {w2} at {c2:.3f} (weights "
-             f"{[l['wgt'] for l in out['lane']]}); wlaw / main_gain through them reaches code 63 at "
-             f"coupling {reach:.3f}, the weight's range (from code {w} alone {first:.3f})")
-        flagged = {}
-        for scale in R7_SCALES:
-            c = scale * reach
-            out = model_run(folder / "model", binary, files["long"],
-                            cases_with(c, folder / f"cases_r7_{scale:.1f}.txt"), "long")
-            flags = [bool(l["stat"] & FLAG_MASK) for l in out["lane"]]
-            ovr = [i for i, l in enumerate(out["lane"]) if l["stat"] >> OVR_BIT & 1]
-            behaves = overrange_behaves(scale, flags)
-            flagged[scale] = flags
-            note(f"overrange at {scale}x the range (coupling {c:.3f}): flagged lanes "
-                 f"{[i for i, f in enumerate(flags) if f]}, OVR on {ovr}, LSTAT flags "
-                 f"{sorted({hex(l['stat'] & FLAG_MASK) for l in out['lane']})}, weights "
-                 f"{[l['wgt'] for l in out['lane']]} -> {'as it should' if behaves else 'NOT as it should'}")
-        overrange = overrange_figure(flagged)
-        weight_range = reach
+        try:
+            reach = coupling_range(p, w, c2, w2)
+        except BenchError as err:
+            note(str(err))
+            reach = None
+        if reach is not None:
+            note(f"overrange: lanes train to weight {w} at coupling 1 and {w2} at {c2:.3f} (weights "
+                 f"{[l['wgt'] for l in out['lane']]}); wlaw / main_gain through them reaches code 63 at "
+                 f"coupling {reach:.3f}, the weight's range (from code {w} alone {first:.3f})")
+            flagged = {}
+            for scale in R7_SCALES:
+                c = scale * reach
+                out = model_run(folder / "model", binary, files["long"],
+                                cases_with(c, folder / f"cases_r7_{scale:.1f}.txt"), "long")
+                flags = [bool(l["stat"] & FLAG_MASK) for l in out["lane"]]
+                ovr = [i for i, l in enumerate(out["lane"]) if l["stat"] >> OVR_BIT & 1]
+                behaves = overrange_behaves(scale, flags)
+                flagged[scale] = flags
+                note(f"overrange at {scale}x the range (coupling {c:.3f}): flagged lanes "
+                     f"{[i for i, f in enumerate(flags) if f]}, OVR on {ovr}, LSTAT flags "
+                     f"{sorted({hex(l['stat'] & FLAG_MASK) for l in out['lane']})}, weights "
+                     f"{[l['wgt'] for l in out['lane']]} -> {'as it should' if behaves else 'NOT as it should'}")
+            overrange = overrange_figure(flagged)
+            weight_range = reach
 
     # ---- design review R4 and R5: every lane trains from any start phase, and with its
     # offsets at their budget edges, on both channels ----

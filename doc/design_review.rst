@@ -16,7 +16,8 @@ answered so far), with its failing case, its severity, the fix or the reason for
 the test or run that answers it with what that run showed. Unless a row names another
 run, its figures come from the sign-off runs named in section 6.
 
-Sections 2 to 4 quote runs with the front end as a schematic, before it was drawn; what
+Sections 2 to 4 quote runs with the front end as a schematic, before it was drawn (N1
+also quotes runs X and Y, on the drawn block); what
 the drawn front end's extraction moves (residual crosstalk, model agreement, eye,
 overrange) is in doc/extraction.md, and the open list holds the rows as they stand now.
 Section 5 quotes runs on the extracted front end.
@@ -179,12 +180,19 @@ The table below holds R1 to R10.
      - xt_shape's second-stage zero is not at DC: residual floors at 36 % (slow_cold)
        and 26 % (fast)
      - high
-     - not mended: three redesigns (doc/failures.md, "CTLE and crosstalk shaper") moved
-       the zero to about 10 MHz but added 90-130 ps of delay in the second stage and
-       left 34-60 % of shape error; the first cut stays, the rows on the open list
+     - closed by D1 and D2: three redesigns (doc/failures.md, "CTLE and crosstalk
+       shaper") moved the zero to about 10 MHz with 90-130 ps of delay; the review of the
+       drawn front end found the cause (the tails' 6.4 kohm) and the target (the measured
+       coupling), and the shaper was redrawn with a series capacitor into a common-gate
+       stage, the zero at DC
      - rows xt_shape_err and xt_shape_delay (bench ``ctle_ac``); xtalk_residual (bench
-       ``xtalk``) at every corner at the trained weight
-     - shape error 209 / 157 / 219 / 274 %, delay +32 / +57 / +33 / +4.7 ps (run B); residual crosstalk at the trained weight 22.4 / 27.9 / 42.6 / 27.0 % against 25 % (runs A and M alike): met at tt only. Open, three attempts recorded
+       ``xtalk``) at every corner at the trained weight; run X
+     - before: shape error 209 / 157 / 219 / 274 % against a pure derivative, delay +32 /
+       +57 / +33 / +4.7 ps (run B), residual 22.4 / 27.9 / 42.6 / 27.0 % on the schematic
+       (runs A and M). After: shape error 9.4 / 14.5 / 12.8 / 5.2 % against the measured
+       coupling, delay +22.0 / +36.8 / +29.7 / +9.7 ps, the zero at DC; residual 35.7 % at
+       tt on the schematic, 72-77 % (run X) and 52-69 % (run Y) on the drawn block.
+       Closed here; the rows stay open under D1, D2 and D6
    * - N2
      - the level reaches 249-402 mV against cursors of 286-416 mV; the search clipped the
        code silently
@@ -227,13 +235,42 @@ review's own list.
      - fix, or reason for none
      - test or run
      - what it showed
+   * - D1
+     - xt_shape's stage-2 tails had 6.4 kohm of output resistance, so its zero sat at
+       50-100 MHz; the best any weight could reach was 19-25 %
+     - high
+     - xt_shape redrawn: stage 1 the ctle's devices at its sizes, then a series cap_cmim
+       into a common-gate stage with cascoded tails, so the zero is at DC whatever the
+       tails do; the weight DACs at two units a code once the range came out three times
+       the coupling (doc/failures.md)
+     - rows xt_tail_rout and r2_headroom (bench ``r2_headroom``), weight_range (bench
+       ``model``), xtalk_residual (bench ``xtalk``) at every corner; run X, run Y
+     - tails 124.5 / 79.3 / 118.0 / 129.2 kohm (tt / slow / slow_cold / fast; slow open),
+       r2_headroom met at every corner (9.8 mV at slow_cold, was -25); weight range
+       3.0-3.2 with four units a code (run X), 1.9-2.4 with two (model bench at slow and
+       fast), 1.94 / 2.41 / 2.24 / 1.90 with two (run Y); residual on the schematic front
+       end 35.7 % at tt at the trained weight (about 30 % at the best); on the drawn front
+       end 72-77 % (run X) and 63.3 / 69.0 / 52.1 / 59.4 % (run Y), worse than the first
+       cut's 38-56 % (run W): open, see D6
+   * - D2
+     - the shape was judged against a pure derivative times the ctle; the coupling has a
+       pole near 1 GHz and lags 33 degrees
+     - high
+     - the shape row compares with the long channel's coupling (receiver pad over
+       receiver pad with drivers, pads and terminations) times the ctle; one pole of the
+       series cap against stage 1's load and the common gate's 1/gm
+     - rows xt_shape_err and xt_shape_delay (bench ``ctle_ac``) at every corner; run X
+     - shape error 9.40 / 14.50 / 12.77 / 5.19 %, delay +22.0 / +36.8 / +29.7 / +9.7 ps:
+       met at tt and fast, open at slow and slow_cold (was 157-274 % against a pure
+       derivative); two variants and the cause in doc/failures.md
    * - D3
      - the xtalk bench set no initial state on tx_mux2's latches: the victim's pad started
        high, fell at about 2.5 ns, and its settling ran into the window
      - high
      - tx_mux2's latches start holding the victim's first bits (``.ic`` from the front
        end's deck, benches/lanelib.py), so the pad is still from time zero; the bench
-       prints the victim pad's peak-to-peak in its window (``victim_pad_p2p_mv``)
+       prints the victim's driver pad's peak-to-peak in its window
+       (``victim_tx_pad_p2p_mv``; its receiver pad carries the neighbours' crosstalk)
      - bench ``xtalk`` at the four corners (``signoff sim``, 2026-12-22 07:25, the tree
        committed as 40ebc20) and run W; row xtalk_residual
      - the victim's pad at 0.400 V from time zero at tt (was a fall from high at about
@@ -241,6 +278,44 @@ review's own list.
        slow_cold / fast), the neighbours' crosstalk on it. Residual crosstalk at the trained
        weight 42.1 / 56.4 / 48.4 / 38.4 % (the same in run W) against 53.1 / 62.4 / 58.3 / 52.6 % in run V:
        still open (the canceller's shape, D1 and D2)
+   * - D4
+     - the summer's main gain fell 35-43 % from weight code 0 to 63, and the model scaled
+       that loss with the coupling
+     - high
+     - the xt_gm pairs drain into the summer's own cascode nodes, whose current the CM
+       loop holds at every code; fixed sources feed the outputs; R_L 1.3 kohm. The model
+       takes the main path's gain against the weight apart from the canceller's share;
+       the overrange runs add 1.1x and take the range from two couplings
+     - row summer_gain_vs_weight (bench ``summer``), row overrange_flag (bench ``model``)
+       at every corner; run X, run Y
+     - main gain change 2.8 / 1.8 / 1.5 / 3.0 % with four units a code, 1.1-2.0 % with two
+       (was 35-43 %); the model's main gain at code 63 0.98 of code 0 at fast (run X, was
+       0.60 at tt before the summer's mend); 0.9x, 1.3x and 2x behave, but at 1.1x only
+       some lanes at code 63 flag: overrange_flag 0 at every corner (runs X and Y), open
+   * - D5
+     - the slicers' kickback notched the eye at the sampling instant; the model lacked it
+     - high
+     - the model carries the kick measured with clocked slicers at each corner (a part
+       that does not follow the decisions and one that does); bench kick measures it on
+       one half; neutralisers on the slicer's input pair tried and not kept (they double
+       its load on the summer)
+     - row slicer_kick (bench ``kick``), row model_agreement (bench ``lane``) at every
+       corner; run X, run Y
+     - kick 31.4 / 15.3 / 18.3 / 47.9 mV against 10 (run X), 10.1 / 7.6 / 9.5 / 12.6 mV
+       with the neutralisers; model agreement 18.7 / 21.7 / 12.0 / 20.7 % (run X, four
+       units a code), 12.5 / 16.9 / 2.3 / 17.2 % (run Y): met at every corner
+   * - D6
+     - the drawn front end was a 1.75 mm strip with 86-123 fF on its signal nets
+     - high
+     - a compact floor plan: the signal core in the middle, the DACs on the rim, drains and
+       sources strapped to one drop a piece, signal tracks shared and spaced, the
+       shapers' level shifts beside their pairs; the wiring printed by bench fe_wire
+     - rows fe_summer_tau, fe_signal_wire and fe_area (``signoff/frontend.toml``) at
+       every corner; run X, run Y
+     - the core's signal nets 16.5-25.2 fF (were 46-123), fe_summer_tau 92.5-104.8 ps
+       (run Y; was 106-126), 0.242 mm2 (was 0.408): all three open; on the drawn block the
+       canceller lags the schematic's by 13, 7 and 8 degrees at 800 MHz in its three
+       stages (doc/failures.md)
    * - D7
      - the lane, xtalk and model benches of a corner read one pickled measurement and one
        Verilator build under build/cache; in run P the lane bench at fast printed figures
@@ -309,6 +384,17 @@ review's own list.
        before or better but slicer_offset, 2.48 / 2.48 / 3.61 / 2.77 mV against 1.83 /
        2.11 / 3.89 / 2.77 on other mismatch draws, with the same spread (limit 10 mV). Met.
        With the flow in it (run V) the whole ``.ci/run`` took 58 minutes
+   * - D13
+     - the error slicers disagreed with their level in about a fifth of judged decisions at
+       the slow corners
+     - high
+     - not mended: the kick on the summer is not the cause (a bisection at slow_cold flips
+       the decision 40 mV below and 55-75 mV above the level, data slicer clocked or
+       held, neutralisers or none); the error slicer's own kick onto its threshold nodes
+       is the next suspect
+     - row err_slicer_misses (bench ``lane``) at every corner; run X, run Y
+     - 0 / 9 / 10 / 1 wrong judged decisions (tt / slow / slow_cold / fast, run X), 3 / 8 /
+       11 / 2 (run Y): open
    * - D14
      - centring ran before the final pass moved tap and weight; the instant sat 0.1 UI
        before the eye's middle
@@ -398,3 +484,12 @@ The figures above come from these runs, on 2026-12-20 to 2026-12-22.
    * - W
      - ``bash .ci/run`` as run P, 2026-12-22 07:30-08:23
      - commit 40ebc20
+   * - X
+     - ``bash .ci/run`` as run P, 2026-12-22 17:09, stopped at 18:12 after its rows
+       (SIGNOFF FAIL on rows r4_start_phases, r5_skewed_training and overrange_flag)
+     - commit a4683a0
+   * - Y
+     - ``bash .ci/run`` as run P, 2026-12-22 18:15-19:10 (SIGNOFF FAIL on the open list's
+       model_agreement row, which the run met, and on the planted ctle fault, which gave
+       no figure; both mended after it)
+     - commit 1d31bd1

@@ -25,7 +25,8 @@ START, END = "<!-- results: made by doc/results_table.py -->", "<!-- end of resu
 SOURCE = {"lane": "transistors, front end extracted", "xtalk": "transistors, front end extracted",
           "fe_tau": "front end extracted", "model": "model (blocks measured on the extracted front end)",
           "logic": "logic", "channel": "channel model", "flow": "logic, routed",
-          "flow.synth_cells": "logic, synthesised"}
+          "flow.synth_cells": "logic, synthesised", "fe_wire": "front end extracted",
+          "rx_frontend": "front end drawn"}
 
 
 def source(row):

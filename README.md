@@ -40,19 +40,19 @@ schematic cells. The column "from" says which, row by row.
 | prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | transistors, front end extracted | <= 0 bits | 0 | 0 | 0 | 0 | met |
 | prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | transistors, front end extracted | <= 0 bits | 0 |  |  |  | met |
 | prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | transistors, front end extracted | >= 254 bits | 272 | 272 | 272 | 272 | met |
-| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 352.2 | 446.7 |  | met |
-| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.701 | 0.736 |  | met |
-| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.23 |  |  |  | met |
-| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 19.59 | 20.68 | 5.79 | 22.72 | pending: unmet at slow (20.7 %) and fast (22.7 %) on the extracted front end, met at tt (19.6 %) and slow_cold (5.8 %) (local CI run V of 8acfd61, 2026-12-22 06:20-07:18, on the lean logic; run R of db7379e gave 23.5 and 22.6 %, run P of 2f50884 23.6 and 23.0 %); with the schematic front end 14.6 / 10.7 / 0.6 / 19.8 % (run M). Three attempts in doc/failures.md: the slicers themselves in place of the measuring bench's 20 fF (no change), the lane bench at the clock's 10 ps step (the model's instant now 0.5-12.9 ps from the lane's, was 13-25; slow 26.9 to 23.6 %). Left: the two slicers' kickback notches the lane's eye at its sampling instant, which the model lacks |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 42.13 | 56.4 | 48.43 | 38.4 | pending: unmet at every corner on the extracted front end: 42.1 / 56.4 / 48.4 / 38.4 % (tt / slow / slow_cold / fast) against 25 % at the trained weight (bench xtalk at the four corners, signoff sim, 2026-12-22 07:25, the victim held from time zero as design review D3 asks; run V of 8acfd61, with the victim still settling in the window, gave 53.1 / 62.4 / 58.3 / 52.6 %, runs P and R 48.2 / 62.4 / 56.3 / 54.2 %); the schematic gave 22.4 / 27.9 / 42.6 / 27.0 % (run M, fea6956). xt_shape's second-stage zero is not at DC (design review N1, D1; three redesigns in doc/failures.md, the first cut kept); a layout attempt (the shapers beside the ctle, their outputs 67-84 fF instead of 108-114) made it worse, 55.4 / 66.4 % at tt / slow (doc/failures.md) |
+| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 456.7 | 552.6 |  | met |
+| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.755 | 0.813 |  | met |
+| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.85 |  |  |  | met |
+| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 12.5 | 16.85 | 2.28 | 17.24 | met |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 63.29 | 68.99 | 52.09 | 59.4 | pending: unmet on the extracted front end: 63.3 / 69.0 / 52.1 / 59.4 % (tt / slow / slow_cold / fast) at the trained weights 18 / 16 / 22 / 23 (local CI run Y of 1d31bd1, 2026-12-22 18:15, weight DACs at two units a code, the third layout pass); run X (four units a code, the second pass) 72.4 / 77.5 / 72.5 / 73.7 %; run W, with the first-cut shaper and summer, 42.1 / 56.4 / 48.4 / 38.4 %, so the redesign has not yet paid off on the drawn block. The schematic front end gives 35.7 % at tt at its trained weight and about 30 % at the best. Causes on the drawn block (doc/failures.md, Layout of the front end): lags of 13 and 7 degrees at 800 MHz in the shaper's two stages and 8 in xt_gm and the cascode against the schematic, and a low-frequency leak of the neighbour into the victim's ctle; the canceller was tuned on the schematic, and on the schematic its path lags the crosstalk by about 22 ps in the shaper and 26 ps in the summer's cascode. Attempts: N1's three shaper redesigns, one layout attempt on the strip, the shaper redesigned with a zero at DC and a pole (design review D1, D2) with two variants, a delay-matching resistor at the summers' inputs, a layout pass on the shapers' level shifts (doc/failures.md) |
 | slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 2.484 (worst of 30 mismatch samples) | 2.484 (worst of 30 mismatch samples) | 3.609 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
 | delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
 | delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
-| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 520.4 | 470.6 | 516.8 | 502.5 | met |
-| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 1 | 0 | 0 | 1 | pending: unmet at slow and slow_cold on the lean logic (model bench at four corners, local CI run V of 8acfd61, 2026-12-22: 0 at slow and slow_cold, 1 at tt and fast): at 0.9x of the weight's range lanes end at weight 63 and time out in the final pass (LSTAT 0x110). Before the logic was made lean it failed at slow alone (run R: the same at slow; slow_cold met). With the provisional centre taken out again slow_cold still failed, so the cause is the lean logic's update timing at a coupling whose best weight lies a few codes from the rail: the model scales the victim's own gain loss with the coupling (design review D4). Attempts: 1 (analysis, before the layout), 2 (the lean logic's rail rule, doc/failures.md) |
-| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.768 | 0.736 | 0.76 | 0.776 | met (stretch) |
-| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 64.63 | 67.99 | 72.31 | 57.59 | met (stretch) |
-| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 55.99 | 64.95 | 57.43 | 66.39 | met (stretch) |
+| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 619.7 | 535.9 | 562.2 | 630.2 | met |
+| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 0 | 0 | 0 | 0 | pending: unmet: 0 at every corner. At 1.1x the weight's range every lane sits at code 63 but only some flag (fast 6 of 8, slow 3 of 8 in the model bench at slow and fast, 2026-12-22 18:02, weight DACs at two units a code; 0 at every corner in local CI runs X and Y; in run X, four units a code, one lane flagged at 0.9x at fast); 0.9x, 1.3x and 2x behave. The lean logic's rail rule needs a push count that a coupling 10 % past the rail does not reliably give (design review R7 asks for the flag at 1.1x, now run). Attempts: 1 (analysis, before the layout), 2 (the lean logic's rail rule), 3 (the main path's gain kept apart from the canceller and the range from two couplings, which mended 0.9x), doc/failures.md |
+| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.744 | 0.712 | 0.768 | 0.768 | met (stretch) |
+| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 65.75 | 60.63 | 64.95 | 67.35 | met (stretch) |
+| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 56.31 | 56.95 | 57.11 | 63.99 | met (stretch) |
 | logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
 | logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
 | flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.108 |  |  |  | met |
@@ -67,9 +67,11 @@ schematic cells. The column "from" says which, row by row.
 | chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | channel model | <= 2 % | 0.002 |  |  |  | met |
 | r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
 | r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| d14_instant_offset (project) | trained sampling instant against the middle of the 1e-12 eye (2 mV rms noise, 2 ps rms jitter), largest over the lanes of both channels (design review D14) | model (blocks measured on the extracted front end) | <= 0.05 UI | 0.02 | 0.012 | 0.024 | 0.012 | met |
-| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.932 | 2.125 | 2.024 | 1.735 | met |
-| d8_logic_cells (project) | the logic's cells after the flow's synthesis, eight lanes, before placement adds its buffers (design review D8) | logic, routed | <= 35000 cells | 6.196e+04 |  |  |  | pending: unmet: 61,964 cells after the flow's synthesis (eight lanes of 7,567 and the registers; 8,662 flip-flops) against the 35,000 aimed at (bench flow, local CI run V of 8acfd61, 2026-12-22; one lane hardened and placed eight times). Three steps recorded in doc/failures.md (Logic): the overrange counters and push history out, 8,362 to 7,715 cells a lane by Yosys; time-outs as loaded down-counters and a serial midpoint multiply, 7,406; one update engine visiting the codes, 6,614. What stands in the way is listed there |
+| d14_instant_offset (project) | trained sampling instant against the middle of the 1e-12 eye (2 mV rms noise, 2 ps rms jitter), largest over the lanes of both channels (design review D14) | model (blocks measured on the extracted front end) | <= 0.05 UI | 0.016 | 0.044 | 0.028 | 0.02 | met |
+| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.771 | 2.024 | 1.835 | 1.574 | met |
+| d8_logic_cells (project) | the logic's cells after the flow's synthesis, eight lanes, before placement adds its buffers (design review D8) | logic, synthesised | <= 35000 cells | 61964 |  |  |  | pending: unmet: 61,964 cells after the flow's synthesis (eight lanes of 7,567 and the registers; 8,662 flip-flops) against the 35,000 aimed at (bench flow, local CI run V of 8acfd61, 2026-12-22; one lane hardened and placed eight times). Three steps recorded in doc/failures.md (Logic): the overrange counters and push history out, 8,362 to 7,715 cells a lane by Yosys; time-outs as loaded down-counters and a serial midpoint multiply, 7,406; one update engine visiting the codes, 6,614. What stands in the way is listed there |
+| weight_range (project) | coupling that the weight's code 63 cancels over the long channel's own, model on the measured blocks (architecture, xt_gm; design review D1) | model (blocks measured on the extracted front end) | >= 1.4 ratio | 1.942 | 2.412 | 2.239 | 1.897 | met |
+| err_slicer_misses (project) | error slicers' decisions against the sign of (summer output - level), those outside a band around the level, transistor lane on the trained codes (design review D13) | transistors, front end extracted | <= 0 decisions | 3 | 8 | 11 | 2 | pending: unmet at every corner: 3 / 8 / 11 / 2 wrong judged error decisions (tt / slow / slow_cold / fast, bench lane, local CI run Y; run X 0 / 9 / 10 / 1). The kickback on the summer is not the cause: a slow_cold bisection of one half flips the error decision 40 mV below and 55-75 mV above the level whether the data slicer is clocked or held, with and without neutralisers (doc/failures.md, Slicer); the error slicer's own kick onto its threshold nodes is the next suspect |
 | deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
 | deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
@@ -78,11 +80,12 @@ schematic cells. The column "from" says which, row by row.
 | clkdiv_function (project) | clk_div divides by 2, 4, 8 after reset from both start states | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | r4_dly_step (project) | delay code stepped through segment boundaries with the clock running: no runt pulse on ck or ckb (under 0.25 of a period), no divider slip (design review R4) | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | slicer_tcq (project) | slicer clock to q, 10 mV input | schematic | <= 250 ps | 174.1 | 247.2 | 271.1 | 124.5 | pending: unmet at slow_cold: 271 ps against 250 ps (slow 247 ps met); the latch regenerates slowly at 1.14 V and -40 C; the DFE loop meets its 520 ps at every corner |
+| slicer_kick (project) | slicers' kickback at the summer output, clock's 0 % to 20 ps after the sampling instant, worst case (design review D5) | schematic | <= 10 mV | 31.42 | 15.28 | 18.29 | 47.88 | pending: unmet: 31.4 / 15.3 / 18.3 / 47.9 mV (tt / slow / slow_cold / fast) against 10 mV, the slicers' kickback at the summer output from the clock's edge to 20 ps after the sampling instant (bench kick, local CI runs X and Y); dummy neutralisers on the slicer's input pair gave 10.1 / 7.6 / 9.5 / 12.6 mV but doubled each slicer's load on the summer (8.3 to 15.6 fF a side), which the summer's 90 ps time constant has no room for; not kept (doc/failures.md, Slicer) |
 | slicer_hold (project) | slicer output held one clock period | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | thr_trim_monotonic (project) | thr_dac trim monotonic | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | thr_level_monotonic (project) | thr_dac level monotonic, both signs | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| dfe_loop (project) | odd clock edge through the odd data slicer to 90 % of the tap step at the even summer, 10 mV in (design review R6) | schematic | <= 520 ps | 301.7 | 404.9 | 427.4 | 233.8 | met |
-| dfe_tap_step (project) | q at 50 % to 90 % of the tap step at the even summer, worse sign and edge (design review N3, R6) | schematic | <= 210 ps | 110 | 128 | 132.4 | 98.79 | met |
+| dfe_loop (project) | odd clock edge through the odd data slicer to 90 % of the tap step at the even summer, 10 mV in (design review R6) | schematic | <= 520 ps | 326.8 | 433.5 | 451.5 | 256.6 | met |
+| dfe_tap_step (project) | q at 50 % to 90 % of the tap step at the even summer, worse sign and edge (design review N3, R6) | schematic | <= 210 ps | 135.1 | 156.6 | 156.5 | 121.6 | met |
 | trim_dac_monotonic (project) | thr_trim monotonic over 64 trim codes, DC | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | trim_dac_lsb_match (project) | thr_trim DC trim LSB against thr_dac's at level 0 | schematic | >= -3 and <= 3 % | 0.1669 | 0.253 | 0.31 | 0.221 | met |
 | clock_duty (project) | ck and ckb high time against 625 ps through clk_rx, dly_line and clk_buf (clk_rx 8 ps plus dly_line 5 ps) | schematic | <= 13 ps | 3.09 | 9.2 | 8.665 | 5.315 | met |
@@ -92,10 +95,11 @@ schematic cells. The column "from" says which, row by row.
 | clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | schematic | <= 8 ps | 0.34 | 3.875 | 1.875 | 2.445 | met |
 | txmux_edge (project) | tx_mux2 output edge 10-90 % | schematic | <= 120 ps | 66.54 | 92.77 | 80.18 | 49.52 | met |
 | txmux_function (project) | tx_mux2 carries the right bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
-| summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | schematic | >= 0.72 V | 0.7509 | 0.7412 | 0.7484 | 0.7513 | met |
-| summer_cm_high (project) | summer output common mode, highest over tap and weight codes 0 and 63 | schematic | <= 0.78 V | 0.7632 | 0.7588 | 0.7574 | 0.763 | met |
-| summer_tau (project) | summer output time constant (design review R6) | schematic | <= 90 ps | 74.9 | 80.34 | 81.85 | 71.23 | met |
-| summer_main (project) | summer differential output for a +-0.1 V input step | schematic | >= 150 mV | 179 | 170.7 | 188.9 | 181.7 | met |
+| summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | schematic | >= 0.72 V | 0.7553 | 0.7487 | 0.7512 | 0.7556 | met |
+| summer_cm_high (project) | summer output common mode, highest over tap and weight codes 0 and 63 | schematic | <= 0.78 V | 0.7636 | 0.7586 | 0.7566 | 0.7646 | met |
+| summer_tau (project) | summer output time constant (design review R6) | schematic | <= 90 ps | 75.52 | 79.01 | 81.09 | 72.17 | met |
+| summer_main (project) | summer differential output for a +-0.1 V input step | schematic | >= 150 mV | 172.6 | 159.6 | 182.1 | 177.1 | met |
+| summer_gain_vs_weight (project) | summer main output for a +-0.1 V input step, weight code 63 against code 0, both xt_gm tails from idacs with k = 2, tap at code 0 (design review D4) | schematic | <= 5 % | 1.864 | 1.415 | 1.05 | 2.021 | met |
 | idac_dnl (project) | idac differential non-linearity | schematic | <= 0.5 LSB | 2.008e-05 | 1.056e-05 | 5.985e-06 | 0.0003344 | met |
 | idac_monotonic (project) | idac monotonic over 64 codes | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | tx_rout_up (project) | tx_drv pull-up output resistance, 50 ohm +-15 % | schematic | >= 42.5 and <= 57.5 ohm | 49.88 | 56.21 | 54.58 | 44.28 | met |
@@ -106,34 +110,40 @@ schematic cells. The column "from" says which, row by row.
 | bias_current (project) | bias_gen's mirrored current against 20 uA | schematic | >= -25 and <= 25 % | -1.153 | -6.3 | -2.475 | 4.292 | met |
 | ctle_dc_gain (project) | ctle DC gain at the middle boost code | schematic | >= -3 and <= 3 dB | -1.715 | -2.353 | -1.597 | -1.38 | met |
 | ctle_peaking (project) | ctle peaking at 800 MHz at the highest boost code (range 0-8 dB) | schematic | >= 8 dB | 8.513 | 8.74 | 8.958 | 8.27 | met |
-| xt_shape_err (project) | xt_shape against jf x ctle over 50-800 MHz at the long mode's boost (design review N1) | schematic | <= 10 % | 209.4 | 156.9 | 219 | 274.4 | pending: unmet: xt_shape against jf x ctle over 50-800 MHz at boost 5 is 209 / 157 / 219 / 274 % off (tt / slow / slow_cold / fast) against 10 %; three attempts in doc/failures.md (design review N1), the first cut kept |
-| xt_shape_delay (project) | xt_shape group delay against ctle's, 400-800 MHz (design review R1) | schematic | >= -10 and <= 10 ps | 32.21 | 57.05 | 32.64 | 4.718 | pending: unmet at tt (+32 ps), slow (+57 ps) and slow_cold (+33 ps) against 10 ps at boost 5 (fast +4.7 ps met); xt_shape's second stage lags the ctle; three attempts in doc/failures.md |
-| r2_headroom (project) | every tail and input device of the pad-facing pairs in saturation, pad high and low (design review R2) | schematic | >= 0 mV | 26.04 | 12.49 | -25.02 | 11.79 | pending: unmet at slow_cold: xt_shape's first-stage tail 25 mV out of saturation with the pad 0.27 vdd below vmid (the short channel's swing); the ctle meets it at every corner; xt_shape's redesign with the ctle's level shift was among the three attempts of N1 and is not kept |
-| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 109 | 111.2 | 125.6 | 106 | pending: unmet at every corner: 109.0 / 111.2 / 125.6 / 106.0 ps (tt / slow / slow_cold / fast; local CI run P of 2f50884, 2026-12-21 13:08-14:50, and the same in run R of db7379e) against the 90 ps budget on the extracted front end (schematic 68.6 ps at tt; the extracted devices without their wiring 71.6 ps): 46-58 fF of wiring on each summer output, most of it each drain finger's own Metal2 drop beside its source's; three layout attempts in doc/failures.md |
+| xt_shape_err (project) | xt_shape against the long channel's measured coupling x ctle over 50-800 MHz at the long mode's boost (design review N1, D2) | schematic | <= 10 % | 9.396 | 14.5 | 12.77 | 5.194 | pending: unmet at slow (14.5 %) and slow_cold (12.8 %) against 10 %, met at tt (9.4 %) and fast (5.2 %): the shaper against the long channel's measured coupling times the ctle (bench ctle_ac, schematic, signoff sim at four corners on the redesigned shaper); attempts in doc/failures.md (N1's three, the redesign and its two variants) |
+| xt_shape_delay (project) | group delay of xt_shape over coupling x ctle, 400-800 MHz (design review R1, D2) | schematic | >= -10 and <= 10 ps | 21.96 | 36.8 | 29.73 | 9.676 | pending: unmet at tt (+22.0 ps), slow (+36.8 ps) and slow_cold (+29.7 ps) against 10 ps, met at fast (+9.7 ps): group delay of the shaper over coupling times ctle, 400-800 MHz (bench ctle_ac, schematic); the common-gate stage and its output node lag (doc/failures.md) |
+| xt_tail_rout (project) | xt_shape's stage-2 tails, least output resistance with the pad at its low and high level (design review D1) | schematic | >= 100 kohm | 124.5 | 79.29 | 118 | 129.2 | pending: unmet at slow: 79.3 kohm against 100 (tt 124.5, slow_cold 118.0, fast 129.2; bench r2_headroom, schematic): the cascoded tails' bias sits 60 mV from vdd at slow; 1.5 x 240 um bottom devices met it (116 kohm) at the cost of the shape error (15.4 % at slow), doc/failures.md |
+| r2_headroom (project) | every tail and input device of the pad-facing pairs in saturation, pad high and low (design review R2) | schematic | >= 0 mV | 60.26 | 21.45 | 9.755 | 11.78 | met |
+| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 97.37 | 102.3 | 104.8 | 92.46 | pending: unmet at every corner: 97.4 / 102.3 / 104.8 / 92.5 ps (tt / slow / slow_cold / fast) against 90 ps on the compact front end (local CI run Y; run X 96.6 / 101.5 / 104.4 / 91.7; the strip drawn before 109.0 / 111.2 / 125.6 / 106.0): about 10 of each output's 20 fF is coupling inside the devices' own Metal1, and the summer's schematic tau is 75.5 ps at tt with R_L 1.3 kohm (doc/failures.md); layout attempts: three on the strip, three compact passes |
+| fe_area (project) | area of the drawn front end (architecture budget 0.15 mm2) | front end drawn | <= 150000 um2 |  |  |  |  | pending: unmet: 0.242 mm2 against 0.15 mm2 (local CI run Y; 0.257 with the weight DACs at four units a code, 0.408 as a strip): the rows alone take about 0.15 mm2 at this width with a channel a row; three compact passes (doc/failures.md) |
+| fe_signal_wire (project) | worst wiring capacitance of a core signal net (ctp/n, xlp/n, xrp/n, sume_p/n, sumo_p/n; architecture budget 25 fF) | front end extracted | <= 25 fF | 25.22 |  |  |  | pending: unmet: 25.22 fF on ctp (ctn 25.20) against 25 fF (local CI run Y, weight DACs at two units a code); met at 24.65-24.75 fF with the DACs at four units in the second and third layout passes: the ctle's output tracks run past the shapers' output stages (doc/failures.md) |
 <!-- end of results -->
 
-Run W: `bash .ci/run` on commit 40ebc20, 2026-12-22 07:30 to 08:23, in a fresh clone
-beside a copy of the shared folder with an empty HOME and CI=true, took 53 minutes on 8
-cores (run V on 8acfd61, before the xtalk bench held its victim from time zero, 58), with no result shared between benches: unit tests passed; the drawn front end's own
+Run Y: `bash .ci/run` on commit 1d31bd1, 2026-12-22 18:15 to 19:10, in a fresh clone
+beside a copy of the shared folder with an empty HOME and CI=true, took 55 minutes on 8
+cores, with no result shared between benches. Unit tests passed; the drawn front end's own
 run (`signoff/frontend.toml`) SIGNOFF OPEN (DRC clean, LVS matched, its planted layout
-fault caught, fe_summer_tau open); `signoff/dubxcan.toml` SIGNOFF OPEN: every row met or
-on the open list, the three planted faults caught. With the front end extracted, the
-transistor lane carried 272 compared PRBS7 bits without error at every corner, with an eye
-of 352 / 447 mV and 0.701 / 0.736 UI at slow / slow_cold and 15.2 pJ/bit at tt. The logic
-went through OpenROAD-flow-scripts in the same run (bench `flow`, 21 minutes: the lane
-hardened once and placed eight times): worst setup slack +0.108 ns and hold +0.071 ns over
-the slow and fast Liberty, no DRC marker, 61,964 cells after synthesis (the 35,000 aimed at
-is not met), 1.19 mm2 of cells, 222 mW at the fast corner. Residual crosstalk, the model's
-agreement at slow and fast, the overrange flag at slow and slow_cold, the summers' output
-time constant and the logic's size are open (`doc/extraction.md` says what the extraction
-moved). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
+fault caught; fe_summer_tau, fe_area and fe_signal_wire open); `signoff/dubxcan.toml`
+SIGNOFF FAIL on two items: the open list still held model_agreement, which that run met
+at every corner (12.5 / 16.9 / 2.3 / 17.2 %), and the planted ctle fault gave no figure
+because the model bench stopped when the patched lane trained its weight to code 63 (the
+bench now notes an undefined weight range and prints its other figures). Both are mended
+after it, in the commit that carries this paragraph, which no whole run has checked.
+With the front end extracted, the transistor lane carried 272 compared PRBS7 bits without
+error at every corner, with an eye of 457 / 553 mV and 0.755 / 0.813 UI at slow /
+slow_cold and 15.85 pJ/bit at tt. The logic's flow gave the same figures as run W.
+Residual crosstalk (52-69 %, worse than run W's 38-56 % with the first-cut shaper), the
+overrange flag at 1.1x, the shaper's shape at the slow corners, the slicers' kickback,
+the error slicers' decisions, the summers' output time constant on the drawn block, the
+block's area and the logic's size are open (`doc/extraction.md` says what the drawn block
+moves). The crossed corners and the design review's runs are in `doc/crossed_corners.md`
 and `doc/design_review.rst`; the datasheet is not written yet.
 
 ![eye at tt](doc/eye_tt.png)
 
 `doc/eye_tt.png`: the even summer output at tt, folded on the even slicer's sampling
-instants, from run P's lane bench (the extracted front end). `doc/layout_frontend.png`: the
-drawn front end, sub-blocks named, with its area and wiring from run P's front-end run. `doc/training.png`: lane 3's codes while the logic
+instants, from run Y's lane bench (the extracted front end). `doc/layout_frontend.png`: the
+drawn front end, sub-blocks named, with its area and wiring from run Y's front-end run. `doc/training.png`: lane 3's codes while the logic
 trains the model at tt, and `doc/bathtub.png`: the model's statistical eye (2 mV rms
 noise, 2 ps rms jitter), both from the same lane bench (`make plots RUN=...`).
 `doc/channel.png`: loss and crosstalk ratios of both channels (`python3 channel/fit.py --plot`).

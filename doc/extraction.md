@@ -17,9 +17,13 @@ The table below names its runs by letter.
 |---|---|---|
 | M | `bash .ci/run` on fea6956 (the README's run before this change) | schematic, with 10 fF of estimated wiring on each ctle, xt_shape and summer output and 30 fF on vmid |
 | S | `signoff sim signoff/frontend.toml fe_tau --corner tt --schematic` on 9c62b26 | schematic, no wiring |
-| X | `signoff sim signoff/frontend.toml fe_tau --corner tt` on 9c62b26 | extracted |
+| E | `signoff sim signoff/frontend.toml fe_tau --corner tt` on 9c62b26 | extracted |
 | N | `bash .ci/run` on 9c62b26 in a fresh clone, 2026-12-21 06:59-08:25 (both configurations) | extracted |
-| P | `bash .ci/run` on 2f50884 in a fresh clone, 2026-12-21 13:08-14:50 (both configurations; the README's run): the layout's wiring in a fixed order, the lane bench at a 10 ps step | extracted |
+| P | `bash .ci/run` on 2f50884 in a fresh clone, 2026-12-21 13:08-14:50 (both configurations): the layout's wiring in a fixed order, the lane bench at a 10 ps step | extracted |
+| W | `bash .ci/run` on 40ebc20 in a fresh clone, 2026-12-22 07:30-08:23: the first-cut shaper and summer on the strip, the xtalk bench's victim held from time zero | extracted |
+| X | `bash .ci/run` on a4683a0 in a fresh clone, 2026-12-22 17:09, stopped after its rows: the redesigned shaper and summer on the compact layout's second pass, weight DACs at four units a code | extracted |
+| Y | `bash .ci/run` on 1d31bd1 in a fresh clone, 2026-12-22 18:15 (the README's run): the third layout pass, weight DACs at two units a code | extracted |
+| C | `signoff sim signoff/dubxcan.toml xtalk --corner tt --schematic` and `signoff sim signoff/frontend.toml fe_tau --corner tt --schematic`, 2026-12-22, the redesigned shaper and summer | schematic, no wiring |
 
 ## 3. Figures
 
@@ -66,3 +70,31 @@ Each row gives tt / slow / slow_cold / fast where the run has them.
   at 10 ps, run P, the model's instant is 0.5-12.9 ps from the lane's); the slicers
   themselves in place of the 20 fF stand-in moved nothing; the lane's eye has a notch at
   its sampling instant, the two slicers' kickback, which the model lacks (doc/failures.md).
+
+## 5. The compact front end and the redesigned canceller
+
+The front end was redrawn as a compact block and its shaper and summer redesigned (design
+review D1, D2, D4, D6). The table below compares the schematic (run C) with the drawn
+block (runs X and Y), each row tt / slow / slow_cold / fast where the run has them.
+
+| figure | limit | schematic | run | drawn | run |
+|---|---|---|---|---|---|
+| summer output time constant (fe_tau) | <= 90 ps | 74.9 (tt) | C | 97.4 / 102.3 / 104.8 / 92.5 | Y |
+| ctle gain at 800 MHz over 1 MHz in place, highest boost (fe_tau) | - | 5.44 (tt) | C | 4.99 / 5.54 / 5.61 / 4.39 dB | Y |
+| worst core signal net's wiring (fe_wire) | <= 25 fF | - | - | 25.22 (ctp) | Y |
+| area | <= 0.15 mm2 | - | - | 0.242 mm2 | Y |
+| residual crosstalk at the trained weight (xtalk) | <= 25 % | 35.7 (tt, four units a code) | C | 63.3 / 69.0 / 52.1 / 59.4 | Y |
+| trained crosstalk weight code (xtalk) | - | 15 (tt, four units a code) | C | 18 / 16 / 22 / 23 | Y |
+| eye height, even summer output (lane) | >= 50 mV | - | - | 545 / 457 / 553 / 558 | Y |
+| eye width, even summer output (lane) | >= 0.40 UI | - | - | 0.784 / 0.755 / 0.813 / 0.800 | Y |
+| PRBS7 errors in 272 bits (lane) | 0 | - | - | 0 / 0 / 0 / 0 | Y |
+| model against transistors, eye height (lane) | <= 20 % | - | - | 12.5 / 16.9 / 2.3 / 17.2 | Y |
+| energy per bit (lane) | <= 30 pJ | - | - | 15.85 (tt) | Y |
+
+The drawn block carries the eye better than the strip did (run P: 334-439 mV), and the
+model now agrees with the transistor lane at every corner. The canceller does not: on the
+schematic it leaves 35.7 % at tt, on the drawn block 52-69 %, worse than the first-cut
+shaper on the strip (run W: 38-56 %). An AC comparison of the two netlists at 800 MHz puts
+13 and 7 degrees of extra lag in the shaper's two stages and 8 in xt_gm and the cascode,
+and a low-frequency leak of the neighbour into the victim's ctle (doc/failures.md, Layout
+of the front end). The canceller has to be tuned on the extraction.

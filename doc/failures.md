@@ -415,6 +415,14 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   code 63 (2.695 at slow): 0.9x trains 51-58 with no flag, 1.1x, 1.3x and 2x flag every
   lane (model bench at the four corners on the tree before the summer's mend).
 
+- **The planted ctle fault gave no figure in run Y:** with the pair's gates swapped the
+  lanes train the weight to code 63 at coupling 1, and the overrange step stopped the model
+  bench ("the range is not defined"), so short_channel_eye was never printed. Fix: a weight
+  at a rail, or a second training that does not rise, is noted and leaves overrange_flag and
+  weight_range without a figure (those rows fail), while the bench prints the rest; the
+  patched copy's model bench at tt then printed short_channel_eye -728.6 mV (signoff sim on
+  a copy with tests/faults/ctle_pair_gates.patch applied, 2026-12-22 19:17).
+
 ## Layout of the front end
 Met while drawing rx_frontend (layout/rx_frontend.py), judged by `signoff run
 signoff/frontend.toml --only drc,lvs,pex` on each build.
