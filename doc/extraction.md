@@ -79,8 +79,8 @@ block (runs X and Y), each row tt / slow / slow_cold / fast where the run has th
 
 | figure | limit | schematic | run | drawn | run |
 |---|---|---|---|---|---|
-| summer output time constant (fe_tau) | <= 90 ps | 74.9 (tt) | C | 97.4 / 102.3 / 104.8 / 92.5 | Y |
-| ctle gain at 800 MHz over 1 MHz in place, highest boost (fe_tau) | - | 5.44 (tt) | C | 4.99 / 5.54 / 5.61 / 4.39 dB | Y |
+| summer output time constant (fe_tau) | <= 90 ps | 74.9 (tt, four units a code) | C | 97.4 / 102.3 / 104.8 / 92.5 | Y |
+| ctle gain at 800 MHz over 1 MHz in place, highest boost (fe_tau) | - | 5.44 (tt, four units a code) | C | 4.99 / 5.54 / 5.61 / 4.39 dB | Y |
 | worst core signal net's wiring (fe_wire) | <= 25 fF | - | - | 25.22 (ctp) | Y |
 | area | <= 0.15 mm2 | - | - | 0.242 mm2 | Y |
 | residual crosstalk at the trained weight (xtalk) | <= 25 % | 35.7 (tt, four units a code) | C | 63.3 / 69.0 / 52.1 / 59.4 | Y |
