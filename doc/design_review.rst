@@ -493,3 +493,7 @@ The figures above come from these runs, on 2026-12-20 to 2026-12-22.
        model_agreement row, which the run met, and on the planted ctle fault, which gave
        no figure; both mended after it)
      - commit 1d31bd1
+   * - Z
+     - ``bash .ci/run`` as run P, 2026-12-22 19:56-20:48, SIGNOFF OPEN for both
+       configurations, faults 3 of 3, the rows' figures those of run Y
+     - commit 3201203

@@ -127,8 +127,10 @@ fault caught; fe_summer_tau, fe_area and fe_signal_wire open); `signoff/dubxcan.
 SIGNOFF FAIL on two items: the open list still held model_agreement, which that run met
 at every corner (12.5 / 16.9 / 2.3 / 17.2 %), and the planted ctle fault gave no figure
 because the model bench stopped when the patched lane trained its weight to code 63 (the
-bench now notes an undefined weight range and prints its other figures). Both are mended
-after it, in the commit that carries this paragraph, which no whole run has checked.
+bench now notes an undefined weight range and prints its other figures). Both were mended
+after it; run Z, the same `bash .ci/run` on 3201203 (2026-12-22 19:56 to 20:48, 52
+minutes), gave SIGNOFF OPEN for both configurations with the three planted faults caught
+and every figure of run Y.
 With the front end extracted, the transistor lane carried 272 compared PRBS7 bits without
 error at every corner, with an eye of 457 / 553 mV and 0.755 / 0.813 UI at slow /
 slow_cold and 15.85 pJ/bit at tt. The logic's flow gave the same figures as run W.
