@@ -295,6 +295,20 @@ def main():
         for i in (0, 1, 2, 4, 5, 7):
             healthy(ck, run, i, "overrange")
 
+        # ---- coupling just inside the range and just beyond it (R7) ----
+        run = harness(binary, "overrange_near", params["long"], "tests/cases/logic_overrange_near.txt",
+                      plus=(f"ratio={ratio}",))
+        summary(run, "overrange near")
+        finished(ck, run, "overrange near")
+        for i in (3, 6):
+            r = run["lane"][i]
+            st = int(r["stat"])
+            ck(f"overrange near lane {i} flagged", bool(st & OVR) and bool(st & OVR_W) and bool(st & DONE),
+               f"stat 0x{st:08x}")
+            ck(f"overrange near lane {i} weight at its rail", r["wgt"] >= 61, f"wgt {int(r['wgt'])}")
+        for i in (0, 1, 2, 4, 5, 7):
+            healthy(ck, run, i, "overrange near")
+
         # ---- coupling so far beyond the range that the start weight cannot lock (R7) ----
         run = harness(binary, "overrange_far", params["long"], "tests/cases/logic_overrange_far.txt",
                       plus=(f"ratio={ratio}",))

@@ -97,11 +97,14 @@ The table below holds R1 to R10.
    * - R7
      - the overrange flag cannot fire under sign-sign LMS
      - high
-     - flag when 75 % of the last 256 updates push into the rail, or at the rail when a
-       step times out; a lane that cannot lock at the start weight scans again at the
-       rail, and a step-2 time-out there on a live lane sets the flag
-     - bench ``model`` (row overrange_flag: coupling at 0.9x, 1.3x and 2x the weight's
-       measured range); bench ``logic`` (overrange and overrange_far scenarios)
+     - a code that keeps returning to its rail cannot settle, and the final pass's
+       time-out sets the flag when its hit count (one up a hit, one down a window of eight
+       updates without one, 0 to 7) is 4 or more; a lane that cannot lock at the start
+       weight scans again at the rail, and a step-2 time-out there on a live lane sets
+       the flag
+     - bench ``model`` (row overrange_flag: coupling at 0.9x, 1.1x, 1.3x and 2x the
+       weight's measured range); bench ``logic`` (overrange, overrange_near and
+       overrange_far scenarios)
      - at fast: 0.9x no lane flagged; 1.3x every lane overrange at weight 63; 2x every lane flagged by time-outs (run E). Run A: the row met at tt, slow and fast; at slow_cold, at 0.9x the range (taken from a trained weight of only 10) one lane of eight timed out in centring: the row is open. At tt, 2x: every lane overrange at weight 63 after the rail scan (run I). Logic bench: 571 checks, 0 failures (run I). Open: on the short channel at coupling 4 lanes time out in steps 3 and 4 without the overrange bit (run I; no row asks for it)
    * - R8
      - the model has no clock path

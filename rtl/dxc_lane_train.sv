@@ -344,6 +344,7 @@ module dxc_lane_train (
         case (step)
           3'd3, 3'd5: begin
             if (step == 3'd5) begin
+              // overrange: a code still hitting its rail (design review R7)
               if (rail_t || rail_w) ovr <= 1'b1;
               if (rail_t) ovr_src_t <= 1'b1;
               if (rail_w) ovr_src_w <= 1'b1;

@@ -8,10 +8,14 @@
 // after every update while the new code is transferred, so a visit comes at most two
 // words late.
 // Gears: 0 steps 4 codes, 1 steps one, 2 steps one at +-2 th. An update at a rail,
-// toward it, is a push. Windows of 8 updates: one with 3 or more reversals shifts up a
-// gear; one in gear 2 that spans at most CONV_RANGE with fewer than 6 pushes is
-// settled (conv). near: past gear 0. rail: at a rail while pushes outnumber the other
-// updates (design review R7: a code at its rail when its step times out is overrange).
+// toward it, is a push. A hit is an update toward a rail that ends at it: the top rail of
+// the weight and of the levels, either rail of the tap (a weight held at 0 has nothing
+// to cancel; a tap at 0 is no rail, design review N3). Each hit counts one up, each
+// window without a hit one down (0..7). Windows of 8 updates: one with 3 or more
+// reversals shifts up a gear; one in gear 2 that spans at most CONV_RANGE, has no hit
+// and leaves the count under 4 is settled (conv). near: past gear 0. rail: a count of 4
+// or more. A code that keeps coming back to its rail never settles, so its step runs
+// into the time-out with rail set, which is overrange (design review R7).
 module dxc_ss_codes (
   input  logic                    clk,
   input  logic                    rst_n,
@@ -45,16 +49,18 @@ module dxc_ss_codes (
   logic [3:0][1:0]  gear;
   logic [3:0]       dir;
   logic [3:0][2:0]  wcnt;
-  logic [3:0][3:0]  wpush, wrev, pcnt, rel, rmin, rmax;
+  logic [3:0][3:0]  wrev, rel, rmin, rmax;
+  logic [3:0][2:0]  hcnt;
+  logic [3:0]       whit;
 
   // ---- the engine, on the code k of this cycle ----------------------------------------
   logic [1:0]         k, k1, k2, k3;
   logic signed [10:0] a, th_e;
   logic [7:0]         th;
   logic signed [8:0]  c, c_n, cmin, cmax;
-  logic signed [9:0]  sum;
+  logic signed [9:0]  sum, stride;
   logic [1:0]         g, g_n;
-  logic               up, dn, upd, push, moved, rev, at_min, at_max, wend;
+  logic               up, dn, upd, push, hit, moved, rev, at_min, at_max, wend, calm;
   logic signed [3:0]  r, r_n, rmin_n, rmax_n;
 
   assign k1     = k + 2'd1;
@@ -91,6 +97,13 @@ module dxc_ss_codes (
   assign c_n    = (sum > $signed({cmax[8], cmax})) ? cmax :
                   (sum < $signed({cmin[8], cmin})) ? cmin : sum[8:0];
 
+  // hit, and a window ending without one; the rail's reach comes from the code alone,
+  // beside the accumulator's compare, to keep it off the adder's path
+  assign stride = (g == 2'd0) ? 10'sd4 : 10'sd1;
+  assign hit    = (up && $signed({c[8], c}) + stride >= $signed({cmax[8], cmax}))
+               || (dn && k == 2'd0 && $signed({c[8], c}) - stride <= $signed({cmin[8], cmin}));
+  assign calm   = wend && !whit[k] && !hit;
+
   // the code's excursion in the window, counted in moves (one code each in gear 2)
   assign r      = $signed(rel[k]);
   assign r_n    = (!moved || (up && r == 4'sd7) || (dn && r == -4'sd8)) ? r
@@ -104,7 +117,7 @@ module dxc_ss_codes (
 
     assign d         = en[i] ? {{7{delta[i][3]}}, delta[i]} : '0;
     assign near[i]   = gear[i] != 2'd0;
-    assign rail[i]   = (code[i] == cmin_of(2'(i)) || code[i] == cmax_of(2'(i))) && pcnt[i][3];
+    assign rail[i]   = hcnt[i][2];
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
@@ -113,42 +126,42 @@ module dxc_ss_codes (
         gear[i]  <= 2'd0;
         dir[i]   <= 1'b0;
         wcnt[i]  <= '0;
-        wpush[i] <= '0;
+        whit[i]  <= 1'b0;
         wrev[i]  <= '0;
         rel[i]   <= '0;
         rmin[i]  <= '0;
         rmax[i]  <= '0;
-        pcnt[i]  <= '0;
+        hcnt[i]  <= '0;
         conv[i]  <= 1'b0;
       end else if (load[i] || clear[i]) begin
         if (load[i]) code[i] <= load_val[i];
         acc[i]   <= '0;
         gear[i]  <= 2'd0;
         wcnt[i]  <= '0;
-        wpush[i] <= '0;
+        whit[i]  <= 1'b0;
         wrev[i]  <= '0;
         rel[i]   <= '0;
         rmin[i]  <= '0;
         rmax[i]  <= '0;
-        pcnt[i]  <= '0;
+        hcnt[i]  <= '0;
         conv[i]  <= 1'b0;
       end else if (k == 2'(i) && upd) begin
         acc[i]  <= d;
         code[i] <= c_n;
         dir[i]  <= up;
         gear[i] <= g_n;
-        if (push && pcnt[i] != 4'd15)      pcnt[i] <= pcnt[i] + 4'd1;
-        else if (!push && pcnt[i] != 4'd0) pcnt[i] <= pcnt[i] - 4'd1;
+        if (hit && hcnt[i] != 3'd7)       hcnt[i] <= hcnt[i] + 3'd1;
+        else if (calm && hcnt[i] != 3'd0) hcnt[i] <= hcnt[i] - 3'd1;
         wcnt[i] <= wcnt[i] + 3'd1;
         if (wend) begin
-          conv[i]  <= g == 2'd2 && 4'(rmax_n - rmin_n) <= RANGE && wpush[i] + 4'(push) < 4'd6;
-          wpush[i] <= '0;
+          conv[i]  <= g == 2'd2 && 4'(rmax_n - rmin_n) <= RANGE && calm && hcnt[i] <= 3'd4;
+          whit[i]  <= 1'b0;
           wrev[i]  <= '0;
           rel[i]   <= '0;
           rmin[i]  <= '0;
           rmax[i]  <= '0;
         end else begin
-          wpush[i] <= wpush[i] + 4'(push);
+          whit[i]  <= whit[i] || hit;
           wrev[i]  <= wrev[i] + 4'(rev);
           rel[i]   <= r_n;
           rmin[i]  <= rmin_n;

@@ -362,6 +362,33 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   lane, the Metal2-5 fill written to 6_filled.gds and checked by the project's own target
   (filled_drc) with the platform's deck.
 
+- **At 1.1x the weight's range the lanes sat at code 62-63 without a flag** (model bench,
+  extracted front end, logic of 954ac87, 2026-12-23 00:57 to 01:28): 0 of 8 lanes flagged
+  at tt, 3 of 8 at slow and 6 of 8 at fast, and at tt only 5 of 8 at 1.3x; none at 0.9x.
+  Cause: just beyond the range the weight cycles between codes 62 and 63, with about as
+  many updates stepping off the rail as pushing into it (tt, 1.1x: 66 pushes in 123
+  updates at the rail over the eight lanes), so the 4-bit count of pushes against all
+  other updates stayed under 8. Also a window with fewer than 6 pushes counted as
+  settled, so the final pass ended before its time-out, the only point where the flag was
+  read. Fix (dxc_ss_codes): a 3-bit hit count a code, one up for each update toward a rail
+  that ends at it and one down for each window of eight updates without one. A window
+  is settled only without a hit and with the count left under 4, so a code that keeps
+  coming back to its rail runs into TO5, where a count of 4 or more sets OVR. The bottom
+  rail of the weight and of the levels gives no hits (the short channel's weight trains
+  to 0 or 1 on seven lanes at fast). After the fix (same bench, 02:12 to 02:27) 1.1x flags 7 of 8 lanes at
+  tt and every lane at slow and fast, 1.3x and 2x every lane, 0.9x none (weights up to 60
+  at slow and fast). The nominal, short-channel, R4 and R5 runs train bit for bit as
+  before, so every other row of the bench is unchanged. The logic bench's overrange_near
+  case (synthetic link, weight at code 63 near coupling 1.38) trains 1.30 to 57-61 with no
+  flag and flags 1.42 with OVR in 8 of 8 noise seeds, where the old rule flagged 1 of 16
+  lane runs. A lane is 6,641 cells against 6,770 and 1,023 flip-flops against 1,039 (Yosys,
+  read_slang with the hierarchy kept, typical Liberty). Not mended: edge lane 7 at tt, 1.1x,
+  settles at 59-61 with three updates at the rail and no push over the whole pass, so its
+  own gradient puts its best weight inside the range. The range is taken from the inner
+  lanes' median weight, and a lane's best weight lies a few codes to either side of it
+  (at fast, 0.9x, edge lane 0 rests at 60-61 with four updates at the rail). At 1.12x every
+  lane flags at tt (model on the same parameters).
+
 ## Model and its measuring bench
 - **The model's tap term had the opposite sign to the contract's tap_v** (the summer's step
   as the opposite decision goes 0 to 1, negative at sign 0). Fix: model/lane_rx.sv and the

@@ -184,17 +184,29 @@ Flags clear when the lane starts training.
 | bits | field | meaning |
 |---|---|---|
 | 4:0 | TO | time-out of step s at bit s - 1; bit 3 also when step 4 found no open code or could not re-lock |
-| 8 | OVR | overrange (design review R7): tap or weight at its rail, with its pushes into the rail outnumbering its other updates, when the final pass timed out; or step 2 timed out with the weight at its rail on a live lane (below) |
+| 8 | OVR | overrange (design review R7): the final pass timed out with the tap or the weight still hitting its rail (hit count 4 or more, below); or step 2 timed out with the weight at its rail on a live lane (below) |
 | 9 | OVR_W | the weight caused OVR |
 | 10 | OVR_T | the tap caused OVR (rails -63 and +63; a tap near 0 is not overrange, N3) |
-| 11 | RAIL3 | tap or weight at its rail when step 3 ended; information only, not a flag (step 3 runs at the lock phase, which may be an eye edge, R4) |
-| 12 | LVL_OVR | an error level at full code, pushing, when the final pass timed out (design review R3) |
+| 11 | RAIL3 | tap or weight with a hit count of 4 or more when step 3 ended; information only, not a flag (step 3 runs at the lock phase, which may be an eye edge, R4) |
+| 12 | LVL_OVR | an error level still hitting full code (hit count 4 or more) when the final pass timed out (design review R3) |
 | 16 | CAL_FAIL | a trim ended at either end of its range in calibration; the lane stopped (R5) |
 | 20 | LOCK | the checker is locked |
 | 21 | SWAP | line order: 1 when the odd half holds the earlier bit |
 | 22 | DONE | the lane trained to the end |
 | 23 | STOPPED | the lane stopped: calibration failure, no lock in step 2, or no re-lock in step 4 |
 | 26:24 | STEP | 0 idle, 1 - 5 training step, 6 done, 7 stopped; step 4 runs twice, once after lock at the start codes and once after step 3 (see below); a lane that loses lock in step 3 goes back to step 2, three times at most |
+
+Overrange in the final pass. An update that steps a code toward a rail and ends there,
+or holds it there, is a hit. The rails that count are the top codes of the weight (63) and
+of the levels (255) and both rails of the tap (-63 and +63); a weight held at 0 has no
+coupling to cancel, and a tap at 0 is not at a rail (N3). Each code keeps a hit count from
+0 to 7: one up for each hit, one down for each window of eight updates without a hit. A
+code is settled only after a window without a hit that leaves its count under 4, so a
+code that keeps coming back to its rail holds the final pass until TO5. OVR is set when
+the final pass times out with the tap's or the weight's count at 4 or more. The count
+works over the whole pass because a coupling just beyond the weight's range leaves the
+weight cycling between codes 62 and 63, with about as many updates stepping off the rail
+as pushing into it.
 
 Lock in step 2 and overrange. Step 2 steps the delay code by DLY_STEP, 16 words
 at each code, with the mode's start codes. When the codes it has visited cover the whole
