@@ -3,7 +3,8 @@ transistor lane on a five-conductor channel, running ngspice, and reading its ou
 
 Every deck includes the sign-off tool's $SIGNOFF_HEADER (models, corner, temperature,
 .param vdd) and $SIGNOFF_NETLIST (the listed cells), then the wiring levels under lane/
-and the channel. Nothing here chooses a figure: the benches do.
+and the channel. The TX clock, data and neighbour bits reach the cells through bench_src
+(lane/bench_src.sp) on the bench's supply. Nothing here chooses a figure: the benches do.
 """
 import os
 import re
@@ -25,6 +26,11 @@ CLK_FANOUT_C = "100f"   # the seven other lanes' delay-line inputs and the clock
 # (cells/clk_rx.sp, node a). Switched-off delay-line units float at DC: rshunt gives them a
 # path (cells/dly_line.sp).
 CLOCK_START = [".ic v(xcrx.xcrx.a)=0", ".options rshunt=1e12"]
+# Every PWL leads by bench_src's delay at tt (79-81 ps into a tx_mux2 clock pin or tx_drv's
+# input, 75 ps into a data pin), so the edges at the cells keep the timing of the ideal
+# sources before them: the TX clock at t0, the neighbours' bits 60 ps after its edges.
+SRC_DELAY = 80e-12
+CONDUCTOR = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
 
 
 class BenchError(Exception):
@@ -98,6 +104,36 @@ def clock_pwl(t0, period, n, high, edge=20e-12, invert=False):
     return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
 
 
+def sourced(name, node, value):
+    """A PWL source (value) into node through bench_src on vbench: the deck's lines."""
+    return [f"v{name} p_{node} 0 {value}", f"xb{name} p_{node} {node} vbench 0 bench_src"]
+
+
+def tx_clock(e, n_ck, t0, lanes):
+    """The TX half-rate clock pair from one PWL pair, a bench_src pair for each tx_mux2:
+    lanes {tag: (ck node, ckb node)}. Each mux has its own pair, so its clock edges are
+    the same in the lane, front-end and clock decks, and the model's clock path (measured
+    on the clock deck) holds in the lane deck."""
+    vdd = e["vdd"]
+    lines = [f"vtck p_tck 0 {clock_pwl(t0 - SRC_DELAY, TCK, n_ck, vdd)}",
+             f"vtckb p_tckb 0 {clock_pwl(t0 - SRC_DELAY, TCK, n_ck, vdd, invert=True)}"]
+    for tag, (ck, ckb) in lanes.items():
+        lines += [f"xb{tag}ck p_tck {ck} vbench 0 bench_src", f"xb{tag}ckb p_tckb {ckb} vbench 0 bench_src"]
+    return lines
+
+
+def tx_data(e, d_e, d_o, neighbours, t0):
+    """The victim's even and odd streams and the four neighbours' bits (tx_drv copies on
+    conductors 1, 2, 4, 5), each through bench_src."""
+    vdd = e["vdd"]
+    lines = (sourced("de", "d_e", pwl(d_e, t0 - SRC_DELAY, TCK, vdd))
+             + sourced("do", "d_o", pwl(d_o, t0 - SRC_DELAY, TCK, vdd)))
+    for name, index in CONDUCTOR.items():
+        bits = pwl(neighbours[name], t0 - SRC_DELAY, UI, vdd, delay=60e-12)
+        lines += sourced(f"a{index}", f"a{index}", bits) + [f"xdrv{index} a{index} tp{index} vbench 0 tx_drv"]
+    return lines
+
+
 def split_pairs(stream):
     """The even and odd streams that put `stream` on the line in order. tx_mux2 sends the
     odd bit of each launched pair first (cells/tx_mux2.sp): line order o(k), e(k)."""
@@ -149,7 +185,6 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
     d_e, d_o = split_pairs(victim)
     n_ck = len(d_e) + 2
     nets, code_lines = code_nets(codes)
-    conductor = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
     lines = [f"* {title}, corner {e['corner']}",
              f".include {e['header']}",
              f".include {e['netlist']}",
@@ -157,19 +192,15 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
              f".include {ROOT}/lane/rx_half.sp",
              f".include {ROOT}/lane/lane.sp",
              f".include {ROOT}/lane/clock_lane.sp",
+             f".include {ROOT}/lane/bench_src.sp",
              f".include {ROOT}/channel/{channel}.sp",
-             "* supplies: TX die, RX die, and the bench's other lanes (not counted in energy)",
+             "* supplies: TX die, RX die, and the bench's sources and other lanes (not counted in energy)",
              f"vtx vtx 0 {{vdd - {tx_drop:.4f}}}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}",
-             "* the TX half-rate clock and the victim's even and odd streams",
-             f"vtck tck 0 {clock_pwl(t0, TCK, n_ck, vdd)}",
-             f"vtckb tckb 0 {clock_pwl(t0, TCK, n_ck, vdd, invert=True)}",
-             f"vde d_e 0 {pwl(d_e, t0, TCK, vdd)}",
-             f"vdo d_o 0 {pwl(d_o, t0, TCK, vdd)}",
-             "xtx d_e d_o tck tckb tp3 vtx 0 lane_tx"]
-    lines.append("* bench drivers: tx_drv copies with independent PRBS7 on conductors 1, 2, 4, 5")
-    for name, index in conductor.items():
-        lines.append(f"va{index} a{index} 0 {pwl(neighbours[name], t0, UI, vdd, delay=60e-12)}")
-        lines.append(f"xdrv{index} a{index} tp{index} vbench 0 tx_drv")
+             "* TX half-rate clock, one source pair for each tx_mux2"]
+    lines += tx_clock(e, n_ck, t0, {"t": ("tck", "tckb"), "c": ("cck", "cckb")})
+    lines.append("* victim streams, and bench drivers with independent PRBS7")
+    lines += tx_data(e, d_e, d_o, neighbours, t0)
+    lines.append("xtx d_e d_o tck tckb tp3 vtx 0 lane_tx")
     for index in range(1, 6):
         lines.append(f"ctp{index} tp{index} 0 {PAD_C}")
         lines.append(f"crp{index} rp{index} 0 {PAD_C}")
@@ -177,7 +208,7 @@ def lane_deck(e, codes, n_bits, t0=1e-9, victim=None, neighbours=None, channel="
     for index in (1, 2, 4, 5):
         lines.append(f"xterm{index} rp{index} vmid{index} vbench 0 rx_term")
     lines += ["* the forwarded clock lane",
-              "xctx tck tckb cpt vtx 0 clock_tx",
+              "xctx cck cckb cpt vtx 0 clock_tx",
               f"ccpt cpt 0 {PAD_C}", f"ccpr cpr 0 {PAD_C}",
               f"xchc cpt cpr 0 {channel}_clk",
               "xcrx cpr clk vrx 0 clock_rx",
@@ -339,23 +370,17 @@ def frontend_deck(e, codes, victim, neighbours, dfe, n_ck, t0=1e-9, channel="cha
     two bits, so that its pad is still from time zero (a mux that has run before)."""
     vdd = e["vdd"]
     d_e, d_o = split_pairs(victim)
-    conductor = {"far_left": 1, "near_left": 2, "near_right": 4, "far_right": 5}
     fe = dict(codes)
     lines = [f"* {title}, corner {e['corner']}",
              f".include {e['header']}",
              f".include {e['netlist']}",
              frontend_include(e),
              f".include {ROOT}/lane/lane.sp",
+             f".include {ROOT}/lane/bench_src.sp",
              f".include {ROOT}/channel/{channel}.sp",
-             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}",
-             f"vtck tck 0 {clock_pwl(t0, TCK, n_ck, vdd)}",
-             f"vtckb tckb 0 {clock_pwl(t0, TCK, n_ck, vdd, invert=True)}",
-             f"vde d_e 0 {pwl(d_e, t0, TCK, vdd)}",
-             f"vdo d_o 0 {pwl(d_o, t0, TCK, vdd)}",
-             "xtx d_e d_o tck tckb tp3 vtx 0 lane_tx"]
-    for name, index in conductor.items():
-        lines.append(f"va{index} a{index} 0 {pwl(neighbours[name], t0, UI, vdd, delay=60e-12)}")
-        lines.append(f"xdrv{index} a{index} tp{index} vbench 0 tx_drv")
+             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}"]
+    lines += tx_clock(e, n_ck, t0, {"t": ("tck", "tckb")}) + tx_data(e, d_e, d_o, neighbours, t0)
+    lines.append("xtx d_e d_o tck tckb tp3 vtx 0 lane_tx")
     for index in range(1, 6):
         lines += [f"ctp{index} tp{index} 0 {PAD_C}", f"crp{index} rp{index} 0 {PAD_C}"]
     lines.append(f"xch tp1 tp2 tp3 tp4 tp5 rp1 rp2 rp3 rp4 rp5 0 {channel}")
@@ -400,11 +425,11 @@ def clock_deck(e, codes, n_ck, t0=1e-9, channel="chan_long", title="dubxcan cloc
              f".include {ROOT}/lane/rx_half.sp",
              f".include {ROOT}/lane/lane.sp",
              f".include {ROOT}/lane/clock_lane.sp",
+             f".include {ROOT}/lane/bench_src.sp",
              f".include {ROOT}/channel/{channel}.sp",
-             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}",
-             f"vtck tck 0 {clock_pwl(t0, TCK, n_ck, vdd)}",
-             f"vtckb tckb 0 {clock_pwl(t0, TCK, n_ck, vdd, invert=True)}",
-             "xctx tck tckb cpt vtx 0 clock_tx",
+             "vtx vtx 0 {vdd}", "vrx vrx 0 {vdd}", "vbench vbench 0 {vdd}"]
+    lines += tx_clock(e, n_ck, t0, {"c": ("cck", "cckb")}) + [
+             "xctx cck cckb cpt vtx 0 clock_tx",
              f"ccpt cpt 0 {PAD_C}", f"ccpr cpr 0 {PAD_C}",
              f"xchc cpt cpr 0 {channel}_clk",
              "xcrx cpr clk vrx 0 clock_rx",

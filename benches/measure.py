@@ -403,7 +403,7 @@ def clock_load_run(e, folder, wave):
     vdd = e["vdd"]
     n = 4
     deck = clock_deck(e, dict(BASE), n, t0=T0, title="dubxcan model clock loads")
-    deck = drop(deck, ["vtck ", "vtckb ", "xctx ", "ccpt ", "ccpr ", "xchc ", "xcrx ", ".ic v(xcrx"])
+    deck = drop(deck, ["vtck ", "vtckb ", "xbcck", "xctx ", "ccpt ", "ccpr ", "xchc ", "xcrx ", ".ic v(xcrx"])
     deck += f"vclk clk 0 {replay(wave, n, vdd)}\n"
     run_ngspice(deck + control(T0 + n * TCK + 0.3 * TCK, TSTEP, ["xrx.ckd", "ck", "ckb"], [], "clock_load.raw"),
                 folder, "clock_load")

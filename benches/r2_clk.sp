@@ -2,9 +2,9 @@ r2_clk: clk_rx's pad-facing pair and tail in saturation on both channels' clock
 * ============================================================================
 * r2_clk -- clk_rx headroom and duty on the clock lane of either channel (R2)
 * ============================================================================
-* Two clock lanes wired as lane/clock_lane.sp and benches/lanelib.py wire them (tx_mux2,
-* tx_drv, 150 fF pads, the channel's clock conductor, rx_term, clk_rx, 100 fF of clk
-* fan-out), one on chan_short and one on chan_long. clk_rx's input is AC-coupled, so its
+* Two clock lanes wired as lane/clock_lane.sp and benches/lanelib.py wire them (bench_src,
+* tx_mux2, tx_drv, 150 fF pads, the channel's clock conductor, rx_term, clk_rx, 100 fF of
+* clk fan-out), one on chan_short and one on chan_long. clk_rx's input is AC-coupled, so its
 * gates follow the pad's swing about its own mean; the short channel's is the larger
 * (about +-0.29 V at fast against +-0.19 V). The clock starts at 1 ns from an idle pad.
 * Headroom is read over two periods from 12.5 ns, coupling settled, which hold the pad's
@@ -23,21 +23,28 @@ r2_clk: clk_rx's pad-facing pair and tail in saturation on both channels' clock
 .include lane/clock_lane.sp
 .include channel/chan_short.sp
 .include channel/chan_long.sp
+.include lane/bench_src.sp
 
-* ---- supplies and the TX half-rate clock (lanelib's clock_pwl: 20 ps edges) ------------
+* ---- supplies and the TX half-rate clock, through bench_src as in lanelib ---------------
+* the pulses lead by lanelib's SRC_DELAY, so ck reaches each tx_mux2 at about 1 ns
 vtx    vtx    0     {vdd}
 vrx    vrx    0     {vdd}
-vtck   tck    0     pulse(0     {vdd} 1n 20p 20p 605p 1250p)
-vtckb  tckb   0     pulse({vdd} 0     1n 20p 20p 605p 1250p)
+vbench vbench 0     {vdd}
+vtck   p_tck  0     pulse(0     {vdd} 0.92n 20p 20p 605p 1250p)
+vtckb  p_tckb 0     pulse({vdd} 0     0.92n 20p 20p 605p 1250p)
+xbsck  p_tck  tcks  vbench 0 bench_src
+xbsckb p_tckb tckbs vbench 0 bench_src
+xblck  p_tck  tckl  vbench 0 bench_src
+xblckb p_tckb tckbl vbench 0 bench_src
 * ---- short channel ----------------------------------------------------------------------
-xctxs  tck    tckb  cps  vtx 0 clock_tx
+xctxs  tcks   tckbs cps  vtx 0 clock_tx
 ccps   cps    0     150f                            $ pad and ESD
 xchs   cps    cprs  0    chan_short_clk
 ccprs  cprs   0     150f
 xcrxs  cprs   clks  vrx  0   clock_rx
 cclks  clks   0     100f                            $ other lanes' dly_line inputs, spine
 * ---- long channel -----------------------------------------------------------------------
-xctxl  tck    tckb  cpl  vtx 0 clock_tx
+xctxl  tckl   tckbl cpl  vtx 0 clock_tx
 ccpl   cpl    0     150f
 xchl   cpl    cprl  0    chan_long_clk
 ccprl  cprl   0     150f

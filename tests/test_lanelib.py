@@ -120,3 +120,27 @@ def test_mode_boost_reads_the_package():
     assert 0 <= lanelib.mode_boost("long") <= 7 and 0 <= lanelib.mode_boost("short") <= 7
     with pytest.raises(lanelib.BenchError):
         lanelib.mode_boost("nokit")
+
+
+def test_tx_inputs_are_driven_through_bench_src(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt tx_mux2 d_e d_o ck ckb y vdd vss\n.ends\n")
+    e = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "corner": "tt", "vdd": 1.2}
+    codes = dict(b=5, cal=0, w=0, h=0, hs=0, c=0, de=0, ee=0, do=0, eo=0, l=0, lse=0, lso=0)
+    bits = lanelib.prbs7(127, 16)
+    quiet = {name: bits for name in lanelib.CONDUCTOR}
+    decks = {"lane": lanelib.lane_deck(e, codes, 16),
+             "frontend": lanelib.frontend_deck(e, codes, bits, quiet, {"o": "dc 0", "e": "dc 0"}, 10),
+             "clock": lanelib.clock_deck(e, codes, 10)}
+    inputs = {"lane": ["tck", "tckb", "cck", "cckb", "d_e", "d_o", "a1", "a2", "a4", "a5"],
+              "clock": ["cck", "cckb"]}
+    inputs["frontend"] = [n for n in inputs["lane"] if not n.startswith("cc")]
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        for node in inputs[name]:
+            assert not [l for l in lines if re.match(rf"[vb]\w* {node} ", l)], (name, node)
+            assert [l for l in lines if re.fullmatch(rf"xb\w+ p_\w+ {node} vbench 0 bench_src", l)], (name, node)
+        assert "vbench vbench 0 {vdd}" in lines
+        # the clock's first edge leads t0 = 1 ns by the source's delay
+        tck = next(l for l in lines if l.startswith("vtck "))
+        assert f"{1e-9 - lanelib.SRC_DELAY:.4e} 0 " in tck

@@ -191,7 +191,7 @@ cells, area and power, and its own minutes.
 | path | what |
 |---|---|
 | `cells/` | one transistor block a file, named as its subcircuit (the architecture's table) |
-| `lane/` | the levels above the cells (`rx_frontend`, `rx_half`, `lane_tx`/`lane_rx`, `clock_tx`/`clock_rx`): wiring only |
+| `lane/` | the levels above the cells (`rx_frontend`, `rx_half`, `lane_tx`/`lane_rx`, `clock_tx`/`clock_rx`): wiring only, apart from `bench_src.sp`, the lane benches' CMOS source for the TX clock and data (not a product cell) |
 | `channel/` | `fit.py` and the two channels it generates (five coupled RLGC conductors and a clock conductor) |
 | `rtl/` | the logic: one module a file, `dubxcan_logic` on top; constants and the modes' boost codes in `dubxcan_pkg.sv` |
 | `model/` | the real-number model of eight lanes, its harness and runner, the link budget (`budget.py`) |
