@@ -116,6 +116,44 @@ Each failure met while building dubxcan: what failed, its cause, its fix. Newest
   residual of 27.6 % against 30.3 % without, 2 kohm 33.2 %, and both took 10-20 % off the
   main signal. Not kept.
 
+### The canceller rebuilt around its latency (not kept)
+Design review E1 put the whole residual in the crosstalk path's lag. A rebuild took out
+the common-gate stage, the summer's cascodes and the weight idacs: xt_shape the ctle itself
+with its own 160 kohm, 400 fF vmid branch and a 45 fF dummy load; xt_gm a pair degenerated
+only by a cap_cmim between its split sources, in six binary slices (0.15 um of pair, 1.5/2 um
+of tail and a cap in proportion a unit) on the summer's outputs, its gates AC-coupled
+(250 fF) and biased by a pair replica, its gm held to 1/R of rppd by a beta multiplier, an
+off slice's sources held at vdd and its current steered to a dummy device on the same
+output; the summer at R_L 0.8 kohm, R_deg 0.35 kohm and 1.04 mA. On the schematic cells
+(signoff sim at the four corners) it met the summer's rows (tau_out 75.6-85.0 ps, main
+step 152.7 mV at slow, main gain within 0.5 % over the code), the pole spread (under 2 %
+from code 16 to 63), the leak (0.36-0.66 % beyond a one-pole high-pass) and the copies'
+share on vmid (0.067-0.093 %); the transistor lane on the schematic front end carried
+PRBS7 error-free at slow and slow_cold with 475 / 594 mV of eye. The residual on the
+schematic front end was 25.3 % at tt at the trained code 39 (17.7 % at the best code run,
+45) and 29.4 % at slow_cold (24.6 % at 48), and the crosstalk path lagged a one-pole
+high-pass at xt_gm's own pole times the main path by 25-37 ps. Failures on the way:
+- **The tails' leak was 3.5-4.3 %** with single tails at 0.35-0.38 V (the kit's devices
+  give 3-7 V of Early voltage there even at L = 8 um, and a cascode has no room under the
+  summer's 0.75 V). Fix: the bias resistor of the AC-coupled gates put on the zero that the
+  tails' conductance makes with the source cap, so that the coupling's pole cancels it.
+- **The pole moved from 0.71 to 1.06 GHz over the corners** with tails mirrored from ibn.
+  Fix: the beta multiplier, after which it follows R x C (1.01-1.55 GHz).
+- **Slices that were off passed 2.7 % of full scale** through their channels with floating
+  sources. Fix: their sources held at vdd (0.1-0.8 %).
+- **tau_out rose from 75 to 126 ps** with two xt_gm on each output (17-21 fF each). Fix:
+  narrower slices in wide fingers, R_L and the summer's current set again.
+- **The copy led the ctle by 15-20 ps** with a 10 fF dummy once the ctle carried the
+  summers' real pairs; a cap dummy does not follow their Miller load over the corners
+  (45 fF: -4.4 to +3.3 ps). The ctle's top boost code then reached only 7.998 dB at fast.
+- **On the drawn block the weight's bits did not add up**: at 400 MHz the bits' gains
+  read 0.42 / 0.66 / 1.21 / 2.40 / 4.18 / 5.87 (x1e-3, tt) with 43 degrees between the
+  smallest and the largest, so the weight was not monotonic and the lane, model and xtalk
+  benches stopped (local run of `.ci/run`, 2026-12-23). Cause, by the figures: the slices'
+  source wiring, coupled side by side and to ground, outweighs the small slices' 2-5 fF
+  caps. The rebuild was left out of the front end; the slices need their caps at the
+  pairs and their two source nodes apart before it can be drawn again.
+
 ## Summer, DACs
 - **idac LSB spread 1.36-2.82 uA over corners** with 0.2 um wide units mirrored straight from
   ibn (narrow-width threshold). Fix: units of one geometry with a local diode.
