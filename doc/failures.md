@@ -149,7 +149,7 @@ high-pass at xt_gm's own pole times the main path by 25-37 ps. Failures on the w
 - **On the drawn block the weight's bits did not add up**: at 400 MHz the bits' gains
   read 0.42 / 0.66 / 1.21 / 2.40 / 4.18 / 5.87 (x1e-3, tt) with 43 degrees between the
   smallest and the largest, so the weight was not monotonic and the lane, model and xtalk
-  benches stopped (local run of `.ci/run`, 2026-12-23). Cause, by the figures: the slices'
+  benches stopped (local run of `.ci/run`, 2026-12-23). The likely cause, not yet checked on the extraction: the slices'
   source wiring, coupled side by side and to ground, outweighs the small slices' 2-5 fF
   caps. The rebuild was left out of the front end; the slices need their caps at the
   pairs and their two source nodes apart before it can be drawn again.
