@@ -167,6 +167,22 @@ def finished(ck, run, tag):
         ck(f"{tag} lane {i} delay code in single steps", j == 0, f"{j} jumps")
 
 
+def overrange_case(ck, binary, params, name, tag, case, ratio, rail_from):
+    """Lanes 3 and 6 beyond the weight's range flag with the weight at rail_from or above;
+    the others train as usual."""
+    run = harness(binary, name, params["long"], case, plus=(f"ratio={ratio}",))
+    summary(run, tag)
+    finished(ck, run, tag)
+    for i in (3, 6):
+        r = run["lane"][i]
+        st = int(r["stat"])
+        ck(f"{tag} lane {i} flagged", bool(st & OVR) and bool(st & OVR_W) and bool(st & DONE),
+           f"stat 0x{st:08x}")
+        ck(f"{tag} lane {i} weight at its rail", r["wgt"] >= rail_from, f"wgt {int(r['wgt'])}")
+    for i in (0, 1, 2, 4, 5, 7):
+        healthy(ck, run, i, tag)
+
+
 def summary(run, tag):
     for i, r in enumerate(run["lane"]):
         note(f"{tag} lane {i}: {r['time_us']:.1f} us, stat 0x{int(r['stat']):08x}, dly {int(r['dly'])}, "
@@ -282,32 +298,12 @@ def main():
             healthy(ck, run, i, "dead")
 
         # ---- coupling beyond the weight range: overrange; inside it: none ----
-        run = harness(binary, "overrange", params["long"], "tests/cases/logic_overrange.txt",
-                      plus=(f"ratio={ratio}",))
-        summary(run, "overrange")
-        finished(ck, run, "overrange")
-        for i in (3, 6):
-            r = run["lane"][i]
-            st = int(r["stat"])
-            ck(f"overrange lane {i} flagged", bool(st & OVR) and bool(st & OVR_W) and bool(st & DONE),
-               f"stat 0x{st:08x}")
-            ck(f"overrange lane {i} weight at its rail", r["wgt"] == 63, f"wgt {int(r['wgt'])}")
-        for i in (0, 1, 2, 4, 5, 7):
-            healthy(ck, run, i, "overrange")
+        overrange_case(ck, binary, params, "overrange", "overrange", "tests/cases/logic_overrange.txt",
+                       ratio, 63)
 
         # ---- coupling just inside the range and just beyond it (R7) ----
-        run = harness(binary, "overrange_near", params["long"], "tests/cases/logic_overrange_near.txt",
-                      plus=(f"ratio={ratio}",))
-        summary(run, "overrange near")
-        finished(ck, run, "overrange near")
-        for i in (3, 6):
-            r = run["lane"][i]
-            st = int(r["stat"])
-            ck(f"overrange near lane {i} flagged", bool(st & OVR) and bool(st & OVR_W) and bool(st & DONE),
-               f"stat 0x{st:08x}")
-            ck(f"overrange near lane {i} weight at its rail", r["wgt"] >= 61, f"wgt {int(r['wgt'])}")
-        for i in (0, 1, 2, 4, 5, 7):
-            healthy(ck, run, i, "overrange near")
+        overrange_case(ck, binary, params, "overrange_near", "overrange near",
+                       "tests/cases/logic_overrange_near.txt", ratio, 61)
 
         # ---- coupling so far beyond the range that the start weight cannot lock (R7) ----
         run = harness(binary, "overrange_far", params["long"], "tests/cases/logic_overrange_far.txt",
