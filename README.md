@@ -40,23 +40,23 @@ schematic cells. The column "from" says which, row by row.
 | prbs_long_errors | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane | transistors, front end extracted | <= 0 bits | 0 | 0 | 0 | 0 | met |
 | prbs_long_errors_tt | PRBS7 at 1.6 Gb/s over the long channel, all four neighbours toggling, trained codes, transistor lane, typical corner alone | transistors, front end extracted | <= 0 bits | 0 |  |  |  | met |
 | prbs_long_bits | bits compared in that run: two PRBS7 periods, so each pattern bit lands once in each half | transistors, front end extracted | >= 254 bits | 272 | 272 | 272 | 272 | met |
-| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 456.7 | 552.6 |  | met |
-| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.755 | 0.813 |  | met |
-| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.85 |  |  |  | met |
-| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 12.5 | 16.85 | 2.28 | 17.24 | met |
-| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 63.29 | 68.99 | 52.09 | 59.4 | pending: unmet on the extracted front end: 63.3 / 69.0 / 52.1 / 59.4 % (tt / slow / slow_cold / fast) at the trained weights 18 / 16 / 22 / 23 (local CI run Y of 1d31bd1, 2026-12-22 18:15, weight DACs at two units a code, the third layout pass); run X (four units a code, the second pass) 72.4 / 77.5 / 72.5 / 73.7 %; run W, with the first-cut shaper and summer, 42.1 / 56.4 / 48.4 / 38.4 %, so the redesign has not yet paid off on the drawn block. The schematic front end gives 35.7 % at tt at its trained weight and about 30 % at the best. Causes on the drawn block (doc/failures.md, Layout of the front end): lags of 13 and 7 degrees at 800 MHz in the shaper's two stages and 8 in xt_gm and the cascode against the schematic, and a low-frequency leak of the neighbour into the victim's ctle; the canceller was tuned on the schematic, and on the schematic its path lags the crosstalk by about 22 ps in the shaper and 26 ps in the summer's cascode. Attempts: N1's three shaper redesigns, one layout attempt on the strip, the shaper redesigned with a zero at DC and a pole (design review D1, D2) with two variants, a delay-matching resistor at the summers' inputs, a layout pass on the shapers' level shifts (doc/failures.md) |
+| eye_height_slow | vertical eye at the even summer output, differential | transistors, front end extracted | >= 50 mV |  | 451.4 | 556.4 |  | met |
+| eye_width_slow | horizontal eye at the even summer output | transistors, front end extracted | >= 0.4 UI |  | 0.762 | 0.803 |  | met |
+| energy_per_bit | mux to deserialiser, with the delay line, the clock buffers and one eighth of the clock lane's driver, termination and receiver | transistors, front end extracted | <= 30 pJ/bit | 15.86 |  |  |  | met |
+| model_agreement | model eye height at the even summer output against the transistor lane's, same corner and codes | transistors, front end extracted | <= 20 % | 13.86 | 17.79 | 4.05 | 16.73 | met |
+| xtalk_residual | victim held, neighbours toggling, long channel: peak-to-peak at the even summer output at the trained weight, as a share of that at zero weight | transistors, front end extracted | <= 25 % | 60.22 | 66.97 | 53.79 | 59.44 | pending: unmet on the extracted front end: 60.2 / 67.0 / 53.8 / 59.4 % (tt / slow / slow_cold / fast) at the trained weights 22 / 18 / 20 / 23 with the bench sources (local CI run of 6a752c5, 2026-12-23 04:42); 63.3 / 69.0 / 52.1 / 59.4 % at 18 / 16 / 22 / 23 before them (local CI run Y of 1d31bd1, 2026-12-22 18:15, weight DACs at two units a code, the third layout pass); run X (four units a code, the second pass) 72.4 / 77.5 / 72.5 / 73.7 %; run W, with the first-cut shaper and summer, 42.1 / 56.4 / 48.4 / 38.4 %, so the redesign has not yet paid off on the drawn block. The schematic front end gives 35.7 % at tt at its trained weight and about 30 % at the best. Causes on the drawn block (doc/failures.md, Layout of the front end): lags of 13 and 7 degrees at 800 MHz in the shaper's two stages and 8 in xt_gm and the cascode against the schematic, and a low-frequency leak of the neighbour into the victim's ctle; the canceller was tuned on the schematic, and on the schematic its path lags the crosstalk by about 22 ps in the shaper and 26 ps in the summer's cascode. Attempts: N1's three shaper redesigns, one layout attempt on the strip, the shaper redesigned with a zero at DC and a pole (design review D1, D2) with two variants, a delay-matching resistor at the summers' inputs, a layout pass on the shapers' level shifts, and a canceller rebuilt around its latency (the ctle itself as the copy, xt_gm as cap-degenerated binary slices on the summer outputs), which reached 17.7 % (tt) and 24.6 % (slow_cold) at its best code on the schematic but whose drawn slices did not add up to a monotonic weight, so it was not kept (doc/failures.md, The canceller rebuilt around its latency) |
 | slicer_offset | input-referred offset after trim, worst slicer of each mismatch sample | schematic | <= 10 mV | 2.484 (worst of 30 mismatch samples) | 2.484 (worst of 30 mismatch samples) | 3.609 (worst of 30 mismatch samples) | 2.766 (worst of 30 mismatch samples) | met |
 | delay_range_fast | delay-line range, first to last code | schematic | >= 625 ps |  |  |  | 952.2 | met |
 | delay_step_slow | largest step between adjacent codes | schematic | <= 30 ps |  | 21.41 | 19.56 |  | met |
-| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 619.7 | 535.9 | 562.2 | 630.2 | met |
-| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 0 | 0 | 0 | 0 | pending: unmet: 0 at every corner. At 1.1x the weight's range every lane sits at code 63 but only some flag (fast 6 of 8, slow 3 of 8 in the model bench at slow and fast, 2026-12-22 18:02, weight DACs at two units a code; 0 at every corner in local CI runs X and Y; in run X, four units a code, one lane flagged at 0.9x at fast); 0.9x, 1.3x and 2x behave. The lean logic's rail rule needs a push count that a coupling 10 % past the rail does not reliably give (design review R7 asks for the flag at 1.1x, now run). Attempts: 1 (analysis, before the layout), 2 (the lean logic's rail rule), 3 (the main path's gain kept apart from the canceller and the range from two couplings, which mended 0.9x), doc/failures.md |
-| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.744 | 0.712 | 0.768 | 0.768 | met (stretch) |
-| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 65.75 | 60.63 | 64.95 | 67.35 | met (stretch) |
-| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 56.31 | 56.95 | 57.11 | 63.99 | met (stretch) |
+| short_channel_eye | short channel, short-channel mode, trained codes: eye height at the even summer output, model | model (blocks measured on the extracted front end) | >= 60 mV | 616.2 | 539.6 | 562.2 | 632.5 | met |
+| overrange_flag | coupling beyond the weight range: the sequencer times out and sets its flag (1), model | model (blocks measured on the extracted front end) | >= 1 flag | 0 | 0 | 0 | 0 | pending: unmet: 0 at every corner in the local CI run of 6a752c5 (2026-12-23 04:42, the hit count over the final pass, bench sources in the decks): at 1.1x the weight's range 7 / 8 / 6 / 8 of 8 lanes flag (tt / slow / slow_cold / fast), 1.3x and 2x flag every lane, and 0.9x flags 3 lanes at slow and edge lane 0 at fast, whose lanes rest at 59-63 there; on the decks before the bench sources the same logic flagged every lane at 1.1x and none at 0.9x at slow and fast and 7 of 8 at tt (model bench, 2026-12-23). The lanes' own best weights sit a few codes either side of the inner lanes' median that sets the range. Attempts: 4 (analysis before the layout; the lean logic's rail rule; the main path's gain kept apart from the canceller and the range from two couplings, which mended 0.9x; a hit count over the whole final pass), doc/failures.md |
+| eye_width_1e12 | eye width at BER 1e-12, model estimate with 2 mV rms noise and 2 ps rms jitter | model (blocks measured on the extracted front end) | >= 0.2 UI | 0.752 | 0.72 | 0.76 | 0.768 | met (stretch) |
+| training_time_long | training, reset to done, long channel, model | model (blocks measured on the extracted front end) | <= 100 us | 60.15 | 68.47 | 63.67 | 59.99 | met (stretch) |
+| training_time_short | training, reset to done, short channel, model | model (blocks measured on the extracted front end) | <= 100 us | 61.27 | 57.91 | 69.27 | 59.19 | met (stretch) |
 | logic_bench | failed checks of the SystemVerilog bench | logic | <= 0 checks | 0 |  |  |  | met |
 | logic_reset | outputs of the logic that are unknown (X or Z) after reset, Icarus reset test | logic | <= 0 outputs | 0 |  |  |  | met |
-| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.108 |  |  |  | met |
-| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.071 |  |  |  | met |
+| flow_setup_slack | worst setup slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.148 |  |  |  | met |
+| flow_hold_slack | worst hold slack of the routed logic, slow and fast Liberty | logic, routed | >= 0 ns | 0.025 |  |  |  | met |
 | flow_drc | DRC markers on the routed logic's GDS | logic, routed | <= 0 markers | 0 |  |  |  | met |
 | chan_long_s21 (project) | long channel through \|S21\| at 800 MHz | channel model | >= -7.2 and <= -6.8 dB | -6.999 |  |  |  | met |
 | chan_short_s21 (project) | short channel through \|S21\| at 800 MHz | channel model | >= -2.2 and <= -1.8 dB | -2 |  |  |  | met |
@@ -67,11 +67,11 @@ schematic cells. The column "from" says which, row by row.
 | chan_long_pulse (project) | long channel: ngspice pulse against the pulse from an FFT of its S21, share of the peak | channel model | <= 2 % | 0.002 |  |  |  | met |
 | r4_start_phases (project) | lanes whose sampling clocks start spread over two UI all train, with no flag or error, on both channels (design review R4) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
 | r5_skewed_training (project) | lanes with slicer, ctle and pad offsets (vmid, driver) at their budget edges all train, with no flag or error, on both channels (design review R5) | model (blocks measured on the extracted front end) | >= 8 lanes | 8 | 8 | 8 | 8 | met |
-| d14_instant_offset (project) | trained sampling instant against the middle of the 1e-12 eye (2 mV rms noise, 2 ps rms jitter), largest over the lanes of both channels (design review D14) | model (blocks measured on the extracted front end) | <= 0.05 UI | 0.016 | 0.044 | 0.028 | 0.02 | met |
-| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.771 | 2.024 | 1.835 | 1.574 | met |
-| d8_logic_cells (project) | the logic's cells after the flow's synthesis, eight lanes, before placement adds its buffers (design review D8) | logic, synthesised | <= 35000 cells | 61964 |  |  |  | pending: unmet: 61,964 cells after the flow's synthesis (eight lanes of 7,567 and the registers; 8,662 flip-flops) against the 35,000 aimed at (bench flow, local CI run V of 8acfd61, 2026-12-22; one lane hardened and placed eight times). Three steps recorded in doc/failures.md (Logic): the overrange counters and push history out, 8,362 to 7,715 cells a lane by Yosys; time-outs as loaded down-counters and a serial midpoint multiply, 7,406; one update engine visiting the codes, 6,614. What stands in the way is listed there |
-| weight_range (project) | coupling that the weight's code 63 cancels over the long channel's own, model on the measured blocks (architecture, xt_gm; design review D1) | model (blocks measured on the extracted front end) | >= 1.4 ratio | 1.942 | 2.412 | 2.239 | 1.897 | met |
-| err_slicer_misses (project) | error slicers' decisions against the sign of (summer output - level), those outside a band around the level, transistor lane on the trained codes (design review D13) | transistors, front end extracted | <= 0 decisions | 3 | 8 | 11 | 2 | pending: unmet at every corner: 3 / 8 / 11 / 2 wrong judged error decisions (tt / slow / slow_cold / fast, bench lane, local CI run Y; run X 0 / 9 / 10 / 1). The kickback on the summer is not the cause: a slow_cold bisection of one half flips the error decision 40 mV below and 55-75 mV above the level whether the data slicer is clocked or held, with and without neutralisers (doc/failures.md, Slicer); the error slicer's own kick onto its threshold nodes is the next suspect |
+| d14_instant_offset (project) | trained sampling instant against the middle of the 1e-12 eye (2 mV rms noise, 2 ps rms jitter), largest over the lanes of both channels (design review D14) | model (blocks measured on the extracted front end) | <= 0.05 UI | 0.016 | 0.028 | 0.02 | 0.028 | met |
+| r3_level_reach (project) | error level's full scale over the highest level the model's lanes train to, both channels (design review R3, N2) | model (blocks measured on the extracted front end) | >= 1.3 ratio | 1.771 | 2.024 | 1.861 | 1.574 | met |
+| d8_logic_cells (project) | the logic's cells after the flow's synthesis, eight lanes, before placement adds its buffers (design review D8) | logic, synthesised | <= 35000 cells | 60188 |  |  |  | pending: unmet: 60,188 cells after the flow's synthesis against the 35,000 aimed at (bench flow, local CI run of 6a752c5, 2026-12-23, with the overrange hit count in place of the push history; 61,964 in local CI run V of 8acfd61, 2026-12-22, eight lanes of 7,567 and the registers; one lane hardened and placed eight times). Three steps recorded in doc/failures.md (Logic): the overrange counters and push history out, 8,362 to 7,715 cells a lane by Yosys; time-outs as loaded down-counters and a serial midpoint multiply, 7,406; one update engine visiting the codes, 6,614. What stands in the way is listed there |
+| weight_range (project) | coupling that the weight's code 63 cancels over the long channel's own, model on the measured blocks (architecture, xt_gm; design review D1) | model (blocks measured on the extracted front end) | >= 1.4 ratio | 2.025 | 2.484 | 2.201 | 1.947 | met |
+| err_slicer_misses (project) | error slicers' decisions against the sign of (summer output - level), those outside a band around the level, transistor lane on the trained codes (design review D13) | transistors, front end extracted | <= 0 decisions | 1 | 9 | 13 | 2 | pending: unmet at every corner: 1 / 9 / 13 / 2 wrong judged error decisions (tt / slow / slow_cold / fast, bench lane, local CI run of 6a752c5, 2026-12-23; run Y 3 / 8 / 11 / 2, run X 0 / 9 / 10 / 1). The cause is known (design review D13, its cause: the threshold in place is 1.5-1.7 times the DAC's level); the network that mends it is not built yet. The kickback on the summer is not the cause: a slow_cold bisection of one half flips the error decision 40 mV below and 55-75 mV above the level whether the data slicer is clocked or held, with and without neutralisers (doc/failures.md, Slicer); the error slicer's own kick onto its threshold nodes is the next suspect |
 | deser_function (project) | deser4 gives a known pattern and one marked error at the stated bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | deser_setup (project) | deser4 setup margin | schematic | >= 100 ps | 330.1 | 309.8 | 309.8 | 340.2 | met |
 | deser_hold (project) | deser4 hold margin | schematic | >= 100 ps | 835.5 | 826.6 | 826.6 | 844.5 | met |
@@ -90,9 +90,9 @@ schematic cells. The column "from" says which, row by row.
 | trim_dac_lsb_match (project) | thr_trim DC trim LSB against thr_dac's at level 0 | schematic | >= -3 and <= 3 % | 0.1669 | 0.253 | 0.31 | 0.221 | met |
 | clock_duty (project) | ck and ckb high time against 625 ps through clk_rx, dly_line and clk_buf (clk_rx 8 ps plus dly_line 5 ps) | schematic | <= 13 ps | 3.09 | 9.2 | 8.665 | 5.315 | met |
 | clock_skew (project) | ck against ckb crossing skew | schematic | <= 10 ps | 1.22 | 1.67 | 1.93 | 1.16 | met |
-| r2_headroom_clk (project) | clk_rx's pad-facing pair and tail in saturation with the pad at its low and high level (design review R2) | schematic | >= 0 mV | 151.7 | 97.81 | 100.9 | 107.1 | met |
-| clock_duty_rx_short (project) | clk_rx's own duty error on the short channel's clock lane (design review R6) | schematic | <= 8 ps | 5.545 | 10.53 | 9.33 | 6.775 | pending: unmet at slow (10.5 ps) and slow_cold (9.3 ps) against 8 ps: clk_rx's own duty error on the short channel's larger clock swing; three tries in doc/failures.md; a complementary input stage or a duty-cycle corrector is the likely fix |
-| clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | schematic | <= 8 ps | 0.34 | 3.875 | 1.875 | 2.445 | met |
+| r2_headroom_clk (project) | clk_rx's pad-facing pair and tail in saturation with the pad at its low and high level (design review R2) | schematic | >= 0 mV | 151.4 | 97.58 | 100.7 | 106.4 | met |
+| clock_duty_rx_short (project) | clk_rx's own duty error on the short channel's clock lane (design review R6) | schematic | <= 8 ps | 5.55 | 10.72 | 9.315 | 6.71 | pending: unmet at slow (10.7 ps) and slow_cold (9.3 ps) against 8 ps with the bench sources (10.5 and 9.3 ps before them): clk_rx's own duty error on the short channel's larger clock swing; three tries in doc/failures.md; a complementary input stage or a duty-cycle corrector is the likely fix |
+| clock_duty_rx_long (project) | clk_rx's own duty error on the long channel's clock lane (design review R6) | schematic | <= 8 ps | 0.3 | 4.685 | 2.045 | 2.5 | met |
 | txmux_edge (project) | tx_mux2 output edge 10-90 % | schematic | <= 120 ps | 66.54 | 92.77 | 80.18 | 49.52 | met |
 | txmux_function (project) | tx_mux2 carries the right bits | schematic | >= 1 flag | 1 | 1 | 1 | 1 | met |
 | summer_cm_low (project) | summer output common mode, lowest over tap and weight codes 0 and 63 | schematic | >= 0.72 V | 0.7553 | 0.7487 | 0.7512 | 0.7556 | met |
@@ -114,10 +114,20 @@ schematic cells. The column "from" says which, row by row.
 | xt_shape_delay (project) | group delay of xt_shape over coupling x ctle, 400-800 MHz (design review R1, D2) | schematic | >= -10 and <= 10 ps | 21.96 | 36.8 | 29.73 | 9.676 | pending: unmet at tt (+22.0 ps), slow (+36.8 ps) and slow_cold (+29.7 ps) against 10 ps, met at fast (+9.7 ps): group delay of the shaper over coupling times ctle, 400-800 MHz (bench ctle_ac, schematic); the common-gate stage and its output node lag (doc/failures.md) |
 | xt_tail_rout (project) | xt_shape's stage-2 tails, least output resistance with the pad at its low and high level (design review D1) | schematic | >= 100 kohm | 124.5 | 79.29 | 118 | 129.2 | pending: unmet at slow: 79.3 kohm against 100 (tt 124.5, slow_cold 118.0, fast 129.2; bench r2_headroom, schematic): the cascoded tails' bias sits 60 mV from vdd at slow; 1.5 x 240 um bottom devices met it (116 kohm) at the cost of the shape error (15.4 % at slow), doc/failures.md |
 | r2_headroom (project) | every tail and input device of the pad-facing pairs in saturation, pad high and low (design review R2) | schematic | >= 0 mV | 60.26 | 21.45 | 9.755 | 11.78 | met |
-| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 97.37 | 102.3 | 104.8 | 92.46 | pending: unmet at every corner: 97.4 / 102.3 / 104.8 / 92.5 ps (tt / slow / slow_cold / fast) against 90 ps on the compact front end (local CI run Y; run X 96.6 / 101.5 / 104.4 / 91.7; the strip drawn before 109.0 / 111.2 / 125.6 / 106.0): about 10 of each output's 20 fF is coupling inside the devices' own Metal1, and the summer's schematic tau is 75.5 ps at tt with R_L 1.3 kohm (doc/failures.md); layout attempts: three on the strip, three compact passes |
-| fe_area (project) | area of the drawn front end (architecture budget 0.15 mm2) | front end drawn | <= 150000 um2 |  |  |  |  | pending: unmet: 0.242 mm2 against 0.15 mm2 (local CI run Y; 0.257 with the weight DACs at four units a code, 0.408 as a strip): the rows alone take about 0.15 mm2 at this width with a channel a row; three compact passes (doc/failures.md) |
-| fe_signal_wire (project) | worst wiring capacitance of a core signal net (ctp/n, xlp/n, xrp/n, sume_p/n, sumo_p/n; architecture budget 25 fF) | front end extracted | <= 25 fF | 25.22 |  |  |  | pending: unmet: 25.22 fF on ctp (ctn 25.20) against 25 fF (local CI run Y, weight DACs at two units a code); met at 24.65-24.75 fF with the DACs at four units in the second and third layout passes: the ctle's output tracks run past the shapers' output stages (doc/failures.md) |
+| fe_summer_tau (project) | even and odd summer output time constant on the extracted front end (architecture budget 90 ps) | front end extracted | <= 90 ps | 97.37 | 102.3 | 104.8 | 92.46 | pending: unmet at every corner: 97.4 / 102.3 / 104.8 / 92.5 ps (tt / slow / slow_cold / fast) against 90 ps on the compact front end (local CI run Y, the same in the local CI run of 6a752c5, and the same in the local CI run of 6a752c5, 2026-12-23; run X 96.6 / 101.5 / 104.4 / 91.7; the strip drawn before 109.0 / 111.2 / 125.6 / 106.0): about 10 of each output's 20 fF is coupling inside the devices' own Metal1, and the summer's schematic tau is 75.5 ps at tt with R_L 1.3 kohm (doc/failures.md); layout attempts: three on the strip, three compact passes |
+| fe_area (project) | area of the drawn front end (architecture budget 0.15 mm2) | front end drawn | <= 150000 um2 |  |  |  |  | pending: unmet: 0.242 mm2 against 0.15 mm2 (local CI run Y, the same in the local CI run of 6a752c5, and the same in the local CI run of 6a752c5, 2026-12-23; 0.257 with the weight DACs at four units a code, 0.408 as a strip): the rows alone take about 0.15 mm2 at this width with a channel a row; three compact passes (doc/failures.md) |
+| fe_signal_wire (project) | worst wiring capacitance of a core signal net (ctp/n, xlp/n, xrp/n, sume_p/n, sumo_p/n; architecture budget 25 fF) | front end extracted | <= 25 fF | 25.22 |  |  |  | pending: unmet: 25.22 fF on ctp (ctn 25.20) against 25 fF (local CI run Y, the same in the local CI run of 6a752c5, weight DACs at two units a code); met at 24.65-24.75 fF with the DACs at four units in the second and third layout passes: the ctle's output tracks run past the shapers' output stages (doc/failures.md) |
 <!-- end of results -->
+
+Run of 6a752c5: `bash .ci/run` in a fresh clone beside a copy of the shared folder with an
+empty HOME and CI=true, 2026-12-23 04:42:48 to 06:01:19, took 78.5 minutes on 8 cores that
+it shared with three other simulation jobs (two and then one core), with no result shared
+between benches. Unit tests passed; `signoff/frontend.toml` SIGNOFF OPEN (DRC clean, LVS
+matched, its planted layout fault caught; fe_summer_tau, fe_area and fe_signal_wire open);
+`signoff/dubxcan.toml` SIGNOFF OPEN, 64 of 74 rows met, each failing row on the open list,
+faults 3 of 3 caught. The table above is that run's. The benches now drive the TX clock,
+data and neighbours through real CMOS sources (`lane/bench_src.sp`), and the logic flags
+overrange from a hit count over the final pass.
 
 Run Y: `bash .ci/run` on commit 1d31bd1, 2026-12-22 18:15 to 19:10, in a fresh clone
 beside a copy of the shared folder with an empty HOME and CI=true, took 55 minutes on 8
