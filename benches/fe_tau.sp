@@ -63,6 +63,9 @@ set num_threads=1
 op
 let supply_ma = -1000*vdd#branch
 set isup = "$&supply_ma"
+* vdd's value kept as text: in the ac plots below the vector vdd is the node's ac value
+let vddv = v(vdd)
+set vddt = "$&vddv"
 * ---- even summer: differential current into sume_p/n ----
 alter iep ac = 0.5
 alter ien ac = -0.5
@@ -88,7 +91,7 @@ set tau_o = "$&tau_odd_ps"
 alter iop ac = 0
 alter ion ac = 0
 * ---- ctle peaking: boost 7, ac into the victim's pad ----
-alter vb1 dc = $&vdd
+alter vb1 dc = $vddt
 alter vtxv ac = 1
 ac dec 20 1e6 1e9
 let hcdb = db(v(xfe.ctp) - v(xfe.ctn))

@@ -33,7 +33,7 @@ Each row gives tt / slow / slow_cold / fast where the run has them.
 |---|---|---|---|---|---|
 | summer output time constant, worst of even and odd (fe_tau) | <= 90 ps | 68.6 (tt) | S | 109.0 / 111.2 / 125.6 / 106.0 | P |
 | summer output time constant, summer alone (summer bench, row summer_tau) | <= 90 ps | schematic only | M | not drawn alone | - |
-| ctle gain at 800 MHz over 1 MHz, highest boost, loaded by the two summers (fe_tau) | - | 5.54 dB (tt) | S | 3.33 / 3.84 / 3.75 / 2.77 dB | P |
+| ctle gain at 800 MHz over 1 MHz, loaded by the two summers (fe_tau; at boost code 5, not the highest, see below) | - | 5.54 dB (tt) | S | 3.33 / 3.84 / 3.75 / 2.77 dB | P |
 | ctle peaking, ctle alone with 50 fF loads (ctle_ac, row ctle_peaking; run M: 40 fF and the cell's 10 fF) | >= 8 dB | 8.51 / 8.74 / 8.96 / 8.27 | M | schematic only | - |
 | crosstalk shape error (ctle_ac, row xt_shape_err) | <= 10 % | 209 / 157 / 219 / 274 | M | not measured on the extracted netlist | - |
 | residual crosstalk at the trained weight (xtalk) | <= 25 % | 22.4 / 27.9 / 42.6 / 27.0 | M | 48.2 / 62.4 / 56.3 / 54.2 | P |
@@ -80,7 +80,7 @@ block (runs X and Y), each row tt / slow / slow_cold / fast where the run has th
 | figure | limit | schematic | run | drawn | run |
 |---|---|---|---|---|---|
 | summer output time constant (fe_tau) | <= 90 ps | 74.9 (tt, four units a code) | C | 97.4 / 102.3 / 104.8 / 92.5 | Y |
-| ctle gain at 800 MHz over 1 MHz in place, highest boost (fe_tau) | - | 5.44 (tt, four units a code) | C | 4.99 / 5.54 / 5.61 / 4.39 dB | Y |
+| ctle gain at 800 MHz over 1 MHz in place (fe_tau; at boost code 5, not the highest, see below) | - | 5.44 (tt, four units a code) | C | 4.99 / 5.54 / 5.61 / 4.39 dB | Y |
 | worst core signal net's wiring (fe_wire) | <= 25 fF | - | - | 25.22 (ctp) | Y |
 | area | <= 0.15 mm2 | - | - | 0.242 mm2 | Y |
 | residual crosstalk at the trained weight (xtalk) | <= 25 % | 35.7 (tt, four units a code) | C | 63.3 / 69.0 / 52.1 / 59.4 | Y |
@@ -98,3 +98,11 @@ shaper on the strip (run W: 38-56 %). An AC comparison of the two netlists at 80
 13 and 7 degrees of extra lag in the shaper's two stages and 8 in xt_gm and the cascode,
 and a low-frequency leak of the neighbour into the victim's ctle (doc/failures.md, Layout
 of the front end). The canceller has to be tuned on the extraction.
+
+Note that bench fe_tau set its boost to the highest code from the vector vdd after an ac
+run, where vdd is the node's ac value, so every ctle gain in place quoted above was taken
+at the long mode's code 5. With the bench mended (2026-12-23, `signoff sim
+signoff/frontend.toml fe_tau --corner tt` on the drawn block of run Y's commit) the ctle
+in place gives 7.14 dB at code 7 and 4.99 dB at code 5, the summers' time constant
+unchanged at 97.3-97.4 ps.
+
