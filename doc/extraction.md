@@ -102,7 +102,7 @@ of the front end). The canceller has to be tuned on the extraction.
 Note that bench fe_tau set its boost to the highest code from the vector vdd after an ac
 run, where vdd is the node's ac value, so every ctle gain in place quoted above was taken
 at the long mode's code 5. With the bench mended (2026-12-23, `signoff sim
-signoff/frontend.toml fe_tau --corner tt` on the drawn block of run Y's commit) the ctle
+signoff/frontend.toml fe_tau --corner tt` on the drawn block as committed) the ctle
 in place gives 7.14 dB at code 7 and 4.99 dB at code 5, the summers' time constant
 unchanged at 97.3-97.4 ps.
 
